@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# Makefile    Build, tests, benches and sign-off of the converter
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/anorad.toml
+CORNER  ?= tt
+BUILD   := build
+COSIM   := $(BUILD)/cosim/anorad_cosim.vvp
+RTL     := rtl/anorad_ctrl.sv rtl/anorad_weights.svh
+
+.PHONY: all build weights capset test convert settle offset loop startup switch signoff clean
+
+all: build
+
+build: $(COSIM)
+
+# ----------------------------------------------------------------------------
+# Generated sources (committed, regenerated on demand)
+# ----------------------------------------------------------------------------
+weights:
+	tclsh scripts/gen_weights.tcl rtl/anorad_weights.svh
+
+capset:
+	tclsh scripts/gen_capset.tcl cells/capset.spice
+
+# ----------------------------------------------------------------------------
+# Controller for d_cosim
+# ----------------------------------------------------------------------------
+$(COSIM): $(RTL) benches/cosim/anorad_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Irtl -o $@ rtl/anorad_ctrl.sv benches/cosim/anorad_cosim.sv
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test: build
+	tclsh tests/run.tcl
+
+# ----------------------------------------------------------------------------
+# Benches, one corner at a time (CORNER=tt ss_cold ss_hot ff_cold)
+# ----------------------------------------------------------------------------
+convert: build
+	signoff sim $(CONFIG) convert --corner $(CORNER)
+
+settle: build
+	signoff sim $(CONFIG) settle --corner $(if $(filter tt,$(CORNER)),ss_cold,$(CORNER))
+
+offset: build
+	signoff sim $(CONFIG) offset --corner $(if $(filter tt,$(CORNER)),ss_cold,$(CORNER)) --samples 1
+
+loop: build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+startup: build
+	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+switch: build
+	signoff sim $(CONFIG) switch --corner ss_cold
+
+# ----------------------------------------------------------------------------
+# Sign-off, every bench at every corner
+# ----------------------------------------------------------------------------
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,105 @@
+* ----------------------------------------------------------------------------
+* ota.spice    Folded-cascode OTA with switched-capacitor CMFB
+* ----------------------------------------------------------------------------
+
+.subckt ota inp inn outp outn vcm ibp ibn cmref cmref_b cmout cmout_b vdda vssa
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+* reference diodes, every mirror uses the same finger width
+xmbp   ibp   ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=3.6   l=1          ad=1.044   as=1.044   pd=7.78   ps=7.78
+xmbn   ibn   ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=4     l=2          ad=1.16    as=1.16    pd=8.58   ps=8.58
+
+* vcasn self-cascode, I_ref/2, sets the folding nodes near 0.25 V
+xmbcn  vcasn ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=2          ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmcn1  vcasn vcasn   ncs   vssa sky130_fd_pr__nfet_01v8     w=1.5   l=1          ad=0.435   as=0.435   pd=3.58   ps=3.58
+xmcn2  ncs   vcasn   vssa  vssa sky130_fd_pr__nfet_01v8     w=0.42  l=2          ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* The bottom device of the vcasp stack is regular Vt on purpose, because a
+* low-Vt one lets the PMOS cascodes drop into triode at ss_hot.
+xmbcp  vcasp ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=1     l=2          ad=0.29    as=0.29    pd=2.58   ps=2.58
+xmcp1  vcasp vcasp   pcs   vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=1          ad=0.29    as=0.29    pd=2.58   ps=2.58
+xmcp2  pcs   vcasp   vdda  vdda sky130_fd_pr__pfet_01v8     w=3     l=1          ad=0.87    as=0.87    pd=6.58   ps=6.58
+
+* vbref replica, same density as the CMFB sources at 1.3 I_ref
+xmbr   vbref ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=1.3   l=2          ad=0.377   as=0.377   pd=3.18   ps=3.18
+xmref  vbref vbref   vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=2          ad=1.16    as=1.16    pd=8.58   ps=8.58
+
+* ----------------------------------------------------------------------------
+* Input pair and tail
+* ----------------------------------------------------------------------------
+
+* tail 8 I_ref, 0.5 V across it at ss_cold
+xmtail tail  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=32    l=1    nf=8  ad=9.28    as=9.28    pd=64.58  ps=64.58
+
+* low-Vt pair at vcmi, gm/Id about 17 at ss_cold, Cgs 0.1 pF
+xminp  foldp inp     tail  tail sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5        ad=11.6    as=11.6    pd=80.58  ps=80.58
+xminn  foldn inn     tail  tail sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5        ad=11.6    as=11.6    pd=80.58  ps=80.58
+
+* ----------------------------------------------------------------------------
+* Folding branches
+* ----------------------------------------------------------------------------
+
+* sinks 7 I_ref, L = 2 for output resistance
+xmsnkp foldp ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=28    l=2    nf=7  ad=8.12    as=8.12    pd=56.58  ps=56.58
+xmsnkn foldn ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=28    l=2    nf=7  ad=8.12    as=8.12    pd=56.58  ps=56.58
+
+* NMOS cascodes, folding pole above 10 fc
+xmncp  outp  vcasn   foldp vssa sky130_fd_pr__nfet_01v8     w=20    l=1          ad=5.8     as=5.8     pd=40.58  ps=40.58
+xmncn  outn  vcasn   foldn vssa sky130_fd_pr__nfet_01v8     w=20    l=1          ad=5.8     as=5.8     pd=40.58  ps=40.58
+
+* PMOS cascodes, wide and low Vt for 1.11 V output at ss_hot
+xmpcp  outp  vcasp   topp  vdda sky130_fd_pr__pfet_01v8_lvt w=36    l=1          ad=10.44   as=10.44   pd=72.58  ps=72.58
+xmpcn  outn  vcasp   topn  vdda sky130_fd_pr__pfet_01v8_lvt w=36    l=1          ad=10.44   as=10.44   pd=72.58  ps=72.58
+
+* fixed sources 2 I_ref
+xmtopp topp  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=2.32    as=2.32    pd=16.58  ps=16.58
+xmtopn topn  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=2.32    as=2.32    pd=16.58  ps=16.58
+
+* CMFB-controlled sources, about 1.3 I_ref at balance
+xmcmp  topp  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=2.32    as=2.32    pd=16.58  ps=16.58
+xmcmn  topn  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=2.32    as=2.32    pd=16.58  ps=16.58
+
+* ----------------------------------------------------------------------------
+* Switched-capacitor CMFB
+* ----------------------------------------------------------------------------
+
+* sense capacitors, 4 units per side
+xccp1  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccp2  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccp3  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccp4  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn1  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn2  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn3  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn4  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* refresh capacitors, 1 unit per side
+xcsp    csp  crp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsn    csn  crn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* Output-side gates sit near 0.8 V, where both low-Vt devices are at threshold
+* at ss_cold. They are left weak on purpose, because each refresh only has to
+* move a fraction of the error and the loop converges over several cycles.
+xsop_n outp  cmout   csp   vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15       ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsop_p outp  cmout_b csp   vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsrp_n vcm   cmref   csp   vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15       ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsrp_p vcm   cmref_b csp   vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29    as=0.29    pd=2.58   ps=2.58
+xson_n outn  cmout   csn   vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15       ad=0.29    as=0.29    pd=2.58   ps=2.58
+xson_p outn  cmout_b csn   vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsrn_n vcm   cmref   csn   vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15       ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsrn_p vcm   cmref_b csn   vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* control-side gates, cmctl and vbref sit near 0.37 V at ss_cold
+xscp_n cmctl cmout   crp   vssa sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xscp_p cmctl cmout_b crp   vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xsbp_n vbref cmref   crp   vssa sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xsbp_p vbref cmref_b crp   vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xscn_n cmctl cmout   crn   vssa sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xscn_p cmctl cmout_b crn   vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xsbn_n vbref cmref   crn   vssa sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xsbn_p vbref cmref_b crn   vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+.ends ota

@@ -1,0 +1,173 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# loop_post.tcl    Phase margins from the loop bench's tone responses
+# ----------------------------------------------------------------------------
+
+namespace eval loop {
+    variable charge     10e-15
+    variable amplitude  160e-9
+    variable base       6e6
+    variable cm_scale   4.0
+    variable pi         3.14159265358979
+}
+
+proc loop::parse {text} {
+    set steps [dict create]
+    set tones [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match "loop_step*" $line]} {
+            if {[scan $line "loop_step run %d config %d fast %d before %g after %g%s" \
+                     run config fast before after rest] != 5} {
+                error "unparsed line: $line"
+            }
+            dict set steps $run [list $config $fast $before $after]
+        } elseif {[string match "loop_tone*" $line]} {
+            if {[scan $line "loop_tone run %d kind %s freq %g sin %g cos %g%s" \
+                     run kind freq in_phase quadrature rest] != 5} {
+                error "unparsed line: $line"
+            }
+            dict lappend tones $run,$kind [list $freq $in_phase $quadrature]
+        }
+    }
+    return [list $steps $tones]
+}
+
+# complex numbers as {re im}
+proc loop::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    if {$d == 0.0} {
+        error "division by zero"
+    }
+    return [list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]]
+}
+
+proc loop::csub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc loop::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+proc loop::cangle {a} {
+    return [expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / $loop::pi}]
+}
+
+# response phasor per unit injected current
+proc loop::response {freq in_phase quadrature scale} {
+    variable amplitude
+    variable base
+    set current [expr {$scale * $amplitude * $freq / $base}]
+    return [list [expr {2.0*$in_phase/$current}] [expr {2.0*$quadrature/$current}]]
+}
+
+# crossover of |T| = 1, interpolated in log frequency; margin = 180 + arg T
+proc loop::margin {points} {
+    set previous {}
+    foreach point $points {
+        lassign $point freq gain
+        set magnitude [cabs $gain]
+        if {$previous ne "" && [lindex $previous 1] >= 1.0 && $magnitude < 1.0} {
+            lassign $previous f0 m0 a0
+            set a1 [cangle $gain]
+            while {$a1 - $a0 > 180.0} { set a1 [expr {$a1 - 360.0}] }
+            while {$a0 - $a1 > 180.0} { set a1 [expr {$a1 + 360.0}] }
+            set x [expr {log($m0) / (log($m0) - log($magnitude))}]
+            set angle [expr {$a0 + $x*($a1 - $a0)}]
+            set margin [expr {180.0 + $angle}]
+            while {$margin > 180.0} { set margin [expr {$margin - 360.0}] }
+            return $margin
+        }
+        set previous [list $freq $magnitude [cangle $gain]]
+    }
+    error "no crossover between the tones"
+}
+
+proc loop::differential {step tones} {
+    variable charge
+    variable pi
+    lassign $step config fast before after
+    set k [expr {($after - $before) / $charge}]
+    if {$k >= 0.0} {
+        error "charge step of the wrong sign or missing"
+    }
+    set points {}
+    foreach tone $tones {
+        lassign $tone freq in_phase quadrature
+        set w [expr {2.0*$pi*$freq}]
+        set measured [response $freq $in_phase $quadrature 1.0]
+        set ideal [list 0.0 [expr {-$k/$w}]]
+        lappend points [list $freq [cdiv $measured [csub $ideal $measured]]]
+    }
+    return [margin $points]
+}
+
+proc loop::common {tones} {
+    variable cm_scale
+    variable pi
+    set last [lindex $tones end]
+    lassign $last freq in_phase quadrature
+    set top [response $freq $in_phase $quadrature $cm_scale]
+    if {[lindex $top 1] >= 0.0} {
+        error "highest common-mode tone is not capacitive"
+    }
+    set capacitance [expr {-1.0 / (2.0*$pi*$freq*[lindex $top 1])}]
+    set points {}
+    foreach tone $tones {
+        lassign $tone freq in_phase quadrature
+        set measured [response $freq $in_phase $quadrature $cm_scale]
+        set load [list 0.0 [expr {-1.0/(2.0*$pi*$freq*$capacitance)}]]
+        set ratio [cdiv $load $measured]
+        lappend points [list $freq [list [expr {[lindex $ratio 0] - 1.0}] [lindex $ratio 1]]]
+    }
+    return [margin $points]
+}
+
+proc loop::report {text} {
+    lassign [parse $text] steps tones
+    set lines {}
+    set worst [dict create 0 {} 1 {}]
+    set common {}
+    for {set run 0} {$run < 6} {incr run} {
+        foreach key [list $run $run,diff $run,cm] source {steps tones tones} {
+            if {![dict exists [set $source] $key]} {
+                error "missing results of run $run"
+            }
+        }
+        set step [dict get $steps $run]
+        lassign $step config fast
+        set pm [differential $step [dict get $tones $run,diff]]
+        set cm [common [dict get $tones $run,cm]]
+        lappend lines [format "pm_config%d_fast%d_deg = %.2f" $config $fast $pm]
+        lappend lines [format "cm_config%d_fast%d_deg = %.2f" $config $fast $cm]
+        dict lappend worst $fast $pm
+        lappend common $cm
+    }
+    lappend lines [format "pm_10b_deg = %.2f" [tcl::mathfunc::min {*}[dict get $worst 0]]]
+    lappend lines [format "pm_fast_deg = %.2f" [tcl::mathfunc::min {*}[dict get $worst 1]]]
+    lappend lines [format "cm_pm_deg = %.2f" [tcl::mathfunc::min {*}$common]]
+    return [join $lines \n]
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) run.log]
+    } else {
+        puts stderr "usage: loop_post.tcl RUN.LOG"
+        exit 2
+    }
+    if {[catch {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        puts [loop::report $text]
+    } message]} {
+        puts stderr "loop_post: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,143 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# settle_post.tcl    Settling error and swing from the settle bench log
+# ----------------------------------------------------------------------------
+
+namespace eval settle {
+    variable settle_frames 4
+    variable swing_step    0.02
+    variable swing_limit   0.01
+}
+
+# Reads settle_raw and swing_raw lines; any other line that starts with one
+# of those words but does not parse is an error.
+proc settle::parse {text} {
+    set raw   [dict create]
+    set swing [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match "settle_raw*" $line]} {
+            if {[scan $line "settle_raw run %d frame %d cycle %d end %g high %g low %g%s" \
+                     run frame cycle end high low rest] != 6} {
+                error "unparsed line: $line"
+            }
+            dict set raw $run,$frame,$cycle [list $end $high $low]
+        } elseif {[string match "swing_raw*" $line]} {
+            if {[scan $line "swing_raw frame %d end %g%s" frame end rest] != 2} {
+                error "unparsed line: $line"
+            }
+            dict set swing $frame $end
+        }
+    }
+    return [list $raw $swing]
+}
+
+proc settle::fetch {raw key} {
+    if {![dict exists $raw $key]} {
+        error "missing measurement $key"
+    }
+    return [dict get $raw $key]
+}
+
+# Worst deviation from the long-phase value, in % of the largest step.
+proc settle::error_pct {raw run reference} {
+    variable settle_frames
+    set worst   0.0
+    set largest 0.0
+    for {set frame 0} {$frame < $settle_frames} {incr frame} {
+        foreach cycle {2 3} {
+            set final    [lindex [fetch $raw $reference,$frame,$cycle] 0]
+            set previous [lindex [fetch $raw $reference,$frame,[expr {$cycle - 1}]] 0]
+            lassign [fetch $raw $run,$frame,$cycle] end high low
+            set step [expr {abs($final - $previous)}]
+            if {$step > $largest} {
+                set largest $step
+            }
+            foreach value [list $high $low] {
+                set deviation [expr {abs($value - $final)}]
+                if {$deviation > $worst} {
+                    set worst $deviation
+                }
+            }
+        }
+    }
+    if {$largest <= 0.0} {
+        error "no step was measured"
+    }
+    return [expr {100.0 * $worst / $largest}]
+}
+
+# Largest residue level, smaller polarity, at which the incremental gain is
+# within the limit of its value at zero output.
+proc settle::swing {swing} {
+    variable swing_step
+    variable swing_limit
+    foreach frame {4 5 6 7 8 9 10 11 12 13} {
+        if {![dict exists $swing $frame]} {
+            error "missing swing frame $frame"
+        }
+    }
+    set gain [dict create]
+    foreach {name low} {zero 4 plus62 6 minus62 8 plus70 10 minus70 12} {
+        set high [expr {$low + 1}]
+        set start [dict get $swing $low]
+        dict set gain $name [expr {([dict get $swing $high] - $start) / $swing_step}]
+        dict set level $name $start
+    }
+    set reference [dict get $gain zero]
+    if {$reference == 0.0} {
+        error "zero incremental gain at zero output"
+    }
+    set result {}
+    foreach polarity {plus minus} {
+        set reached 0.0
+        set last_level 0.0
+        set last_error 0.0
+        foreach point {62 70} {
+            set name $polarity$point
+            set error [expr {abs([dict get $gain $name] / $reference - 1.0)}]
+            set magnitude [expr {abs([dict get $level $name])}]
+            if {$error <= $swing_limit} {
+                set reached $magnitude
+                set last_level $magnitude
+                set last_error $error
+            } else {
+                # linear in the gain error between the last good point and this one
+                set reached [expr {$last_level + ($magnitude - $last_level) \
+                                   * ($swing_limit - $last_error) / ($error - $last_error)}]
+                break
+            }
+        }
+        lappend result $reached
+    }
+    return [tcl::mathfunc::min {*}$result]
+}
+
+proc settle::report {text} {
+    lassign [parse $text] raw swing
+    set lines {}
+    lappend lines [format "err_fast_pct = %.5f" [error_pct $raw 0 1]]
+    lappend lines [format "err_10b_pct = %.5f" [error_pct $raw 2 3]]
+    lappend lines [format "swing_fast_v = %.4f" [swing $swing]]
+    return [join $lines \n]
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) run.log]
+    } else {
+        puts stderr "usage: settle_post.tcl RUN.LOG"
+        exit 2
+    }
+    if {[catch {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        puts [settle::report $text]
+    } message]} {
+        puts stderr "settle_post: $message"
+        exit 1
+    }
+}

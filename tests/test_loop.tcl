@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# test_loop.tcl    Phase margins from synthetic tone responses
+# ----------------------------------------------------------------------------
+
+source [file join $::root scripts loop_post.tcl]
+
+# two-pole loop T = K/(jw (1 + jw/p)) with unit gain at crossover fc
+proc two_pole {freq fc fp} {
+    set w  [expr {2*3.14159265358979*$freq}]
+    set wc [expr {2*3.14159265358979*$fc}]
+    set wp [expr {2*3.14159265358979*$fp}]
+    set k  [expr {$wc*sqrt(1.0 + ($wc/$wp)**2)}]
+    # K/(jw - w^2/wp)
+    set re [expr {-$w*$w/$wp}]
+    set im $w
+    set d  [expr {$re*$re + $im*$im}]
+    return [list [expr {$k*$re/$d}] [expr {-$k*$im/$d}]]
+}
+
+proc cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]]
+}
+
+# one run's lines: differential loop with C = 0.42 pF, common-mode load 1 pF
+proc loop_lines {run config fast fc fp cm_fc cm_fp} {
+    set capacitance 0.42e-12
+    set k [expr {-2.0/$capacitance}]
+    set lines [list "loop_step run $run config $config fast $fast before 0.02 after [expr {0.02 + $k*10e-15}]"]
+    foreach freq {6e6 12e6 24e6 48e6 96e6 400e6} {
+        set w [expr {2*3.14159265358979*$freq}]
+        set t [two_pole $freq $fc $fp]
+        set ideal [list 0.0 [expr {-$k/$w}]]
+        # H = Hinf T/(1 + T)
+        set h [loop::cdiv [cmul $ideal $t] [list [expr {1.0 + [lindex $t 0]}] [lindex $t 1]]]
+        set current [expr {160e-9*$freq/6e6}]
+        lappend lines "loop_tone run $run kind diff freq $freq sin [expr {[lindex $h 0]*$current/2}] cos [expr {[lindex $h 1]*$current/2}]"
+    }
+    foreach freq {1.5e6 3e6 6e6 12e6 24e6 96e6} {
+        set w [expr {2*3.14159265358979*$freq}]
+        set t [two_pole $freq $cm_fc $cm_fp]
+        set load [list 0.0 [expr {-1.0/($w*1e-12)}]]
+        set h [loop::cdiv $load [list [expr {1.0 + [lindex $t 0]}] [lindex $t 1]]]
+        set current [expr {4*160e-9*$freq/6e6}]
+        lappend lines "loop_tone run $run kind cm freq $freq sin [expr {[lindex $h 0]*$current/2}] cos [expr {[lindex $h 1]*$current/2}]"
+    }
+    return $lines
+}
+
+# margins: 90 - atan(fc/fp)
+set pm_a [expr {90.0 - atan(10.0/20.0)*180/3.14159265358979}]
+set pm_b [expr {90.0 - atan(10.0/8.0)*180/3.14159265358979}]
+set pm_cm [expr {90.0 - atan(4.0/8.0)*180/3.14159265358979}]
+
+set lines {}
+for {set run 0} {$run < 6} {incr run} {
+    set fp [expr {$run == 4 ? 8e6 : 20e6}]
+    lappend lines {*}[loop_lines $run [expr {$run % 3}] [expr {$run / 3}] 10e6 $fp 4e6 8e6]
+}
+set report [loop::report [join $lines \n]]
+regexp {pm_10b_deg = ([-0-9.]+)} $report -> pm10
+regexp {pm_fast_deg = ([-0-9.]+)} $report -> pmfast
+regexp {cm_pm_deg = ([-0-9.]+)} $report -> pmcm
+check_near loop_pm_known      {set pm10}   $pm_a 1.5
+check_near loop_pm_worst_fast {set pmfast} $pm_b 1.5
+check_near loop_cm_known      {set pmcm}   $pm_cm 2.0
+
+# the worst run moved from the fast group's middle to its first run
+set lines {}
+for {set run 0} {$run < 6} {incr run} {
+    set fp [expr {$run == 3 ? 8e6 : 20e6}]
+    lappend lines {*}[loop_lines $run [expr {$run % 3}] [expr {$run / 3}] 10e6 $fp 4e6 8e6]
+}
+regexp {pm_fast_deg = ([-0-9.]+)} [loop::report [join $lines \n]] -> pmfast2
+check_near loop_pm_worst_other_order {set pmfast2} $pm_b 1.5
+
+# a charge step of the wrong sign, a missing run and a garbled tone fail
+set bad [lreplace $lines 0 0 "loop_step run 0 config 0 fast 0 before 0.02 after 0.05"]
+check_error loop_step_sign {loop::report [join $bad \n]}
+check_error loop_missing_run {loop::report [join [lrange $lines 0 30] \n]}
+check_error loop_garbled {loop::parse "loop_tone run 0 kind diff freq 6e6 sin abc cos 1"}
+# no crossover between the tones
+set flat {}
+for {set run 0} {$run < 6} {incr run} {
+    lappend flat {*}[loop_lines $run [expr {$run % 3}] [expr {$run / 3}] 900e6 2e9 4e6 8e6]
+}
+check_error loop_no_crossover {loop::report [join $flat \n]}

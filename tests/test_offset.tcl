@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# test_offset.tcl    Decision-level error from a synthetic log
+# ----------------------------------------------------------------------------
+
+source [file join $::root scripts offset_post.tcl]
+
+# comparator threshold 3.0 mV; residue offsets c_A = 2 mV, c_B = -4 mV
+proc offset_log {ca cb before after} {
+    set g 1.869
+    set held 0.001
+    set lines {}
+    foreach {segment c d} [list 0 $ca 0 1 $ca 1 2 $cb 0 3 $cb 1] {
+        set residue [expr {$g*($held - (2*$d - 1)*0.3) + $c}]
+        lappend lines "offset_segment $segment held $held residue $residue"
+    }
+    lappend lines "offset_threshold before $before after $after"
+    return [join $lines \n]
+}
+
+set report [offset::report [offset_log 0.002 -0.004 0.0031 0.0029]]
+regexp {decision_mv = ([-0-9.]+)} $report -> worst
+regexp {residue_a_mv = ([-0-9.]+)} $report -> ca
+check_near offset_residue_a {set ca} 2.0 0.01
+# A to B: 3.0 - 4/1.869 = 0.86 mV; B to A: 3.0 + 2/1.869 = 4.07 mV
+check_near offset_known {set worst} 4.1 0.051
+
+# the sets exchanged pick the other direction, same answer
+regexp {decision_mv = ([-0-9.]+)} [offset::report [offset_log -0.004 0.002 0.0031 0.0029]] -> swapped
+check_near offset_other_order {set swapped} 4.1 0.051
+
+# a negative worst keeps its sign
+regexp {decision_mv = ([-0-9.]+)} [offset::report [offset_log 0.002 -0.020 -0.0031 -0.0029]] -> negative
+check_near offset_negative {set negative} -13.7 0.051
+
+check_error offset_missing_threshold {offset::report [join [lrange [split [offset_log 0 0 0 0] \n] 0 3] \n]}
+check_error offset_missing_segment {offset::report [join [lrange [split [offset_log 0 0 0 0] \n] 1 4] \n]}
+check_error offset_garbled {offset::parse "offset_segment 1 held x residue 0.1"}

@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# test_settle.tcl    Settling error and swing from a synthetic log
+# ----------------------------------------------------------------------------
+
+source [file join $::root scripts settle_post.tcl]
+
+# swing frames: gain 1.87 at zero, then the given gains at +0.62, +0.70,
+# -0.62 and -0.70 V for a 20 mV input step
+proc swing_points {plus62 plus70 minus62 minus70} {
+    return [list 4 0.0 5 [expr {0.02*1.87}] \
+                 6 0.62 7 [expr {0.62 + 0.02*$plus62}] 8 -0.62 9 [expr {-0.62 + 0.02*$minus62}] \
+                 10 0.70 11 [expr {0.70 + 0.02*$plus70}] 12 -0.70 13 [expr {-0.70 + 0.02*$minus70}]]
+}
+
+# Reference ends: cycle 1 at 0, cycle 2 at +-0.57 or +-0.02, cycle 3 at the
+# residue. The normal run deviates by dev_high above and dev_low below.
+proc settle_log {dev_fast dev_10b {frame_of_worst 0} {swap 0}} {
+    set ends {
+        0 {0.0 0.570 0.505}
+        1 {0.0 -0.570 -0.505}
+        2 {0.0 0.019 -0.525}
+        3 {0.0 -0.019 0.525}
+    }
+    set lines {}
+    foreach {normal reference deviation} [list 0 1 $dev_fast 2 3 $dev_10b] {
+        foreach {frame values} $ends {
+            foreach cycle {1 2 3} {
+                set end [lindex $values [expr {$cycle - 1}]]
+                set d [expr {$frame == $frame_of_worst && $cycle == 3 ? $deviation : $deviation/10.0}]
+                set high [expr {$end + ($swap ? $d/2.0 : $d)}]
+                set low  [expr {$end - ($swap ? $d : $d/2.0)}]
+                lappend lines "settle_raw run $reference frame $frame cycle $cycle end $end high $end low $end"
+                lappend lines "settle_raw run $normal frame $frame cycle $cycle end $end high $high low $low"
+            }
+        }
+    }
+    foreach {frame end} [swing_points 1.855 1.825 1.86 1.865] {
+        lappend lines "swing_raw frame $frame end $end"
+    }
+    return [join $lines \n]
+}
+
+# largest step is the transfer step of frames 0 and 1 (0.57 V)
+set log [settle_log 0.00057 0.000285]
+lassign [settle::parse $log] raw swing
+check_near settle_fast_known {settle::error_pct $raw 0 1} 0.1 1e-6
+check_near settle_10b_known  {settle::error_pct $raw 2 3} 0.05 1e-6
+
+# worst picked wherever it sits, above or below, first or last frame
+lassign [settle::parse [settle_log 0.00057 0.000285 3 1]] raw2 swing2
+check_near settle_worst_last_frame_low {settle::error_pct $raw2 0 1} 0.1 1e-6
+lassign [settle::parse [settle_log 0.00057 0.000285 0 1]] raw3 swing3
+check_near settle_worst_first_frame_low {settle::error_pct $raw3 0 1} 0.1 1e-6
+
+# swing: +0.62 V passes (0.80 % off) and +0.70 V fails (2.4 % off), so the
+# plus side limits the swing by interpolation; the minus side passes to 0.70
+set e62 [expr {abs(1.855/1.87 - 1)}]
+set e70 [expr {abs(1.825/1.87 - 1)}]
+set expected [expr {0.62 + 0.08*(0.01 - $e62)/($e70 - $e62)}]
+check_near settle_swing_interpolated {settle::swing $swing} $expected 1e-6
+
+# the same gains with the polarities exchanged
+check_near settle_swing_other_side {settle::swing [swing_points 1.86 1.865 1.855 1.825]} $expected 1e-6
+
+# a drop at 0.62 V already: interpolated from zero output
+set e62b [expr {abs(1.80/1.87 - 1)}]
+check_near settle_swing_below_062 {settle::swing [swing_points 1.80 1.78 1.86 1.865]} [expr {0.62*0.01/$e62b}] 1e-6
+
+# missing and garbled input
+set partial [join [lrange [split $log \n] 0 10] \n]
+check_error settle_missing_line {settle::report $partial}
+check_error settle_garbled_line {settle::parse "settle_raw run 0 frame x cycle 2 end 1"}
+check_error settle_empty_log {settle::report ""}
