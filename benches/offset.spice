@@ -12,13 +12,13 @@ Anorad offset bench: decision-level error of the stage, untrimmed
 * Four segments give the residue of each set at a near-zero held input with
 * D forced to 0 and to 1: both sets reset, X samples the output while the
 * other set holds zero charge, X amplifies. Then set A holds a 0.3 V input
-* and amplifies with D = 1 while vrefp ramps, so the output sweeps +-15 mV
+* and amplifies with D = 1 while vrefp ramps, so the output sweeps +-10 mV
 * past the comparator, strobed every 20 ns.
 .param tseg  = 0.8u
 .param t0    = 2u
 .param t1    = {t0 + 4*tseg}
-.param tramp = {t1 + 1u}
-.param tstop = {tramp + 3u}
+.param tramp = {t1 + 0.6u}
+.param tstop = {tramp + 2u}
 .param early = 0
 .param late  = 2n
 .param gap   = 12n
@@ -30,7 +30,7 @@ Anorad offset bench: decision-level error of the stage, untrimmed
 vdda     vdda_src 0 pwl(0 0 0.5u {vdd})
 rdda     vdda_src vdda 0.5
 vssa     vssa 0 0
-vrefp    vrefp_src 0 pwl(0 1.1 {tramp} 1.1 {tramp + 1n} 1.084 {tstop} 1.116)
+vrefp    vrefp_src 0 pwl(0 1.1 {tramp} 1.1 {tramp + 1n} 1.0893 {tstop} 1.1107)
 rrefp    vrefp_src vrefp 100
 vrefn    vrefn_src 0 0.5
 rrefn    vrefn_src vrefn 100
@@ -290,7 +290,7 @@ xdut     vinp vinn vrefp vrefn vcm vcmi ibp ibn
 set num_threads=1
 option method=gear reltol=1e-4
 save xdut.outp xdut.outn xdut.q
-tran 0.5n 9.25u 0 5n
+tran 0.5n 7.85u 0 5n
 let vd = v(xdut.outp) - v(xdut.outn)
 let half = 0.5*maximum(v(xdut.q))
 
@@ -306,7 +306,7 @@ while seg < 4
 end
 
 * first strobe after which the decision falls, and the output before it
-let tramp = 2e-6 + 4*0.8e-6 + 1e-6
+let tramp = 2e-6 + 4*0.8e-6 + 0.6e-6
 meas tran tflip when v(xdut.q)=$&half fall=1 td=$&tramp
 let k = floor((tflip - tramp)/20e-9)
 let tk = tramp + k*20e-9 - 0.5e-9

@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Entries are in the order
+they were met.
+
+.. list-table:: Failures met while building the first cut
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Comparator decided the wrong way for inputs of 1 to 5 mV at tt.
+     - The SR latch loaded the two regeneration nodes differently in each
+       state (a NAND input whose source sat at ground versus one near its
+       threshold), a memory offset of several millivolts.
+     - Equal inverters buffer both nodes into a NOR latch, so both nodes
+       see the same load while precharged. 0.2 mV then decides correctly
+       at tt and ss_cold.
+   * - The kit's dlygate4sd3 cell stopped ngspice at ss and -40 C.
+     - Its long high-Vt PMOS falls in a model bin whose Dsub and Pclm are
+       negative at that corner (a BSIM fatal error).
+     - The non-overlap gap is made by a res_high_po and MIM RC, and the
+       short taps use clkdlybuf4s50 cells, which load at every corner.
+   * - Phases block needed the kit's special_nfet_01v8 models.
+     - The latch and flip-flop cells use that device, which the continuous
+       model files alone do not hold.
+     - Local corner decks include the special FET models as signoff's own
+       decks do.
+   * - The whole-converter bench ran the controller at twice the clock rate.
+     - The adc_bridge had an unknown band between its two thresholds, so
+       each clock edge reached Icarus as 0 to x and x to 1, two rising
+       edges in Verilog.
+     - One threshold at vdd/2 for every bridge into the controller.
+   * - Whole-converter transient ran at about 2 us of circuit time per
+       10 minutes.
+     - The time step was capped at the print step (1 ns), and the 19
+       falling-edge flip-flops of the first phases block doubled the
+       transistor count of the digital part.
+     - The word is registered on the falling edge inside the controller,
+       the phases block holds it in latches open only while their group is
+       blanked, and the bench sets a 10 ns step cap with looser Newton
+       tolerances; the codes need about 1 mV.
