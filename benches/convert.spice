@@ -13,7 +13,7 @@ Anorad convert bench: whole converter with the controller in d_cosim
 * fslow + 10 us * f (f = 0..8); frames 7 and 8 are the bit-8 calibration pair.
 .param tfast  = 250n
 .param tslow  = 625n
-.param ffast  = 4.95u
+.param ffast  = 5.2u
 .param tswap  = {ffast + 7*16*tfast + 11*tfast + 150n}
 .param fslow  = {ffast + 7*16*tfast + 12*tfast + 4*tslow}
 
@@ -149,16 +149,18 @@ aout     [code9_l code8_l code7_l code6_l code5_l code4_l code3_l code2_l code1_
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-* loose time-step control keeps a 130 us run near 20 minutes; the codes
-* need about 1 mV, which these settings hold
-option method=gear itl4=40 reltol=3e-3 trtol=10 chgtol=1e-13 vntol=1e-5
+* Loose time-step control keeps the 130 us run short; the codes need about
+* 1 mV. ngspice cuts trtol to 1 whenever XSPICE devices are present (the
+* controller's bridges), so xtrtol restores the usual value.
+option method=gear itl4=40 reltol=3e-3 trtol=7 chgtol=1e-13 vntol=1e-5
+set xtrtol=7
 save vdda_src#branch rdda code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc
 + s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 vdda
-tran 2n 128.6u 0 10n
+tran 2n 128.6u 0 20n
 
 * frame starts, fixed by the clock and the reset release
-let tf0 = 4.95e-6
-let ts0 = 4.95e-6 + 7*16*250e-9 + 12*250e-9 + 4*625e-9
+let tf0 = 5.2e-6
+let ts0 = 5.2e-6 + 7*16*250e-9 + 12*250e-9 + 4*625e-9
 let vins = vector(7)
 let vins[0] = -0.59
 let vins[1] = -0.35

@@ -163,6 +163,7 @@ while run < 6
   alterparam config = $&cf
   alterparam fastbit = $&fb
   reset
+  save xdut.outp xdut.outn
   tran 0.05n 10.8u 0 1n
   linearize
   let vd = v(xdut.outp) - v(xdut.outn)
@@ -213,6 +214,7 @@ while run < 6
     let k = k + 1
   end
   setplot const
+  destroy all
   let run = run + 1
 end
 .endc

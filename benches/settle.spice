@@ -8,9 +8,10 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 * ----------------------------------------------------------------------------
 * Frame
 * ----------------------------------------------------------------------------
-* Four-cycle frames: reset, A samples the input while B holds zero, A
-* transfers while B samples, B forms the residue while A samples. The word
-* changes on the falling edge before each cycle, as the controller's does.
+* Four-cycle frames: A holds the last residue while B resets, A samples the
+* input while B holds zero, A transfers while B samples, B forms the residue
+* while A samples. The amplifier is never left open loop. The word changes
+* on the falling edge before each cycle, as the controller's does.
 .param tcyc    = 250n
 .param fastbit = 1
 .param frame   = {4*tcyc}
@@ -59,35 +60,35 @@ vbit src 0 pwl(0 0
 rbit src out 1k
 .ends word_bit
 
-* set A: top and C3 short while sampling (cycles 0, 1, 3), reset in 0
-xw0a  w0a  word_bit vdd_level={vdd} first=0 last=1 cycle={tcyc}
-xw0b  w0b  word_bit vdd_level={vdd} first=3 last=3 cycle={tcyc}
-rw0a  w0a  w0 1
-rw0b  w0b  w0 1
-xw1   w1   word_bit vdd_level={vdd} first=0 last=0 cycle={tcyc}
-xw2   w2   word_bit vdd_level={vdd} first=2 last=2 cycle={tcyc}
-xw3   w3   word_bit vdd_level={vdd} first=2 last=3 cycle={tcyc}
-xw4   w4   word_bit vdd_level={vdd} first=2 last=3 cycle={tcyc}
-xw5   w5   word_bit vdd_level={vdd} first=2 last=2 cycle={tcyc}
+* two windows, the second after the first
+.subckt word_bit2 out vdd_level=1.8 first=0 last=0 second=2 until=2 cycle=250n
+vbit src 0 pwl(0 0
++ {first*cycle + 0.5n} 0 {first*cycle + 1n} {vdd_level}
++ {(last + 1)*cycle - 1n} {vdd_level} {(last + 1)*cycle - 0.5n} 0
++ {second*cycle + 0.5n} 0 {second*cycle + 1n} {vdd_level}
++ {(until + 1)*cycle - 1n} {vdd_level} {(until + 1)*cycle - 0.5n} 0
++ {4*cycle} 0) td={3.5*cycle} r=0
+rbit src out 1k
+.ends word_bit2
+
+* set A: holds its last sample in 0, samples the input in 1, transfers in 2,
+* samples the residue in 3
+xw0    w0    word_bit2 vdd_level={vdd} first=1 last=1 second=3 until=3 cycle={tcyc}
+rw1   w1   vssa 1k
+xw2    w2    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=2 cycle={tcyc}
+xw3    w3    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=3 cycle={tcyc}
+xw4    w4    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=3 cycle={tcyc}
+xw5    w5    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=2 cycle={tcyc}
 rw6   w6   vssa 1k
 xw7   w7   word_bit vdd_level={vdd} first=1 last=1 cycle={tcyc}
 rw8   w8   vssa 1k
-* set B: reset in 0, hold in 1, sample in 2, residue in 3
-xw9a  w9a  word_bit vdd_level={vdd} first=0 last=0 cycle={tcyc}
-xw9b  w9b  word_bit vdd_level={vdd} first=2 last=2 cycle={tcyc}
-rw9a  w9a  w9 1
-rw9b  w9b  w9 1
+* set B: reset in 0, holds zero charge in 1, samples in 2, residue in 3
+xw9    w9    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=2 cycle={tcyc}
 xw10  w10  word_bit vdd_level={vdd} first=0 last=0 cycle={tcyc}
-xw11a w11a word_bit vdd_level={vdd} first=1 last=1 cycle={tcyc}
-xw11b w11b word_bit vdd_level={vdd} first=3 last=3 cycle={tcyc}
-rw11a w11a w11 1
-rw11b w11b w11 1
+xw11   w11   word_bit2 vdd_level={vdd} first=1 last=1 second=3 until=3 cycle={tcyc}
 xw12  w12  word_bit vdd_level={vdd} first=1 last=2 cycle={tcyc}
 xw13  w13  word_bit vdd_level={vdd} first=1 last=3 cycle={tcyc}
-xw14a w14a word_bit vdd_level={vdd} first=1 last=1 cycle={tcyc}
-xw14b w14b word_bit vdd_level={vdd} first=3 last=3 cycle={tcyc}
-rw14a w14a w14 1
-rw14b w14b w14 1
+xw14   w14   word_bit2 vdd_level={vdd} first=1 last=1 second=3 until=3 cycle={tcyc}
 xw15  w15  word_bit vdd_level={vdd} first=3 last=3 cycle={tcyc}
 rw16  w16  vssa 1k
 rw17  w17  vssa 1k
@@ -167,6 +168,7 @@ while run < 4
   alterparam tcyc = $&tc
   alterparam fastbit = $&fb
   reset
+  save xdut.xstage.outp xdut.xstage.outn
   let fr = 4*tc
   let start = fr*ceil(4e-6/fr)
   let stop = start + nf*fr + tc
@@ -204,6 +206,7 @@ while run < 4
     let k = k + 1
   end
   setplot const
+  destroy all
   let run = run + 1
 end
 .endc

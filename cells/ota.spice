@@ -63,6 +63,15 @@ xmcmp  topp  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2 
 xmcmn  topn  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=2.32    as=2.32    pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
+* Output load
+* ----------------------------------------------------------------------------
+
+* 0.3 pF per side keeps 55 degrees in the zero-charge hold, whose only load
+* is the feedback set; residue settling has margin to spare for it
+xclp   outp vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcln   outn vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
 

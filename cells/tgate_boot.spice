@@ -4,9 +4,7 @@
 
 .subckt tgate_boot a b on on_b vdda vssa w=1
 
-.param half  = {max(0.42, w/2)}
-.param units = {4*w}
-.param side  = {2*sqrt(units)}
+* Helper devices are half the switch width, so w must be 0.84 or more.
 
 * ----------------------------------------------------------------------------
 * Switch
@@ -28,7 +26,7 @@ xpmos     a    on_b  b    vdda sky130_fd_pr__pfet_01v8 w={w} l=0.15
 * One square MIM of 4 unit areas per um of w (16 units, 147 fF nominal at
 * w = 4). That is about 8 times the 18 fF on ct and g, so the held Vgs stays
 * above 0.82 vdda over 0.45 to 1.15 V.
-xcboot    ct   cb    sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+xcboot    ct   cb    sky130_fd_pr__cap_mim_m3_1 w={4*sqrt(w)} l={4*sqrt(w)}
 
 * PMOS wells on ct and local wiring
 cw_ct     ct   vssa  4f
@@ -44,8 +42,8 @@ xcharge   vdda g     ct   ct   sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +         ad=0.29        as=0.29        pd=2.58            ps=2.58
 
 * bottom plate reset, half width for a sub-ns discharge of cb
-xbottom   cb   on_b  vssa vssa sky130_fd_pr__nfet_01v8 w={half} l=0.15
-+         ad={0.29*half} as={0.29*half} pd={2*(half+0.29)} ps={2*(half+0.29)}
+xbottom   cb   on_b  vssa vssa sky130_fd_pr__nfet_01v8 w={w/2} l=0.15
++         ad={0.145*w}    as={0.145*w}    pd={w+0.58}        ps={w+0.58}
 
 * ----------------------------------------------------------------------------
 * Boost path, on state
@@ -53,12 +51,12 @@ xbottom   cb   on_b  vssa vssa sky130_fd_pr__nfet_01v8 w={half} l=0.15
 
 * ct to g, half width to charge the gate within 0.5 ns. Its own gate pgate
 * is held at cb, so its Vgs is -vdda. Body on ct in its own well.
-xboost    g    pgate ct   ct   sky130_fd_pr__pfet_01v8 w={half} l=0.15
-+         ad={0.29*half} as={0.29*half} pd={2*(half+0.29)} ps={2*(half+0.29)}
+xboost    g    pgate ct   ct   sky130_fd_pr__pfet_01v8 w={w/2} l=0.15
++         ad={0.145*w}    as={0.145*w}    pd={w+0.58}        ps={w+0.58}
 
 * cb follows a, half width to lift the capacitor with the gate
-xtrack    cb   g     a    vssa sky130_fd_pr__nfet_01v8 w={half} l=0.15
-+         ad={0.29*half} as={0.29*half} pd={2*(half+0.29)} ps={2*(half+0.29)}
+xtrack    cb   g     a    vssa sky130_fd_pr__nfet_01v8 w={w/2} l=0.15
++         ad={0.145*w}    as={0.145*w}    pd={w+0.58}        ps={w+0.58}
 
 * pgate is pulled to cb by xkick before g rises, then held there by xfollow
 * because xkick alone would leave it a threshold below V(a). Minimum size.
@@ -77,9 +75,9 @@ xrelease  pgate on   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * Cascode gate at vdda keeps both devices within vdda while g is boosted.
 * Half width turns the switch off in under 0.2 ns.
-xcascode  g    vdda  mid  vssa sky130_fd_pr__nfet_01v8 w={half} l=0.15
-+         ad={0.29*half} as={0.29*half} pd={2*(half+0.29)} ps={2*(half+0.29)}
-xpulldown mid  on_b  vssa vssa sky130_fd_pr__nfet_01v8 w={half} l=0.15
-+         ad={0.29*half} as={0.29*half} pd={2*(half+0.29)} ps={2*(half+0.29)}
+xcascode  g    vdda  mid  vssa sky130_fd_pr__nfet_01v8 w={w/2} l=0.15
++         ad={0.145*w}    as={0.145*w}    pd={w+0.58}        ps={w+0.58}
+xpulldown mid  on_b  vssa vssa sky130_fd_pr__nfet_01v8 w={w/2} l=0.15
++         ad={0.145*w}    as={0.145*w}    pd={w+0.58}        ps={w+0.58}
 
 .ends tgate_boot

@@ -50,10 +50,12 @@ module anorad_ctrl (
         logic [18:0] w;
         logic [3:0]  last_bit;
         logic [3:0]  apply;
+        logic [3:0]  last_amp;
 
         w        = '0;
         last_bit = frame.fast_mode ? 4'd9 : 4'd12;
         apply    = frame.bit_index[0] ? 4'd2 : 4'd1;
+        last_amp = frame.calibrate ? 4'd14 : last_bit;
         w[FAST_MODE] = frame.fast_mode;
 
         if (n == 4'd0) begin
@@ -64,7 +66,7 @@ module anorad_ctrl (
         end else if (n == 4'd1 && !(frame.calibrate && apply == 4'd1)) begin
             w[A_FB] = 1'b1; w[A_O1] = 1'b1; w[A_O2] = 1'b1; w[A_O3] = 1'b1;
             w[B_TOP] = 1'b1; w[B_O1] = 1'b1; w[B_O2] = 1'b1;
-        end else if (frame.calibrate ? n <= 4'd14 : n <= last_bit) begin
+        end else if (n <= last_amp) begin
             if (n[0]) begin
                 w[A_FB] = 1'b1; w[A_O2] = 1'b1; w[A_O3] = 1'b1; w[A_AMP] = 1'b1;
                 w[B_TOP] = 1'b1; w[B_O1] = 1'b1; w[B_O2] = 1'b1;
@@ -76,12 +78,30 @@ module anorad_ctrl (
                 w[FORCE_EN]  = 1'b1;
                 w[FORCE_VAL] = frame.forced;
             end
-        end else begin
-            w[A_TOP] = 1'b1; w[A_RST] = 1'b1;
+        end else if (n == last_amp + 4'd1) begin
+            // the set that took the last residue holds it while the other resets,
+            // so the amplifier never runs open loop
+            if (last_amp[0]) begin
+                w[B_FB] = 1'b1; w[B_O1] = 1'b1; w[B_O2] = 1'b1; w[B_O3] = 1'b1;
+                w[A_TOP] = 1'b1; w[A_RST] = 1'b1;
+            end else begin
+                w[A_FB] = 1'b1; w[A_O1] = 1'b1; w[A_O2] = 1'b1; w[A_O3] = 1'b1;
+                w[B_TOP] = 1'b1; w[B_RST] = 1'b1;
+            end
+        end else if (n == last_amp + 4'd2 && last_amp[0]) begin
+            w[A_FB] = 1'b1; w[A_O1] = 1'b1; w[A_O2] = 1'b1; w[A_O3] = 1'b1;
             w[B_TOP] = 1'b1; w[B_RST] = 1'b1;
+        end else begin
+            // B holds zero charge for the next frame's first cycle
+            w[A_TOP] = 1'b1; w[A_RST] = 1'b1;
+            w[B_FB] = 1'b1; w[B_O1] = 1'b1; w[B_O2] = 1'b1; w[B_O3] = 1'b1;
         end
         return w;
     endfunction
+
+    // both sets reset, used only while the reset pin is asserted
+    localparam logic [18:0] RESET_WORD = (19'd1 << A_TOP) | (19'd1 << A_RST)
+                                       | (19'd1 << B_TOP) | (19'd1 << B_RST);
 
     // pairs averaged for each calibrated bit; the top bits carry the most noise
     function automatic logic [7:0] pairs_for(input logic [3:0] bit_index);
@@ -190,15 +210,15 @@ module anorad_ctrl (
     logic [18:0] next_word;
 
     always_ff @(negedge clk or posedge reset)
-        if (reset) word <= cycle_word(4'd15, '0);
+        if (reset) word <= RESET_WORD;
         else       word <= next_word;
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
-            count         <= 4'd14;
+            count         <= 4'd13;
             current       <= '0;
             upcoming      <= '0;
-            next_word     <= cycle_word(4'd15, '0);
+            next_word     <= RESET_WORD;
             code          <= 10'd0;
             eoc           <= 1'b0;
             cal_seen      <= 1'b0;
