@@ -29,7 +29,7 @@ Anorad convert bench: whole converter with the controller in d_cosim
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
-vdda     vdda_src 0 pwl(0 0 1u {vdd})
+vsupply  vdda_src 0 pwl(0 0 1u {vdd})
 rdda     vdda_src vdda 0.5
 vssa     vssa 0 0
 vrefp    vrefp_src 0 1.1
@@ -101,8 +101,8 @@ xdut     vinp vinn vrefp vrefn clk
 * ----------------------------------------------------------------------------
 * Controller in Icarus through d_cosim
 * ----------------------------------------------------------------------------
-* one threshold, because an unknown band reads as two edges in Verilog
-.model to_logic   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+* a band between the thresholds keeps slow or quiet levels from toggling
+.model to_logic   adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=0.1n fall_delay=0.1n
 .model to_analog  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n input_load=1e-15
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/anorad_cosim.vvp"]
 
@@ -154,7 +154,7 @@ set num_threads=1
 * controller's bridges), so xtrtol restores the usual value.
 option method=gear itl4=40 reltol=3e-3 trtol=7 chgtol=1e-13 vntol=1e-5
 set xtrtol=7
-save vdda_src#branch rdda code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc
+save vsupply#branch code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc
 + s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 vdda
 tran 2n 128.6u 0 20n
 
@@ -218,7 +218,7 @@ if measured = 14
 end
 
 * supply current over one whole 10-bit frame
-meas tran idda_avg avg i(vdda_src) from=$&ts0+10e-6 to=$&ts0+20e-6
+meas tran idda_avg avg i(vsupply) from=$&ts0+10e-6 to=$&ts0+20e-6
 if length(idda_avg) = 1
   let idda_ua = -idda_avg*1e6
   echo "idda_ua = $&idda_ua"
@@ -243,8 +243,10 @@ while pair < 2
   let pair = pair + 1
 end
 let cal_w8 = sums[0] - sums[1]
-echo "cal_s0 = $&sums[0]"
-echo "cal_s1 = $&sums[1]"
+let cal_s0 = sums[0]
+let cal_s1 = sums[1]
+echo "cal_s0 = $&cal_s0"
+echo "cal_s1 = $&cal_s1"
 echo "cal_w8_raw = $&cal_w8"
 echo "w8_nominal = 12.1875"
 .endc

@@ -42,3 +42,28 @@ they were met.
        the phases block holds it in latches open only while their group is
        blanked, and the bench sets a 10 ns step cap with looser Newton
        tolerances; the codes need about 1 mV.
+   * - Both capacitor sets were reset together at the end of each frame,
+       and the next hold and transfer came out railed.
+     - The OTA ran open loop for the reset cycles, its outputs and CMFB
+       wound up and did not recover within a cycle.
+     - One set holds its last sample while the other resets, so the OTA
+       is always in feedback (design notes, section 1).
+   * - Phase margin in the zero-charge hold was 41 degrees at tt.
+     - The hold's only load is the feedback set, so the crossover is high
+       against the folding poles.
+     - 0.3 pF MIM on each OTA output; the loop bench then reads 56 degrees
+       in hold at tt, 10-bit bias.
+   * - The settle bench drove word bits half way between the rails.
+     - Two pulse sources per bit were joined through resistors, a divider
+       rather than an OR.
+     - One source per bit with two windows.
+   * - The bootstrapped switch failed to load under the sign-off tool.
+     - Its .param lines inside the subcircuit are read as formal
+       parameters in the HSPICE compatibility mode that signoff selects.
+     - Sizes are written as expressions of w in each device line.
+   * - Whole-converter runs took about 60 minutes at tt.
+     - ngspice cuts trtol to 1 when XSPICE devices are present, so the
+       controller's bridges made every time step seven times tighter.
+     - set xtrtol=7 in the convert bench; the run takes about 20 minutes at
+       tt, 17 at ss_hot.
+
