@@ -12,13 +12,13 @@ Anorad offset bench: decision-level error of the stage, untrimmed
 * Four segments give the residue of each set at a near-zero held input with
 * D forced to 0 and to 1: both sets reset, X samples the output while the
 * other set holds zero charge, X amplifies. Then set A holds a 0.3 V input
-* and amplifies with D = 1 while vrefp ramps, so the output sweeps +-10 mV
+* and amplifies with D = 1 while vrefp ramps, so the output sweeps +-10 mV in 1 us
 * past the comparator, strobed every 20 ns.
-.param tseg  = 0.8u
-.param t0    = 2u
+.param tseg  = 0.6u
+.param t0    = 2.2u
 .param t1    = {t0 + 4*tseg}
 .param tramp = {t1 + 0.6u}
-.param tstop = {tramp + 2u}
+.param tstop = {tramp + 1u}
 .param early = 0
 .param late  = 2n
 .param gap   = 12n
@@ -46,15 +46,15 @@ xbias    vrefp vrefn vcm vcmi ibp ibn fast vdda vssa bias
 * ----------------------------------------------------------------------------
 * Phase pins
 * ----------------------------------------------------------------------------
-* One pwl per pin. Segment k starts at t0 + k*tseg: reset for 200 ns,
-* sampling to 500 ns, amplifying to the end. Top plates open first, bottom
+* One pwl per pin. Segment k starts at t0 + k*tseg: reset for 150 ns,
+* sampling to 350 ns, amplifying to the end. Top plates open first, bottom
 * plates 2 ns later, and new connections close after a 12 ns gap.
 .param s0 = {t0}
 .param s1 = {t0 + tseg}
 .param s2 = {t0 + 2*tseg}
 .param s3 = {t0 + 3*tseg}
-.param r  = 200n
-.param a  = 500n
+.param r  = 150n
+.param a  = 350n
 
 * One source per pin: on intervals of each segment, generated from the
 * roles above (sample, hold, amplify) and kept as plain pwl lines
@@ -269,7 +269,7 @@ vforcev  forcev_src 0 pwl(0 0 {s1} 0 {s1 + 1n} {on} {s2} {on} {s2 + 1n} 0 {s3} 0
 rforcev  forcev_src force_val 1k
 vdlat    dlat_src 0 {on}
 rdlat    dlat_src dlat 1k
-* strobe every 20 ns during the ramp, high for 10 ns
+* strobe every 20 ns during the ramp, high for 10 ns (0.4 mV a strobe)
 vstrobe  strobe_src 0 pulse(0 {on} {tramp} 0.2n 0.2n 10n 20n)
 rstrobe  strobe_src strobe 100
 * CMFB phases at 1.6 MHz
@@ -288,17 +288,17 @@ xdut     vinp vinn vrefp vrefn vcm vcmi ibp ibn
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear
 save xdut.outp xdut.outn xdut.q
-tran 0.5n 7.85u 0 5n
+tran 0.5n 6.25u 0 5n
 let vd = v(xdut.outp) - v(xdut.outn)
 let half = 0.5*maximum(v(xdut.q))
 
 * held value at the end of sampling and residue at the end of each segment
 let seg = 0
 while seg < 4
-  let th = 2e-6 + seg*0.8e-6 + 500e-9 - 2e-9
-  let te = 2e-6 + (seg + 1)*0.8e-6 - 6e-9
+  let th = 2.2e-6 + seg*0.6e-6 + 350e-9 - 2e-9
+  let te = 2.2e-6 + (seg + 1)*0.6e-6 - 6e-9
   meas tran held find vd at=$&th
   meas tran resid find vd at=$&te
   echo "offset_segment $&seg held $&held residue $&resid"
@@ -306,7 +306,7 @@ while seg < 4
 end
 
 * first strobe after which the decision falls, and the output before it
-let tramp = 2e-6 + 4*0.8e-6 + 0.6e-6
+let tramp = 2.2e-6 + 4*0.6e-6 + 0.6e-6
 meas tran tflip when v(xdut.q)=$&half fall=1 td=$&tramp
 let k = floor((tflip - tramp)/20e-9)
 let tk = tramp + k*20e-9 - 0.5e-9
