@@ -66,4 +66,36 @@ they were met.
        controller's bridges made every time step seven times tighter.
      - set xtrtol=7 in the convert bench; the run takes about 20 minutes at
        tt, 17 at ss_hot.
+   * - Whole-converter codes at tt were off by up to about 100 LSB in
+       10-bit mode, while fast mode stayed within 3 LSB (convert bench,
+       first whole run).
+     - Not yet isolated. Saved residues follow the ideal chain until one
+       cycle applies the wrong DAC polarity for a large residue, or a
+       frame transfers zero because its input sample was lost, and the
+       same frame passes in another run. The comparator alone decides
+       every polarity of the same sequence correctly, which points at the
+       latch chain between the comparator and the DAC select (the decision
+       latch is open only in the late blanking window) or at the word
+       latches of the phases block.
+     - Open, listed in signoff/pending with the measured figures.
+   * - Comparator offset sigma near 5 mV at ss_cold, against 2 mV in the
+       budget (offset bench samples).
+     - The regeneration pair is 2/0.15 um, whose mismatch is referred to
+       the input through only the input pair's gain.
+     - Open: larger regeneration devices or a preamplifier.
+   * - Residue settling error of 2.2 % at 250 ns in 10-bit mode at ss_hot,
+       against 0.05 % (settle bench, sign-off run).
+     - The error is a bump of about 12 mV inside the measured window, not
+       a slow tail: the CMFB output phase starts at the falling clock edge,
+       inside the window, and its charge kick reaches the differential
+       output.
+     - Open: move the CMFB refresh away from the settling window, or match
+       the refresh charge so that it stays common mode.
+   * - A residue of 19 mV took the wrong DAC polarity at ss_hot (settle
+       bench, fast mode).
+     - The late switch group opens about 1.5 ns after the strobe, and the
+       output step it causes can reach the comparator before it has
+       regenerated.
+     - Open: strobe earlier or hold the late group until the decision is
+       latched.
 

@@ -153,21 +153,6 @@ proc loop::report {text} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    } else {
-        puts stderr "usage: loop_post.tcl RUN.LOG"
-        exit 2
-    }
-    if {[catch {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        puts [loop::report $text]
-    } message]} {
-        puts stderr "loop_post: $message"
-        exit 1
-    }
+    source [file join [file dirname [info script]] bench_log.tcl]
+    bench_log_main loop_post loop::report
 }

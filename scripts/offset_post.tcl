@@ -61,21 +61,6 @@ proc offset::report {text} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    } else {
-        puts stderr "usage: offset_post.tcl RUN.LOG"
-        exit 2
-    }
-    if {[catch {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        puts [offset::report $text]
-    } message]} {
-        puts stderr "offset_post: $message"
-        exit 1
-    }
+    source [file join [file dirname [info script]] bench_log.tcl]
+    bench_log_main offset_post offset::report
 }

@@ -123,21 +123,6 @@ proc settle::report {text} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    } else {
-        puts stderr "usage: settle_post.tcl RUN.LOG"
-        exit 2
-    }
-    if {[catch {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        puts [settle::report $text]
-    } message]} {
-        puts stderr "settle_post: $message"
-        exit 1
-    }
+    source [file join [file dirname [info script]] bench_log.tcl]
+    bench_log_main settle_post settle::report
 }

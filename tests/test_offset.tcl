@@ -35,3 +35,6 @@ check_near offset_negative {set negative} -13.7 0.051
 check_error offset_missing_threshold {offset::report [join [lrange [split [offset_log 0 0 0 0] \n] 0 3] \n]}
 check_error offset_missing_segment {offset::report [join [lrange [split [offset_log 0 0 0 0] \n] 1 4] \n]}
 check_error offset_garbled {offset::parse "offset_segment 1 held x residue 0.1"}
+
+# the command line fails on a missing log, as a sign-off run must
+check_error offset_missing_log {exec tclsh [file join $::root scripts offset_post.tcl] [file join $::root tests cases no_such.log]}

@@ -71,3 +71,7 @@ set partial [join [lrange [split $log \n] 0 10] \n]
 check_error settle_missing_line {settle::report $partial}
 check_error settle_garbled_line {settle::parse "settle_raw run 0 frame x cycle 2 end 1"}
 check_error settle_empty_log {settle::report ""}
+
+# a log from a case file gives the figures; a garbled one fails
+set case_log [file join $::root tests cases settle_garbled.log]
+check_error settle_garbled_file {exec tclsh [file join $::root scripts settle_post.tcl] $case_log}

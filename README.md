@@ -8,8 +8,8 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
                                             +--> set B --+--> OTA --+--> comparator --D--+
                                                                     |  (residue back to  |
                                                                     |   the sampling set)|
- vrefp,vrefn --[divider]--> vcm 0.8 V (CMFB target)                                      |
- bias: beta multiplier, start-up, fast doubling, vcmi 0.4 V --> OTA, top plates           |
+ vrefp,vrefn --[dividers]--> vcm 0.8 V (CMFB target), vcmi 0.4 V (top plates)            |
+ bias: beta multiplier, start-up, fast-mode doubling --> OTA                              |
  clk --> phases: latched word, early and late edges, strobe, CMFB clocks --> switches     |
  controller (SystemVerilog): frame, calibration, weight sum --> word; D <-----------------+
                                                       --> code[9:0], eoc
@@ -17,30 +17,26 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
 
 ## Results
 
-The table gives the first-cut figures on the schematic (junction areas and estimated wire loads, no layout). Each figure names the run that made it; the rows not yet met or not yet measured stand in `signoff/pending`.
+This is a first cut on the schematic (junction areas and estimated wire loads, no layout). The table gives each row of the specification with the figure of the whole sign-off run `signoff run signoff/anorad.toml` made on a clean clone (build/signoff/anorad/report.json), except where another run is named. Every row that is not met, and every part not built yet, stands in `signoff/pending`.
 
 | Row | Limit | Figure | Level | Run |
 |---|---|---|---|---|
-| convert_typical (DC code error, tt) | ≤ 3 LSB | RESULT_CONVERT_TT | schematic | RUN_CONVERT |
-| supply_current (tt, 10-bit) | ≤ 130 uA | RESULT_IDDA | schematic | RUN_CONVERT |
-| settle_10b / settle_fast (ss_cold) | ≤ 0.05 % / ≤ 0.2 % | RESULT_SETTLE | schematic | RUN_SETTLE |
-| swing_fast (ss_cold) | ≥ 0.62 V | RESULT_SWING | schematic | RUN_SETTLE |
-| decision_error (ss_cold, one sample) | ±12 mV | RESULT_OFFSET | schematic | RUN_OFFSET |
-| pm_10b / pm_fast / cm_stability (tt) | ≥ 55 / 55 / 45 deg | RESULT_LOOP | schematic | RUN_LOOP |
-| startup_time / startup_current (tt) | ≤ 10 us / ≥ 1 uA | 1.15 us / 5.01 uA | schematic | `signoff sim signoff/anorad.toml startup --corner tt` |
+RESULTS_TABLE
 
-The whole sign-off, with every bench at every corner of the specification, is `make signoff`; its last line is the verdict, and only SIGNOFF PASS is signed off.
+The whole sign-off with its benches at every corner of the specification is `make signoff`; its last line is the verdict, and only SIGNOFF PASS is signed off. The first cut ends SIGNOFF OPEN. CI_TIME
 
 ## Use
 
 ```
-make convert      # the whole converter at typical: 7 DC inputs per mode, supply current, one calibration pair
-make test         # the project's own tests; ends with 'N passed, N failed'
+make convert      # main job: the whole converter at typical, 7 DC inputs per mode, supply current, one calibration pair
+make test         # the project's own tests; the runner ends with 'N passed, N failed'
 ```
 
-`make settle`, `make offset`, `make loop`, `make startup` and `make switch` run one bench at one corner (`CORNER=ss_cold`, and so on). `make signoff` runs `signoff run signoff/anorad.toml`.
+`make settle`, `make offset`, `make loop`, `make startup` and `make switch` run one bench at one corner (`CORNER=ss_cold`, and so on). `make signoff` runs the whole sign-off. `make weights` and `make capset` regenerate the two generated sources.
 
 ## Tools
+
+The project needs these tools, which CI expects on the machine (the EDA tools are the machine's own installation; Tcl and make come from Debian).
 
 | Tool | Use |
 |---|---|
@@ -50,15 +46,15 @@ make test         # the project's own tests; ends with 'N passed, N failed'
 | Tcl 8.6 | generators, bench post-processing and the test runner |
 | sky130A | device models and sky130_fd_sc_hd standard cells under `$PDK_ROOT` |
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit per block: ota, capset, tgate, tgate_boot, comparator, bias, phases, stage, anorad |
 | rtl | controller and its generated weight table |
-| model | real-number model of the stage (controller tests) |
-| benches | one ngspice deck per bench; blocks/ holds unit benches of single blocks |
+| model | real-number model of the stage and phases, used by the controller tests |
+| benches | one ngspice deck per bench; blocks/ holds unit benches used while sizing single blocks |
 | scripts | generators and the Tcl post-processing of the benches |
 | tests | test runner and its cases |
 | signoff | configuration, locked limits and the pending list |
-| doc | design review, failures |
+| doc | design notes, design review, failures |
