@@ -156,7 +156,7 @@ option method=gear itl4=40 reltol=3e-3 trtol=7 chgtol=1e-13 vntol=1e-5
 set xtrtol=7
 save vsupply#branch code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 eoc
 + s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 vdda
-tran 2n 128.6u 0 20n
+tran 2n 129u 0 20n
 
 * frame starts, fixed by the clock and the reset release
 let tf0 = 5.2e-6

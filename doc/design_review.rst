@@ -46,15 +46,17 @@ the first cut (schematic level, typical corner first).
      - An NMOS input pair at 0.8 V leaves 0.1 V across its tail at ss_cold.
      - serious
      - Low-Vt PMOS input pair at vcmi = 0.4 V.
-     - Loop and settle benches at ss_cold; the tail and cascode margins
-       are printed by the OTA unit benches, not yet by the loop bench.
+     - The OTA unit benches check the tail and cascode margins at
+       ss_cold; the loop bench does not print them yet.
    * - R5
      - The settling budget was made at typical.
      - serious
      - Tail of 8 I_ref (40 uA at tt) sized for ss_cold with res and cap
        high; fast mode doubles I_ref in the bias.
      - settle rows at ss_cold and ss_hot, both polarities and a transfer
-       step.
+       step. Missed in the first sign-off run (2.2 % at ss_hot in 10-bit
+       mode), from a CMFB kick inside the window and wrong decisions, not
+       from slow settling.
    * - R6
      - The offset bench measured comparator offset minus the OTA offset,
        not comparator offset plus c/G.
@@ -62,13 +64,15 @@ the first cut (schematic level, typical corner first).
      - The bench takes the comparator threshold from the OTA output at the
        strobe and c from the next set's residue at zero held input.
      - offset bench, 30 samples at ss_cold; its arithmetic has known-answer
-       tests with offsets of both signs.
+       tests with offsets of both signs. First run: -20.9 mV worst, the
+       comparator's own offset dominating.
    * - R7
      - Phase margin was taken in the residue configuration only; transfer
        has about twice the crossover and hold the lightest load.
      - moderate
      - Each margin is the minimum over residue, transfer and hold.
-     - loop bench prints each configuration.
+     - loop bench prints each configuration. The hold is the worst at
+       every corner (6.4 deg at ss_cold), as the finding expected.
    * - R8
      - K and X0 were computed from a different weight table.
      - moderate
@@ -80,7 +84,8 @@ the first cut (schematic level, typical corner first).
      - moderate
      - Time from the end of each ramp; cascoded beta multiplier under
        10 %/V.
-     - startup bench: 2.6 %/V at tt.
+     - startup bench: 2.6 %/V at tt; start-up within 1.95 us at every
+       corner in the first sign-off run.
    * - R10
      - SNDR budget used ideal quantization noise.
      - moderate

@@ -21,9 +21,23 @@ This is a first cut on the schematic (junction areas and estimated wire loads, n
 
 | Row | Limit | Figure | Level | Run |
 |---|---|---|---|---|
-RESULTS_TABLE
+| settle_10b (ss_cold, ss_hot) | ≤ 0.05 % | 178 % / 2.2 % | schematic | sign-off run |
+| settle_fast (ss_cold, ss_hot) | ≤ 0.2 % | 199 % / 198 % | schematic | sign-off run |
+| swing_fast (ss_cold, ss_hot) | ≥ 0.62 V | 0.002 V / 0.19 V | schematic | sign-off run |
+| decision_error (ss_cold, 30 samples) | ±12 mV | -20.9 mV worst of 27; 3 samples outside the sweep | schematic | sign-off run |
+| pm_10b (worst of residue, transfer, hold) | ≥ 55 deg | 6.4 deg (ss_cold); 56.4 at tt | schematic | sign-off run |
+| pm_fast | ≥ 55 deg | 1.4 deg (ss_hot); 33.1 at tt | schematic | sign-off run |
+| cm_stability | ≥ 45 deg | 88.7 deg worst (ss_cold) | schematic | sign-off run |
+| supply_current (tt, 10-bit) | ≤ 130 uA | 87.7 uA | schematic | convert bench at tt, SUPPLY_RUN |
+| convert_typical (tt) | ≤ 3 LSB | 144 LSB | schematic | convert bench at tt in the sign-off run (voided there by a late readout, see below) |
+| convert_corners | ≤ 4 LSB | 304 LSB (ss_hot), 391 LSB (ss_cold), ff_cold past the bench limit | schematic | same |
+| startup_time / startup_current | ≤ 10 us / ≥ 1 uA | 1.95 us (ff_cold) / 3.50 uA (ss_cold) | schematic | sign-off run |
+| dnl, sndr, model_agreement | see the specification | model not built | | |
+| logic and flow rows | see the specification | controller bench and flow not built | | |
 
-The whole sign-off with its benches at every corner of the specification is `make signoff`; its last line is the verdict, and only SIGNOFF PASS is signed off. The first cut ends SIGNOFF OPEN. CI_TIME
+The whole sign-off with its benches at every corner of the specification is `make signoff`; its last line is the verdict, and only SIGNOFF PASS is signed off. The first cut is not yet a working converter: DC codes are off by up to hundreds of LSB, because single cycles take a wrong DAC polarity or lose their input sample, and the zero-charge hold has little phase margin at the slow corner. The design failures note gives what is known of each cause.
+
+The sign-off run named above is `signoff run signoff/anorad.toml` on a clean clone of commit 6cbcde8 (the whole of `.ci/run`, 3,997 s on 8 cores). In that run the convert bench read its last calibration sum 0.2 us after the end of its transient, and signoff voided every convert figure for that failed measure; the convert figures in the table are the ones that bench printed. The bench now runs to 129 us.
 
 ## Use
 
