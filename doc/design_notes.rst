@@ -83,6 +83,5 @@ The table lists the bits.
 
 The top-plate group opens at the rising clock edge and the comparator strobes
 about 1 ns later. Every other group opens about 2 ns after the edge, and the
-new groups close once the non-overlap gap (about 10 ns at tt, 15 ns at
-ss_cold) has passed. The decision latch is open during the late blanking
+new groups close once the non-overlap gap, set by a poly RC, has passed. The decision latch is open during the late blanking
 window only, so the DAC never switches while the comparator evaluates.

@@ -52,7 +52,8 @@ they were met.
      - The hold's only load is the feedback set, so the crossover is high
        against the folding poles.
      - 0.3 pF MIM on each OTA output; the loop bench then reads 56 degrees
-       in hold at tt, 10-bit bias.
+       in hold at tt, 10-bit bias, in the first sign-off run. The slow
+       corners are still far short (pm rows in signoff/pending).
    * - The settle bench drove word bits half way between the rails.
      - Two pulse sources per bit were joined through resistors, a divider
        rather than an OR.
@@ -64,11 +65,11 @@ they were met.
    * - Whole-converter runs took about 60 minutes at tt.
      - ngspice cuts trtol to 1 when XSPICE devices are present, so the
        controller's bridges made every time step seven times tighter.
-     - set xtrtol=7 in the convert bench; the run takes about 20 minutes at
-       tt, 17 at ss_hot.
+     - set xtrtol=7 in the convert bench; in the first sign-off run it took
+       about 34 minutes at tt.
    * - Whole-converter codes at tt were off by up to about 100 LSB in
        10-bit mode, while fast mode stayed within 3 LSB (convert bench,
-       first whole run).
+       first sign-off run).
      - Not yet isolated. Saved residues follow the ideal chain until one
        cycle applies the wrong DAC polarity for a large residue, or a
        frame transfers zero because its input sample was lost, and the
