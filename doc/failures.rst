@@ -11,7 +11,8 @@ they were met.
    * - Failure
      - Cause
      - Fix
-   * - Comparator decided the wrong way for inputs of 1 to 5 mV at tt.
+   * - Comparator decided the wrong way for inputs of 1 to 5 mV at tt (a
+       unit deck of the comparator alone).
      - The SR latch loaded the two regeneration nodes differently in each
        state (a NAND input whose source sat at ground versus one near its
        threshold), a memory offset of several millivolts.
@@ -34,7 +35,7 @@ they were met.
        edges in Verilog.
      - One threshold at vdd/2 for every bridge into the controller.
    * - Whole-converter transient ran at about 2 us of circuit time per
-       10 minutes.
+       10 minutes (first local runs at tt).
      - The time step was capped at the print step (1 ns), and the 19
        falling-edge flip-flops of the first phases block doubled the
        transistor count of the digital part.
@@ -48,7 +49,8 @@ they were met.
        wound up and did not recover within a cycle.
      - One set holds its last sample while the other resets, so the OTA
        is always in feedback (design notes, section 1).
-   * - Phase margin in the zero-charge hold was 41 degrees at tt.
+   * - Phase margin in the zero-charge hold was 41 degrees at tt (loop
+       bench, local run).
      - The hold's only load is the feedback set, so the crossover is high
        against the folding poles.
      - 0.3 pF MIM on each OTA output; the loop bench then reads 56 degrees
@@ -62,7 +64,7 @@ they were met.
      - Its .param lines inside the subcircuit are read as formal
        parameters in the HSPICE compatibility mode that signoff selects.
      - Sizes are written as expressions of w in each device line.
-   * - Whole-converter runs took about 60 minutes at tt.
+   * - Whole-converter runs took about 60 minutes at tt (local runs).
      - ngspice cuts trtol to 1 when XSPICE devices are present, so the
        controller's bridges made every time step seven times tighter.
      - set xtrtol=7 in the convert bench; in the first sign-off run it took
