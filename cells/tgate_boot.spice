@@ -65,7 +65,7 @@ xkick     pgate on   cb   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xfollow   pgate g    cb   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +         ad=0.12        as=0.12        pd=1.42            ps=1.42
 
-* pgate release at turn-off, wider than xfollow so it wins the brief overlap
+* pgate release at turn-off, wider than xfollow so it wins the short overlap
 xrelease  pgate on   vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +         ad=0.29        as=0.29        pd=2.58            ps=2.58
 
