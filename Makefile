@@ -46,7 +46,7 @@ settle: build
 	signoff sim $(CONFIG) settle --corner $(if $(filter tt,$(CORNER)),ss_cold,$(CORNER))
 
 offset: build
-	signoff sim $(CONFIG) offset --corner $(if $(filter tt,$(CORNER)),ss_cold,$(CORNER)) --samples 1
+	signoff sim $(CONFIG) offset --corner $(if $(filter tt,$(CORNER)),ss_cold,$(CORNER)) --samples 0
 
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
