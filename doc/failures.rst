@@ -69,18 +69,21 @@ they were met.
        controller's bridges made every time step seven times tighter.
      - set xtrtol=7 in the convert bench; in the first sign-off run it took
        about 34 minutes at tt.
-   * - Whole-converter codes at tt were off by up to about 100 LSB in
-       10-bit mode, while fast mode stayed within 3 LSB (convert bench,
-       first sign-off run).
-     - Not yet isolated. Saved residues follow the ideal chain until one
-       cycle applies the wrong DAC polarity for a large residue, or a
-       frame transfers zero because its input sample was lost, and the
-       same frame passes in another run. The comparator alone decides
-       every polarity of the same sequence correctly, which points at the
-       latch chain between the comparator and the DAC select (the decision
-       latch is open only in the late blanking window) or at the word
-       latches of the phases block.
-     - Open, listed in signoff/pending with the measured figures.
+   * - Whole-converter codes at tt were off by up to 144 LSB in 10-bit
+       mode (first sign-off run), with single cycles taking the wrong DAC
+       polarity and single frames transferring zero.
+     - A debug transient of the convert bench at tt that saved the
+       comparator output shows its SR latch changing state when the strobe
+       falls: as the low regeneration node precharges, the cross-coupled
+       NMOS shares the still-discharged pair drain onto the high node, that
+       node dips through the buffer's threshold, and the latch is set the
+       wrong way. The next decision then starts from a wrong state. The lost
+       samples come from the same cycles: the early word latch kept a_top
+       on in a transfer cycle.
+     - Open: gate both latch inputs with the strobe (NOR of each
+       regeneration node with the inverted strobe), so the latch only
+       listens while the comparator evaluates, and precharge the pair drains
+       harder; then rerun convert and settle.
    * - Comparator offset sigma near 5 mV at ss_cold, against 2 mV in the
        budget (offset bench samples).
      - The regeneration pair is 2/0.15 um, whose mismatch is referred to
