@@ -77,13 +77,15 @@ they were met.
        falls: as the low regeneration node precharges, the cross-coupled
        NMOS shares the still-discharged pair drain onto the high node, that
        node dips through the buffer's threshold, and the latch is set the
-       wrong way. The next decision then starts from a wrong state. The lost
-       samples come from the same cycles: the early word latch kept a_top
-       on in a transfer cycle.
+       wrong way, and the next decision can start from that wrong state.
+       The lost samples are a second symptom, not yet explained: in the
+       frame that transferred zero, the phases block kept a_top on through
+       the transfer cycle although the word had it off.
      - Open: gate both latch inputs with the strobe (NOR of each
        regeneration node with the inverted strobe), so the latch only
        listens while the comparator evaluates, and precharge the pair drains
-       harder; then rerun convert and settle.
+       harder; trace the early word latch in the same debug run; then rerun
+       convert and settle.
    * - Comparator offset sigma near 5 mV at ss_cold, against 2 mV in the
        budget (offset bench samples).
      - The regeneration pair is 2/0.15 um, whose mismatch is referred to
