@@ -28,8 +28,8 @@ This is a first cut on the schematic (junction areas and estimated wire loads, n
 | pm_10b (worst of residue, transfer, hold) | ≥ 55 deg | 6.4 deg (ss_cold); 56.4 at tt | schematic | sign-off run |
 | pm_fast | ≥ 55 deg | 1.4 deg (ss_hot); 33.1 at tt | schematic | sign-off run |
 | cm_stability | ≥ 45 deg | 88.7 deg worst (ss_cold) | schematic | sign-off run |
-| supply_current (tt, 10-bit) | ≤ 130 uA | 87.7 uA | schematic | convert bench at tt, SUPPLY_RUN |
-| convert_typical (tt) | ≤ 3 LSB | 144 LSB | schematic | convert bench at tt in the sign-off run (voided there by a late readout, see below) |
+| supply_current (tt, 10-bit) | ≤ 130 uA | 87.7 uA | schematic | `signoff sim signoff/anorad.toml convert --corner tt` at commit 28213cc |
+| convert_typical (tt) | ≤ 3 LSB | 144 LSB | schematic | same `signoff sim` run (the sign-off run printed the same figure) |
 | convert_corners | ≤ 4 LSB | 304 LSB (ss_hot), 391 LSB (ss_cold), ff_cold past the bench limit | schematic | same |
 | startup_time / startup_current | ≤ 10 us / ≥ 1 uA | 1.95 us (ff_cold) / 3.50 uA (ss_cold) | schematic | sign-off run |
 | dnl, sndr, model_agreement | see the specification | model not built | | |
@@ -37,7 +37,7 @@ This is a first cut on the schematic (junction areas and estimated wire loads, n
 
 The whole sign-off with its benches at every corner of the specification is `make signoff`; its last line is the verdict, and only SIGNOFF PASS is signed off. The first cut is not yet a working converter: DC codes are off by up to hundreds of LSB, because single cycles take a wrong DAC polarity or lose their input sample, and the zero-charge hold has little phase margin at the slow corner. The design failures note gives what is known of each cause.
 
-The sign-off run named above is `signoff run signoff/anorad.toml` on a clean clone of commit 6cbcde8 (the whole of `.ci/run`, 3,997 s on 8 cores). In that run the convert bench read its last calibration sum 0.2 us after the end of its transient, and signoff voided every convert figure for that failed measure; the convert figures in the table are the ones that bench printed. The bench now runs to 129 us.
+The sign-off run named above is `signoff run signoff/anorad.toml` on a clean clone of commit 6cbcde8 (the whole of `.ci/run`, 3,997 s on 8 cores). In that run the convert bench read its last calibration sum 0.2 us after the end of its transient, and signoff voided every convert figure for that failed measure; the convert figures in the table are the ones that bench printed. The bench now runs to 129 us, and its run alone at tt under `signoff sim` gives the same codes with the figures accepted. The same run measured the bit-8 calibration pair on transistors: S0 - S1 = 13.11 units against the nominal W(8) of 12.19, with S0 = 13.16 and S1 = 0.05.
 
 ## Use
 
