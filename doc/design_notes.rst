@@ -47,7 +47,7 @@ otherwise, and each change has the reason given beside it.
        calibration takes 608 frames, 6.1 ms at 1.6 MHz.
    * - Each OTA output carries a 0.3 pF MIM load.
      - The zero-charge hold, whose only load is the feedback set, had a
-       41 degree margin at tt without it.
+       41 degree margin at tt without it (loop bench, local schematic run).
 
 2 Control word
 --------------

@@ -39,9 +39,9 @@ the first cut (schematic level, typical corner first).
      - serious
      - Every switch whose node crosses that band is bootstrapped
        (tgate_boot); fixed low nodes use plain NMOS.
-     - Switch bench at ss_cold: 295 Ohm worst at w = 4 over 0.45 to
-       1.15 V; the plain gate reads 13.7 kOhm at 1.1 V, so it is used on
-       vrefn only.
+     - Switch bench at ss_cold (`signoff sim` of the switch bench,
+       schematic): 295 Ohm worst at w = 4 over 0.45 to 1.15 V; the plain
+       gate reads 13.7 kOhm at 1.1 V, so it is used on vrefn only.
    * - R4
      - An NMOS input pair at 0.8 V leaves 0.1 V across its tail at ss_cold.
      - serious
@@ -84,8 +84,8 @@ the first cut (schematic level, typical corner first).
      - moderate
      - Time from the end of each ramp; cascoded beta multiplier under
        10 %/V.
-     - startup bench: 2.6 %/V at tt; start-up within 1.95 us at every
-       corner in the first sign-off run.
+     - startup bench (schematic): 2.6 %/V at tt in a `signoff sim` run;
+       start-up within 1.95 us at every corner in the first sign-off run.
    * - R10
      - SNDR budget used ideal quantization noise.
      - moderate

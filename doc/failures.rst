@@ -106,4 +106,16 @@ they were met.
        regenerated.
      - Open: strobe earlier or hold the late group until the decision is
        latched.
+   * - The convert bench at ff_cold did not finish within its time limit
+       (first sign-off run).
+     - At ff and -40 C Newton needs about 20 iterations a time step once
+       the standard-cell phases block is in the circuit (local schematic
+       runs of the analog top and of the phases block alone); the exact
+       device is not isolated.
+     - Open: find the cell that converges badly at ff_cold, then size the
+       bench limit from a measured run.
+   * - Three of 30 offset samples gave no value (first sign-off run).
+     - The bench sweeps the comparator over only +-10 mV, and those
+       samples' thresholds lie outside it.
+     - Open: widen the sweep together with the comparator fix.
 

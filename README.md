@@ -37,7 +37,7 @@ This is a first cut on the schematic (junction areas and estimated wire loads, n
 
 The whole sign-off with its benches at every corner of the specification is `make signoff`; its last line is the verdict, and only SIGNOFF PASS is signed off. The first cut is not yet a working converter: DC codes are off by up to hundreds of LSB, because single cycles take a wrong DAC polarity or lose their input sample, and the zero-charge hold has little phase margin at the slow corner. The design failures note gives what is known of each cause.
 
-The sign-off run named above is `signoff run signoff/anorad.toml` on a clean clone of commit 6cbcde8 (the whole of `.ci/run`, 3,997 s on 8 cores). In that run the convert bench read its last calibration sum 0.2 us after the end of its transient, and signoff voided every convert figure for that failed measure; the convert figures in the table are the ones that bench printed. The bench now runs to 129 us, and its run alone at tt under `signoff sim` gives the same codes with the figures accepted. The same run measured the bit-8 calibration pair on transistors: S0 - S1 = 13.11 units against the nominal W(8) of 12.19, with S0 = 13.16 and S1 = 0.05.
+The sign-off run named above is `signoff run signoff/anorad.toml` on a clean clone of commit 6cbcde8 (the whole of `.ci/run`, 3,997 s on 8 cores). That run ended SIGNOFF FAIL, because `signoff/pending` did not yet list the rows it missed; the list was then fitted to its report, and the whole of `.ci/run` has not been run again since. In that run the convert bench read its last calibration sum 0.2 us after the end of its transient, and signoff voided every convert figure for that failed measure; the convert figures in the table are the ones that bench printed. The bench now runs to 129 us, and its run alone at tt under `signoff sim` gives the same codes with the figures accepted. The same run measured the bit-8 calibration pair on transistors: S0 - S1 = 13.11 units against the nominal W(8) of 12.19, with S0 = 13.16 and S1 = 0.05.
 
 ## Use
 
