@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/anorad.toml
+TARGETS := signoff/targets/make.toml
 CORNER  ?= tt
 BUILD   := build
 COSIM   := $(BUILD)/cosim/anorad_cosim.vvp
 RTL     := rtl/anorad_ctrl.sv rtl/anorad_weights.svh
 
-.PHONY: all build weights capset test convert settle offset loop startup switch signoff clean
+.PHONY: all build weights capset test convert tolerance timing settle offset loop startup switch signoff clean
 
 all: build
 
@@ -55,7 +56,15 @@ startup: build
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
 switch: build
-	signoff sim $(CONFIG) switch --corner ss_cold
+	signoff sim $(TARGETS) switch --corner ss_cold
+
+# one frame per mode against a run with ten times tighter tolerances
+tolerance: build
+	signoff sim $(TARGETS) tolerance --corner $(CORNER)
+
+# strobe, decision and release times
+timing: build
+	signoff sim $(TARGETS) timing --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Sign-off, every bench at every corner

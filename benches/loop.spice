@@ -1,53 +1,77 @@
 Anorad loop bench: differential and common-mode loop gain of the stage
 * ----------------------------------------------------------------------------
-* loop.spice    Phase margins from tone injection in residue, transfer, hold
+* loop.spice    Phase margins from tone injection in residue, transfer, clock 0
 * ----------------------------------------------------------------------------
 
-.include ../cells/stage.spice
-.include ../cells/bias.spice
+.include ../cells/anorad.spice
 
 * ----------------------------------------------------------------------------
 * Method
 * ----------------------------------------------------------------------------
-* The bootstrapped switches have no DC operating point, so the loops are
-* measured in a transient. A current of known charge into the summing nodes
-* gives the feedback capacitance (T is large at DC), then tones of current
-* into the summing nodes give H, and T = H/(Hinf - H) with Hinf = k/(j w).
+* The sampled plates have no DC operating point, so the loops are measured in
+* a transient. Six clock cycles of the first word let the common mode
+* settle, six more put the stage into the configuration under test through
+* the real phases block, and the clock then stops low, which
+* holds it. A current of known charge into the summing nodes gives the
+* feedback capacitance (T is large at DC), then tones of current into the
+* summing nodes give H, and T = H/(Hinf - H) with Hinf = k/(j w).
 * Common-mode tones go into both outputs, where Hcm = Zcm/(1 + Tcm) and the
 * load impedance Zcm is taken as a capacitance from the highest tone.
+*
+* config 0  residue: set A amplifies with D forced to 1, set B samples
+* config 1  transfer: set A holds zero with all three capacitors in feedback
+* config 2  clock 0: set B amplifies with D forced to 1, set A samples the
+*           input, so nothing but set B loads the output
 .param config  = 0
 .param fastbit = 0
-.param tset    = 3u
+.param run     = 0
+.param tcyc    = 250n
+.param tw      = 1.7u
+.param edge    = 0.5n
+.param tstopck = {tw + 5.75*tcyc}
+.param tset    = {tw + 6*tcyc + 1u}
 .param qstep   = 10f
 
-* tones: 3 settling and 3 measured periods each
-.param f1 = 6meg
-.param f2 = 12meg
-.param f3 = 24meg
-.param f4 = 48meg
-.param f5 = 96meg
-.param f6 = 400meg
-.param t1 = {tset + 0.5u}
-.param t2 = {t1 + 6/f1}
-.param t3 = {t2 + 6/f2}
-.param t4 = {t3 + 6/f3}
-.param t5 = {t4 + 6/f4}
-.param t6 = {t5 + 6/f5}
-.param tcm = {t6 + 6/f6}
+* input that leaves the output near zero: A amplifies it (config 0), or A
+* amplifies it to 0.3 V for B to amplify to zero (config 2)
+.param vin_dc  = {config = 2 ? 0.4605 : 0.3106}
+
+* differential tones, quarter octave apart from 6 to 384 MHz: 3 settling
+* and 3 measured periods each
+.param ratio = 1.189207115
+.param tdiff = {tset + 0.5u}
+.param tdiffend = {tdiff + 6/6meg*(1 - ratio**(-25))/(1 - 1/ratio)}
 * common-mode tones: 4 periods each, 1.5 to 96 MHz
 .param g1 = 1.5meg
 .param g2 = 3meg
+.param g3 = 6meg
+.param g4 = 12meg
+.param g5 = 24meg
+.param g6 = 96meg
+.param tcm = {tdiffend}
 .param c2 = {tcm + 4/g1}
 .param c3 = {c2 + 4/g2}
-.param c4 = {c3 + 4/f1}
-.param c5 = {c4 + 4/f2}
-.param c6 = {c5 + 4/f3}
-.param tend = {c6 + 4/f5}
+.param c4 = {c3 + 4/g3}
+.param c5 = {c4 + 4/g4}
+.param c6 = {c5 + 4/g5}
+.param tend = {c6 + 4/g6}
 * current amplitude per side, about 10 mV at the output near crossover
 .param ia = 160n
 
+* One run measures one configuration at one bias. The loop bench's command
+* runs all six: configurations 0, 1 and 2 at the 10-bit bias (runs 0 to 2)
+* and at the fast bias (runs 3 to 5).
+vpar_run     par_run     0 {run}
+vpar_config  par_config  0 {config}
+vpar_fast    par_fast    0 {fastbit}
+vpar_tw      par_tw      0 {tw}
+vpar_tset    par_tset    0 {tset}
+vpar_tdiff   par_tdiff   0 {tdiff}
+vpar_tcm     par_tcm     0 {tcm}
+vpar_tend    par_tend    0 {tend}
+
 * ----------------------------------------------------------------------------
-* Supplies, reference, input
+* Supplies, reference, input, clock
 * ----------------------------------------------------------------------------
 vdda     vdda_src 0 pwl(0 0 0.5u {vdd})
 rdda     vdda_src vdda 0.5
@@ -56,166 +80,244 @@ vrefp    vrefp_src 0 1.1
 rrefp    vrefp_src vrefp 100
 vrefn    vrefn_src 0 0.5
 rrefn    vrefn_src vrefn 100
-* residue configuration samples 0.3106 V, so its output sits near zero
-vinp     vinp_src 0 {0.8 + (config = 0 ? 0.1553 : 0)}
-vinn     vinn_src 0 {0.8 - (config = 0 ? 0.1553 : 0)}
+vinp     vinp_src 0 {0.8 + vin_dc/2}
+vinn     vinn_src 0 {0.8 - vin_dc/2}
 rinp     vinp_src vinp 1k
 rinn     vinn_src vinn 1k
+vckraw   ckraw 0 pulse(0 {vdd} {tw - 6*tcyc} 2n 2n {tcyc/2 - 2n} {tcyc})
+bck      clk_src 0 v = time < tstopck ? v(ckraw) : 0
+rclk     clk_src clk 50
+
+* ----------------------------------------------------------------------------
+* Breakpoints
+* ----------------------------------------------------------------------------
+* A breakpoint every nanosecond from 6 to 19 ns after each rising clock edge
+* while the clock runs, where the gap ends, keeps the solver from stepping
+* across the end of the gap (convert bench).
+.subckt comb_cycle td=0
+vcomb comb 0 pwl(0 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0
++ 15n 0 16n 0 17n 0 18n 0 19n 0) td={td}
+rcomb comb 0 1meg
+.ends comb_cycle
+xcomb0   comb_cycle td={tw - 6*tcyc}
+xcomb1   comb_cycle td={tw - 5*tcyc}
+xcomb2   comb_cycle td={tw - 4*tcyc}
+xcomb3   comb_cycle td={tw - 3*tcyc}
+xcomb4   comb_cycle td={tw - 2*tcyc}
+xcomb5   comb_cycle td={tw - 1*tcyc}
+xcomb6   comb_cycle td={tw + 0*tcyc}
+xcomb7   comb_cycle td={tw + 1*tcyc}
+xcomb8   comb_cycle td={tw + 2*tcyc}
+xcomb9   comb_cycle td={tw + 3*tcyc}
+xcomb10  comb_cycle td={tw + 4*tcyc}
+xcomb11  comb_cycle td={tw + 5*tcyc}
+
+* ----------------------------------------------------------------------------
+* Word for cycles 0 to 5, then held
+* ----------------------------------------------------------------------------
+* The word of cycle c is on the pins from the falling edge before it.
+.subckt word_bit out v0=0 v1=0 v2=0 v3=0 v4=0 v5=0 tw=1.7u tcyc=250n edge=0.5n
+vbit src 0 pwl(0 {v0}
++ {tw + 0.5*tcyc} {v0} {tw + 0.5*tcyc + edge} {v1}
++ {tw + 1.5*tcyc} {v1} {tw + 1.5*tcyc + edge} {v2}
++ {tw + 2.5*tcyc} {v2} {tw + 2.5*tcyc + edge} {v3}
++ {tw + 3.5*tcyc} {v3} {tw + 3.5*tcyc + edge} {v4}
++ {tw + 4.5*tcyc} {v4} {tw + 4.5*tcyc + edge} {v5})
+rbit src out 1k
+.ends word_bit
+
+.param is0  = {config = 0 ? vdd : 0}
+.param is1  = {config = 1 ? vdd : 0}
+.param is2  = {config = 2 ? vdd : 0}
+.param odd  = {config = 2 ? 0 : vdd}
+.param even = {config = 2 ? vdd : 0}
+
+xwamp    w_amp     word_bit v0={even} v1={odd} v2={even} v3={odd} v4={even} v5={odd}
++        tw={tw} tcyc={tcyc} edge={edge}
+xwin     w_in      word_bit v3={is2} v4={max(is0, is2)} v5={max(is0, is2)}
++        tw={tw} tcyc={tcyc} edge={edge}
+xwzero   w_zero    word_bit v4={is1} v5={is1} tw={tw} tcyc={tcyc} edge={edge}
+xwxfer   w_xfer    word_bit v5={is1} tw={tw} tcyc={tcyc} edge={edge}
+xwfen    force_en  word_bit v4={is2} v5={max(is0, is2)} tw={tw} tcyc={tcyc} edge={edge}
+xwfval   force_val word_bit v4={is2} v5={max(is0, is2)} tw={tw} tcyc={tcyc} edge={edge}
 vfast    fast_src 0 {fastbit*vdd}
-rfast    fast_src fast 1k
+rwfast   fast_src fast_bias 1k
 
-xbias    vrefp vrefn vcm vcmi ibp ibn fast vdda vssa bias
-
-* ----------------------------------------------------------------------------
-* Phase pins, set once: reset, sample, then the configuration under test
-* ----------------------------------------------------------------------------
-* 0 residue: A samples the input, then amplifies with D forced to 1
-* 1 transfer: A samples zero, then holds C1, C2, C3 in feedback
-* 2 hold: B reset, then in feedback with zero charge while A samples
-.param tr = 1.5u
-.param ts = 2.2u
-.param ta = 2.4u
-.param on = {vdd}
-.subckt pin out level_reset=0 level_sample=0 level_hold=0 tr=1u ts=2u ta=2.2u
-vpin src 0 pwl(0 {level_reset} {tr} {level_reset} {tr + 1n} {level_sample}
-+ {ts} {level_sample} {ts + 1n} 0 {ta} 0 {ta + 1n} {level_hold})
-rpin src out 1k
-.ends pin
-
-xa_top   a_top   pin level_reset={on} level_sample={on} level_hold={config = 2 ? on : 0} tr={tr} ts={ts} ta={ta}
-xa_rst   a_rst   pin level_reset={on} level_sample=0 level_hold=0 tr={tr} ts={ts} ta={ta}
-xa_fb    a_fb    pin level_reset=0 level_sample=0 level_hold={config < 2 ? on : 0} tr={tr} ts={ts} ta={ta}
-xa_o1    a_o1    pin level_reset=0 level_sample=0 level_hold={config = 1 ? on : 0} tr={tr} ts={ts} ta={ta}
-xa_o2    a_o2    pin level_reset=0 level_sample=0 level_hold={config < 2 ? on : 0} tr={tr} ts={ts} ta={ta}
-xa_o3    a_o3    pin level_reset=0 level_sample=0 level_hold={config < 2 ? on : 0} tr={tr} ts={ts} ta={ta}
-xa_amp   a_amp   pin level_reset=0 level_sample=0 level_hold={config = 0 ? on : 0} tr={tr} ts={ts} ta={ta}
-xa_in    a_in    pin level_reset=0 level_sample={config = 0 ? on : 0} level_hold={config = 2 ? on : 0} tr={tr} ts={ts} ta={ta}
-xa_zero  a_zero  pin level_reset=0 level_sample={config = 1 ? on : 0} level_hold=0 tr={tr} ts={ts} ta={ta}
-xb_top   b_top   pin level_reset={on} level_sample={on} level_hold={config < 2 ? on : 0} tr={tr} ts={ts} ta={ta}
-xb_rst   b_rst   pin level_reset={on} level_sample={on} level_hold=0 tr={tr} ts={ts} ta={ta}
-xb_fb    b_fb    pin level_reset=0 level_sample=0 level_hold={config = 2 ? on : 0} tr={tr} ts={ts} ta={ta}
-xb_o1    b_o1    pin level_reset=0 level_sample=0 level_hold={on} tr={tr} ts={ts} ta={ta}
-xb_o2    b_o2    pin level_reset=0 level_sample=0 level_hold={on} tr={tr} ts={ts} ta={ta}
-xb_o3    b_o3    pin level_reset=0 level_sample=0 level_hold={config = 2 ? on : 0} tr={tr} ts={ts} ta={ta}
-rb_amp   b_amp   vssa 1k
-vforce   force_src 0 {vdd}
-rforce   force_src force 1k
-* A top plate must open before its bottom plates: a_top and a_in/a_zero
-* fall together at ts, the bottom-plate switches are slower to open than
-* the plain top-plate NMOS
-vstrobe  strobe_src 0 0
-rstrobe  strobe_src strobe 1k
-vdlat    dlat_src 0 {vdd}
-rdlat    dlat_src dlat 1k
-* CMFB refresh and output phases at 1.6 MHz
-vcmref   cmref_src 0 pulse(0 {vdd} 15n 0.3n 0.3n 295n 625n)
-rcmref   cmref_src cmref 1k
-vcmout   cmout_src 0 pulse(0 {vdd} 315n 0.3n 0.3n 305n 625n)
-rcmout   cmout_src cmout 1k
-
-xdut     vinp vinn vrefp vrefn vcm vcmi ibp ibn
-+        a_top a_rst a_fb a_o1 a_o2 a_o3 a_amp a_in a_zero
-+        b_top b_rst b_fb b_o1 b_o2 b_o3 b_amp
-+        force force strobe dlat cmref cmout d vdda vssa stage
+xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
++        force_en force_val fast_bias d vdda vssa anorad
 
 * ----------------------------------------------------------------------------
 * Injection
 * ----------------------------------------------------------------------------
-* charge step, differential tones into the summing nodes, then common-mode
-* tones into both outputs
+* A charge step, then one windowed tone source each, differential into the
+* summing nodes and common mode into both outputs. Tone k of the
+* differential set runs 6 periods of 6 MHz ratio^k from tk, and its current
+* grows with frequency so that the output stays near 10 mV around crossover.
 .func win(t, a, b) {(t >= a) * (t < b)}
-.func tone(t, a, f) {ia*f/f1*sin(6.283185307*f*(t - a))}
-.func diffwave(t) {qstep/20n*win(t, tset, tset + 20n)
-+        + win(t, t1, t2)*tone(t, t1, f1) + win(t, t2, t3)*tone(t, t2, f2)
-+        + win(t, t3, t4)*tone(t, t3, f3) + win(t, t4, t5)*tone(t, t4, f4)
-+        + win(t, t5, t6)*tone(t, t5, f5) + win(t, t6, tcm)*tone(t, t6, f6)}
-.func cmwave(t) {4*(win(t, tcm, c2)*tone(t, tcm, g1) + win(t, c2, c3)*tone(t, c2, g2)
-+        + win(t, c3, c4)*tone(t, c3, f1) + win(t, c4, c5)*tone(t, c4, f2)
-+        + win(t, c5, c6)*tone(t, c5, f3) + win(t, c6, tend)*tone(t, c6, f5))}
-binjp    0 xdut.sum_p i = diffwave(time)
-binjn    xdut.sum_n 0 i = diffwave(time)
-bcmp     0 xdut.outp i = cmwave(time)
-bcmn     0 xdut.outn i = cmwave(time)
+.func tone(t, a, f) {ia*f/6meg*sin(6.283185307*f*(t - a))}
+.param t0  = {tdiff + 6/6meg*(1 - ratio**(-0))/(1 - 1/ratio)}
+.param t1  = {tdiff + 6/6meg*(1 - ratio**(-1))/(1 - 1/ratio)}
+.param t2  = {tdiff + 6/6meg*(1 - ratio**(-2))/(1 - 1/ratio)}
+.param t3  = {tdiff + 6/6meg*(1 - ratio**(-3))/(1 - 1/ratio)}
+.param t4  = {tdiff + 6/6meg*(1 - ratio**(-4))/(1 - 1/ratio)}
+.param t5  = {tdiff + 6/6meg*(1 - ratio**(-5))/(1 - 1/ratio)}
+.param t6  = {tdiff + 6/6meg*(1 - ratio**(-6))/(1 - 1/ratio)}
+.param t7  = {tdiff + 6/6meg*(1 - ratio**(-7))/(1 - 1/ratio)}
+.param t8  = {tdiff + 6/6meg*(1 - ratio**(-8))/(1 - 1/ratio)}
+.param t9  = {tdiff + 6/6meg*(1 - ratio**(-9))/(1 - 1/ratio)}
+.param t10 = {tdiff + 6/6meg*(1 - ratio**(-10))/(1 - 1/ratio)}
+.param t11 = {tdiff + 6/6meg*(1 - ratio**(-11))/(1 - 1/ratio)}
+.param t12 = {tdiff + 6/6meg*(1 - ratio**(-12))/(1 - 1/ratio)}
+.param t13 = {tdiff + 6/6meg*(1 - ratio**(-13))/(1 - 1/ratio)}
+.param t14 = {tdiff + 6/6meg*(1 - ratio**(-14))/(1 - 1/ratio)}
+.param t15 = {tdiff + 6/6meg*(1 - ratio**(-15))/(1 - 1/ratio)}
+.param t16 = {tdiff + 6/6meg*(1 - ratio**(-16))/(1 - 1/ratio)}
+.param t17 = {tdiff + 6/6meg*(1 - ratio**(-17))/(1 - 1/ratio)}
+.param t18 = {tdiff + 6/6meg*(1 - ratio**(-18))/(1 - 1/ratio)}
+.param t19 = {tdiff + 6/6meg*(1 - ratio**(-19))/(1 - 1/ratio)}
+.param t20 = {tdiff + 6/6meg*(1 - ratio**(-20))/(1 - 1/ratio)}
+.param t21 = {tdiff + 6/6meg*(1 - ratio**(-21))/(1 - 1/ratio)}
+.param t22 = {tdiff + 6/6meg*(1 - ratio**(-22))/(1 - 1/ratio)}
+.param t23 = {tdiff + 6/6meg*(1 - ratio**(-23))/(1 - 1/ratio)}
+.param t24 = {tdiff + 6/6meg*(1 - ratio**(-24))/(1 - 1/ratio)}
+.param t25 = {tdiff + 6/6meg*(1 - ratio**(-25))/(1 - 1/ratio)}
+.param f0  = {6meg*ratio**0}
+.param f1  = {6meg*ratio**1}
+.param f2  = {6meg*ratio**2}
+.param f3  = {6meg*ratio**3}
+.param f4  = {6meg*ratio**4}
+.param f5  = {6meg*ratio**5}
+.param f6  = {6meg*ratio**6}
+.param f7  = {6meg*ratio**7}
+.param f8  = {6meg*ratio**8}
+.param f9  = {6meg*ratio**9}
+.param f10 = {6meg*ratio**10}
+.param f11 = {6meg*ratio**11}
+.param f12 = {6meg*ratio**12}
+.param f13 = {6meg*ratio**13}
+.param f14 = {6meg*ratio**14}
+.param f15 = {6meg*ratio**15}
+.param f16 = {6meg*ratio**16}
+.param f17 = {6meg*ratio**17}
+.param f18 = {6meg*ratio**18}
+.param f19 = {6meg*ratio**19}
+.param f20 = {6meg*ratio**20}
+.param f21 = {6meg*ratio**21}
+.param f22 = {6meg*ratio**22}
+.param f23 = {6meg*ratio**23}
+.param f24 = {6meg*ratio**24}
+bstep    xdut.xstage.sum_n xdut.xstage.sum_p i = qstep/20n*win(time, tset, tset + 20n)
+bd0      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t0, t1)*tone(time, t0, f0)
+bd1      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t1, t2)*tone(time, t1, f1)
+bd2      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t2, t3)*tone(time, t2, f2)
+bd3      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t3, t4)*tone(time, t3, f3)
+bd4      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t4, t5)*tone(time, t4, f4)
+bd5      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t5, t6)*tone(time, t5, f5)
+bd6      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t6, t7)*tone(time, t6, f6)
+bd7      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t7, t8)*tone(time, t7, f7)
+bd8      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t8, t9)*tone(time, t8, f8)
+bd9      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t9, t10)*tone(time, t9, f9)
+bd10     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t10, t11)*tone(time, t10, f10)
+bd11     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t11, t12)*tone(time, t11, f11)
+bd12     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t12, t13)*tone(time, t12, f12)
+bd13     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t13, t14)*tone(time, t13, f13)
+bd14     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t14, t15)*tone(time, t14, f14)
+bd15     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t15, t16)*tone(time, t15, f15)
+bd16     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t16, t17)*tone(time, t16, f16)
+bd17     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t17, t18)*tone(time, t17, f17)
+bd18     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t18, t19)*tone(time, t18, f18)
+bd19     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t19, t20)*tone(time, t19, f19)
+bd20     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t20, t21)*tone(time, t20, f20)
+bd21     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t21, t22)*tone(time, t21, f21)
+bd22     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t22, t23)*tone(time, t22, f22)
+bd23     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t23, t24)*tone(time, t23, f23)
+bd24     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t24, t25)*tone(time, t24, f24)
+bcp0     0 xdut.xstage.outp i = 4*win(time, tcm, c2)*tone(time, tcm, g1)
+bcn0     0 xdut.xstage.outn i = 4*win(time, tcm, c2)*tone(time, tcm, g1)
+bcp1     0 xdut.xstage.outp i = 4*win(time, c2, c3)*tone(time, c2, g2)
+bcn1     0 xdut.xstage.outn i = 4*win(time, c2, c3)*tone(time, c2, g2)
+bcp2     0 xdut.xstage.outp i = 4*win(time, c3, c4)*tone(time, c3, g3)
+bcn2     0 xdut.xstage.outn i = 4*win(time, c3, c4)*tone(time, c3, g3)
+bcp3     0 xdut.xstage.outp i = 4*win(time, c4, c5)*tone(time, c4, g4)
+bcn3     0 xdut.xstage.outn i = 4*win(time, c4, c5)*tone(time, c4, g4)
+bcp4     0 xdut.xstage.outp i = 4*win(time, c5, c6)*tone(time, c5, g5)
+bcn4     0 xdut.xstage.outn i = 4*win(time, c5, c6)*tone(time, c5, g5)
+bcp5     0 xdut.xstage.outp i = 4*win(time, c6, tend)*tone(time, c6, g6)
+bcn5     0 xdut.xstage.outn i = 4*win(time, c6, tend)*tone(time, c6, g6)
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save xdut.outp xdut.outn
+option klu trtol=1
+save xdut.xstage.outp xdut.xstage.outn xdut.xstage.sum_p xdut.xstage.sum_n xdut.xstage.xota.tail vdda
+let run = floor(@vpar_run[dc] + 0.5)
+let cf = floor(@vpar_config[dc] + 0.5)
+let fb = floor(@vpar_fast[dc] + 0.5)
+let tset = @vpar_tset[dc]
+let tdiff = @vpar_tdiff[dc]
+let tcm = @vpar_tcm[dc]
+let stop = @vpar_tend[dc]
+let ratio = 1.189207115
+tran 0.05n $&stop 0 1n
+linearize
+let vd = v(xdut.xstage.outp) - v(xdut.xstage.outn)
+let vc = (v(xdut.xstage.outp) + v(xdut.xstage.outn))/2
 
-* tone times, as in the parameters above
-let tset = 3e-6
-let freqs = vector(6)
-let freqs[0] = 6e6
-let freqs[1] = 12e6
-let freqs[2] = 24e6
-let freqs[3] = 48e6
-let freqs[4] = 96e6
-let freqs[5] = 400e6
-
-let run = 0
-while run < 6
-  setplot const
-  let cf = run - 3*floor(run/3)
-  let fb = floor(run/3)
-  alterparam config = $&cf
-  alterparam fastbit = $&fb
-  reset
-  save xdut.outp xdut.outn
-  tran 0.05n 10.8u 0 1n
-  linearize
-  let vd = v(xdut.outp) - v(xdut.outn)
-  let vc = (v(xdut.outp) + v(xdut.outn))/2
+* operating point before the tones
+let tb = tset - 10e-9
+meas tran out_cm find vc at=$&tb
+meas tran out_diff find vd at=$&tb
+meas tran sum_cm find v(xdut.xstage.sum_p) at=$&tb
+meas tran tail find v(xdut.xstage.xota.tail) at=$&tb
+meas tran supply find v(vdda) at=$&tb
+let tail_vsd = supply - tail
+echo "loop_bias run $&run config $&cf fast $&fb out_cm $&out_cm out_diff $&out_diff sum_cm $&sum_cm tail_vsd $&tail_vsd"
 
 * charge step: settled difference across the 20 ns pulse
-  let tb = tset - 10e-9
-  let tq = tset + 400e-9
-  meas tran before find vd at=$&tb
-  meas tran after find vd at=$&tq
-  echo "loop_step run $&run config $&cf fast $&fb before $&before after $&after"
+let tq = tset + 400e-9
+meas tran before find vd at=$&tb
+meas tran after find vd at=$&tq
+echo "loop_step run $&run config $&cf fast $&fb before $&before after $&after"
 
 * differential tones, three periods measured after three settling periods
-  let start = tset + 0.5e-6
-  let k = 0
-  while k < 6
-    let f = freqs[k]
-    let wa = start + 3/f
-    let wb = start + 6/f
-    let ps = vd*sin(2*pi*f*(time - start))
-    let pc = vd*cos(2*pi*f*(time - start))
-    meas tran is avg ps from=$&wa to=$&wb
-    meas tran ic avg pc from=$&wa to=$&wb
-    echo "loop_tone run $&run kind diff freq $&f sin $&is cos $&ic"
-    let start = start + 6/f
-    let k = k + 1
-  end
+let start = tdiff
+let k = 0
+while k < 25
+  let f = 6e6*ratio^k
+  let wa = start + 3/f
+  let wb = start + 6/f
+  let ps = vd*sin(2*pi*f*(time - start))
+  let pc = vd*cos(2*pi*f*(time - start))
+  meas tran is avg ps from=$&wa to=$&wb
+  meas tran ic avg pc from=$&wa to=$&wb
+  echo "loop_tone run $&run kind diff freq $&f sin $&is cos $&ic"
+  let start = start + 6/f
+  let k = k + 1
+end
 
 * common-mode tones, two periods measured after two settling periods
-  let cmfreqs = vector(6)
-  let cmfreqs[0] = 1.5e6
-  let cmfreqs[1] = 3e6
-  let cmfreqs[2] = 6e6
-  let cmfreqs[3] = 12e6
-  let cmfreqs[4] = 24e6
-  let cmfreqs[5] = 96e6
-  let k = 0
-  while k < 6
-    let f = cmfreqs[k]
-    let wa = start + 2/f
-    let wb = start + 4/f
-    let ps = vc*sin(2*pi*f*(time - start))
-    let pc = vc*cos(2*pi*f*(time - start))
-    meas tran is avg ps from=$&wa to=$&wb
-    meas tran ic avg pc from=$&wa to=$&wb
-    echo "loop_tone run $&run kind cm freq $&f sin $&is cos $&ic"
-    let start = start + 4/f
-    let k = k + 1
-  end
-  setplot const
-  destroy all
-  let run = run + 1
+let start = tcm
+let cmfreqs = vector(6)
+let cmfreqs[0] = 1.5e6
+let cmfreqs[1] = 3e6
+let cmfreqs[2] = 6e6
+let cmfreqs[3] = 12e6
+let cmfreqs[4] = 24e6
+let cmfreqs[5] = 96e6
+let k = 0
+while k < 6
+  let f = cmfreqs[k]
+  let wa = start + 2/f
+  let wb = start + 4/f
+  let ps = vc*sin(2*pi*f*(time - start))
+  let pc = vc*cos(2*pi*f*(time - start))
+  meas tran is avg ps from=$&wa to=$&wb
+  meas tran ic avg pc from=$&wa to=$&wb
+  echo "loop_tone run $&run kind cm freq $&f sin $&is cos $&ic"
+  let start = start + 4/f
+  let k = k + 1
 end
 .endc
 

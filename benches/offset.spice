@@ -3,317 +3,137 @@ Anorad offset bench: decision-level error of the stage, untrimmed
 * offset.spice    Comparator threshold plus next-residue offset over G
 * ----------------------------------------------------------------------------
 
-.include ../cells/stage.spice
-.include ../cells/bias.spice
+.include ../cells/anorad.spice
 
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
-* Four segments give the residue of each set at a near-zero held input with
-* D forced to 0 and to 1: both sets reset, X samples the output while the
-* other set holds zero charge, X amplifies. Then set A holds a 0.3 V input
-* and amplifies with D = 1 while vrefp ramps, so the output sweeps +-10 mV in 1 us
-* past the comparator, strobed every 20 ns.
-.param tseg  = 0.6u
-.param t0    = 2.2u
-.param t1    = {t0 + 4*tseg}
-.param tramp = {t1 + 0.6u}
-.param tstop = {tramp + 1u}
-.param early = 0
-.param late  = 2n
-.param gap   = 12n
-.param on    = {vdd}
+* The converter's own phases run a fixed word at 2.5 MHz with the 10-bit
+* bias. Four cycles of the first word let the common mode settle. Cycles 0 to 4: A transfers the input to about 0.29 V, B takes it to
+* near zero, A samples that and amplifies it twice on the same charge, with D
+* forced to 0 and then 1. Cycles 5 to 8: A transfers a zero sample, B
+* samples it and amplifies it twice with D forced to 0 and 1. From cycle 9
+* set A amplifies its sample of 0.3 V with D forced to 1 in every cycle, and
+* a servo moves vrefp after each strobe by the comparator's own decision,
+* in steps that shrink to 0.55 of the last in every cycle, so ten cycles
+* cover about +-16 mV and end within 0.05 mV of the comparator's threshold.
+.param tcyc    = 400n
+.param tw      = 2u
+.param edge    = 0.5n
+.param tservo  = {tw + 10*tcyc}
+.param vin_dc  = 0.30
 
 * ----------------------------------------------------------------------------
-* Supplies, reference, input
+* Supplies, reference, input, clock
 * ----------------------------------------------------------------------------
 vdda     vdda_src 0 pwl(0 0 0.5u {vdd})
 rdda     vdda_src vdda 0.5
 vssa     vssa 0 0
-vrefp    vrefp_src 0 pwl(0 1.1 {tramp} 1.1 {tramp + 1n} 1.0893 {tstop} 1.1107)
+bvrefp   vrefp_src 0 v = 1.1 + v(vcorr)
 rrefp    vrefp_src vrefp 100
 vrefn    vrefn_src 0 0.5
 rrefn    vrefn_src vrefn 100
-vinp     vinp_src 0 0.95
-vinn     vinn_src 0 0.65
+vinp     vinp_src 0 {0.8 + vin_dc/2}
+vinn     vinn_src 0 {0.8 - vin_dc/2}
 rinp     vinp_src vinp 1k
 rinn     vinn_src vinn 1k
+vclk     clk_src 0 pulse(0 {vdd} {tw - 4*tcyc} 2n 2n {tcyc/2 - 2n} {tcyc})
+rclk     clk_src clk 50
+
+* ----------------------------------------------------------------------------
+* Breakpoints
+* ----------------------------------------------------------------------------
+* A breakpoint every nanosecond from 6 to 19 ns after each rising clock edge,
+* where the gap ends, keeps the solver from stepping across the end of the
+* gap (convert bench).
+vcomb    comb 0 pwl(0 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0
++        15n 0 16n 0 17n 0 18n 0 19n 0 {tcyc} 0) td={tw - 4*tcyc} r=0
+rcomb    comb 0 1meg
+
+* ----------------------------------------------------------------------------
+* Word: cycles 0 to 9, then the servo cycles
+* ----------------------------------------------------------------------------
+* The word of cycle c is on the pins from the falling edge before it.
+.subckt word_seq out v0=0 v1=0 v2=0 v3=0 v4=0 v5=0 v6=0 v7=0 v8=0 v9=0 vrest=0
++ tw=2u tcyc=400n edge=0.5n
+vbit src 0 pwl(0 {v0}
++ {tw + 0.5*tcyc} {v0} {tw + 0.5*tcyc + edge} {v1}
++ {tw + 1.5*tcyc} {v1} {tw + 1.5*tcyc + edge} {v2}
++ {tw + 2.5*tcyc} {v2} {tw + 2.5*tcyc + edge} {v3}
++ {tw + 3.5*tcyc} {v3} {tw + 3.5*tcyc + edge} {v4}
++ {tw + 4.5*tcyc} {v4} {tw + 4.5*tcyc + edge} {v5}
++ {tw + 5.5*tcyc} {v5} {tw + 5.5*tcyc + edge} {v6}
++ {tw + 6.5*tcyc} {v6} {tw + 6.5*tcyc + edge} {v7}
++ {tw + 7.5*tcyc} {v7} {tw + 7.5*tcyc + edge} {v8}
++ {tw + 8.5*tcyc} {v8} {tw + 8.5*tcyc + edge} {v9}
++ {tw + 9.5*tcyc} {v9} {tw + 9.5*tcyc + edge} {vrest})
+rbit src out 1k
+.ends word_seq
+
+*                            0       1       2       3       4       5       6       7       8       9       servo
+xwamp  w_amp     word_seq v0=0     v1={vdd} v2=0    v3={vdd} v4={vdd} v5=0    v6={vdd} v7=0    v8=0    v9=0    vrest={vdd}
++      tw={tw} tcyc={tcyc} edge={edge}
+xwin   w_in      word_seq v0={vdd} v1={vdd} v2=0    v3=0     v4=0     v5=0    v6=0     v7=0    v8=0    v9={vdd} vrest={vdd}
++      tw={tw} tcyc={tcyc} edge={edge}
+xwzero w_zero    word_seq v0=0     v1=0     v2=0    v3=0     v4=0     v5={vdd} v6={vdd} v7=0   v8=0    v9=0    vrest=0
++      tw={tw} tcyc={tcyc} edge={edge}
+xwxfer w_xfer    word_seq v0=0     v1={vdd} v2={vdd} v3=0    v4=0     v5=0    v6={vdd} v7={vdd} v8=0   v9=0    vrest=0
++      tw={tw} tcyc={tcyc} edge={edge}
+xwfen  force_en  word_seq v0={vdd} v1=0     v2={vdd} v3={vdd} v4={vdd} v5={vdd} v6=0    v7={vdd} v8={vdd} v9={vdd} vrest={vdd}
++      tw={tw} tcyc={tcyc} edge={edge}
+xwfval force_val word_seq v0={vdd} v1=0     v2={vdd} v3=0    v4={vdd} v5={vdd} v6=0     v7=0    v8={vdd} v9={vdd} vrest={vdd}
++      tw={tw} tcyc={tcyc} edge={edge}
 vfast    fast_src 0 0
-rfast    fast_src fast 1k
+rwfast   fast_src fast_bias 1k
 
-xbias    vrefp vrefn vcm vcmi ibp ibn fast vdda vssa bias
+xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
++        force_en force_val fast_bias d vdda vssa anorad
 
 * ----------------------------------------------------------------------------
-* Phase pins
+* Servo
 * ----------------------------------------------------------------------------
-* One pwl per pin. Segment k starts at t0 + k*tseg: reset for 150 ns,
-* sampling to 350 ns, amplifying to the end. Top plates open first, bottom
-* plates 2 ns later, and new connections close after a 12 ns gap.
-.param s0 = {t0}
-.param s1 = {t0 + tseg}
-.param s2 = {t0 + 2*tseg}
-.param s3 = {t0 + 3*tseg}
-.param r  = 150n
-.param a  = 350n
-
-* One source per pin: on intervals of each segment, generated from the
-* roles above (sample, hold, amplify) and kept as plain pwl lines
-va_top    a_top_src 0 pwl(0 0
-+ {s0} 0 {s0 + 1n} {on}
-+ {s0 + r} {on} {s0 + r + 1n} 0
-+ {s0 + r + gap} 0 {s0 + r + gap + 1n} {on}
-+ {s0 + a} {on} {s0 + a + 1n} 0
-+ {s1} 0 {s1 + 1n} {on}
-+ {s1 + r} {on} {s1 + r + 1n} 0
-+ {s1 + r + gap} 0 {s1 + r + gap + 1n} {on}
-+ {s1 + a} {on} {s1 + a + 1n} 0
-+ {s2} 0 {s2 + 1n} {on}
-+ {s2 + r} {on} {s2 + r + 1n} 0
-+ {s2 + a + gap} 0 {s2 + a + gap + 1n} {on}
-+ {s2 + tseg - 5n} {on} {s2 + tseg - 5n + 1n} 0
-+ {s3} 0 {s3 + 1n} {on}
-+ {s3 + r} {on} {s3 + r + 1n} 0
-+ {s3 + a + gap} 0 {s3 + a + gap + 1n} {on}
-+ {s3 + tseg - 5n} {on} {s3 + tseg - 5n + 1n} 0
-+ {t1} 0 {t1 + 1n} {on}
-+ {t1 + r} {on} {t1 + r + 1n} 0
-+ {t1 + r + gap} 0 {t1 + r + gap + 1n} {on}
-+ {t1 + a} {on} {t1 + a + 1n} 0)
-ra_top    a_top_src a_top 1k
-va_rst    a_rst_src 0 pwl(0 0
-+ {s0} 0 {s0 + 1n} {on}
-+ {s0 + r} {on} {s0 + r + 1n} 0
-+ {s1} 0 {s1 + 1n} {on}
-+ {s1 + r} {on} {s1 + r + 1n} 0
-+ {s2} 0 {s2 + 1n} {on}
-+ {s2 + r} {on} {s2 + r + 1n} 0
-+ {s3} 0 {s3 + 1n} {on}
-+ {s3 + r} {on} {s3 + r + 1n} 0
-+ {t1} 0 {t1 + 1n} {on}
-+ {t1 + r} {on} {t1 + r + 1n} 0)
-ra_rst    a_rst_src a_rst 1k
-va_fb     a_fb_src 0 pwl(0 0
-+ {s0 + a + gap} 0 {s0 + a + gap + 1n} {on}
-+ {s0 + tseg - 3n} {on} {s0 + tseg - 3n + 1n} 0
-+ {s1 + a + gap} 0 {s1 + a + gap + 1n} {on}
-+ {s1 + tseg - 3n} {on} {s1 + tseg - 3n + 1n} 0
-+ {s2 + r + gap} 0 {s2 + r + gap + 1n} {on}
-+ {s2 + a + late} {on} {s2 + a + late + 1n} 0
-+ {s3 + r + gap} 0 {s3 + r + gap + 1n} {on}
-+ {s3 + a + late} {on} {s3 + a + late + 1n} 0
-+ {t1 + a + gap} 0 {t1 + a + gap + 1n} {on})
-ra_fb     a_fb_src a_fb 1k
-va_o1     a_o1_src 0 pwl(0 0
-+ {s0 + r + gap} 0 {s0 + r + gap + 1n} {on}
-+ {s0 + a + late} {on} {s0 + a + late + 1n} 0
-+ {s1 + r + gap} 0 {s1 + r + gap + 1n} {on}
-+ {s1 + a + late} {on} {s1 + a + late + 1n} 0
-+ {s2 + r + gap} 0 {s2 + r + gap + 1n} {on}
-+ {s2 + a + late} {on} {s2 + a + late + 1n} 0
-+ {s2 + a + gap} 0 {s2 + a + gap + 1n} {on}
-+ {s2 + tseg - 3n} {on} {s2 + tseg - 3n + 1n} 0
-+ {s3 + r + gap} 0 {s3 + r + gap + 1n} {on}
-+ {s3 + a + late} {on} {s3 + a + late + 1n} 0
-+ {s3 + a + gap} 0 {s3 + a + gap + 1n} {on}
-+ {s3 + tseg - 3n} {on} {s3 + tseg - 3n + 1n} 0)
-ra_o1     a_o1_src a_o1 1k
-va_o2     a_o2_src 0 pwl(0 0
-+ {s0 + r + gap} 0 {s0 + r + gap + 1n} {on}
-+ {s0 + a + late} {on} {s0 + a + late + 1n} 0
-+ {s0 + a + gap} 0 {s0 + a + gap + 1n} {on}
-+ {s0 + tseg - 3n} {on} {s0 + tseg - 3n + 1n} 0
-+ {s1 + r + gap} 0 {s1 + r + gap + 1n} {on}
-+ {s1 + a + late} {on} {s1 + a + late + 1n} 0
-+ {s1 + a + gap} 0 {s1 + a + gap + 1n} {on}
-+ {s1 + tseg - 3n} {on} {s1 + tseg - 3n + 1n} 0
-+ {s2 + r + gap} 0 {s2 + r + gap + 1n} {on}
-+ {s2 + a + late} {on} {s2 + a + late + 1n} 0
-+ {s2 + a + gap} 0 {s2 + a + gap + 1n} {on}
-+ {s2 + tseg - 3n} {on} {s2 + tseg - 3n + 1n} 0
-+ {s3 + r + gap} 0 {s3 + r + gap + 1n} {on}
-+ {s3 + a + late} {on} {s3 + a + late + 1n} 0
-+ {s3 + a + gap} 0 {s3 + a + gap + 1n} {on}
-+ {s3 + tseg - 3n} {on} {s3 + tseg - 3n + 1n} 0
-+ {t1 + a + gap} 0 {t1 + a + gap + 1n} {on})
-ra_o2     a_o2_src a_o2 1k
-va_o3     a_o3_src 0 pwl(0 0
-+ {s0 + a + gap} 0 {s0 + a + gap + 1n} {on}
-+ {s0 + tseg - 3n} {on} {s0 + tseg - 3n + 1n} 0
-+ {s1 + a + gap} 0 {s1 + a + gap + 1n} {on}
-+ {s1 + tseg - 3n} {on} {s1 + tseg - 3n + 1n} 0
-+ {s2 + r + gap} 0 {s2 + r + gap + 1n} {on}
-+ {s2 + a + late} {on} {s2 + a + late + 1n} 0
-+ {s3 + r + gap} 0 {s3 + r + gap + 1n} {on}
-+ {s3 + a + late} {on} {s3 + a + late + 1n} 0
-+ {t1 + a + gap} 0 {t1 + a + gap + 1n} {on})
-ra_o3     a_o3_src a_o3 1k
-va_amp    a_amp_src 0 pwl(0 0
-+ {s0 + a + gap} 0 {s0 + a + gap + 1n} {on}
-+ {s0 + tseg - 3n} {on} {s0 + tseg - 3n + 1n} 0
-+ {s1 + a + gap} 0 {s1 + a + gap + 1n} {on}
-+ {s1 + tseg - 3n} {on} {s1 + tseg - 3n + 1n} 0
-+ {t1 + a + gap} 0 {t1 + a + gap + 1n} {on})
-ra_amp    a_amp_src a_amp 1k
-va_in     a_in_src 0 pwl(0 0
-+ {t1 + r + gap} 0 {t1 + r + gap + 1n} {on}
-+ {t1 + a + late} {on} {t1 + a + late + 1n} 0)
-ra_in     a_in_src a_in 1k
-vb_top    b_top_src 0 pwl(0 0
-+ {s0} 0 {s0 + 1n} {on}
-+ {s0 + r} {on} {s0 + r + 1n} 0
-+ {s0 + a + gap} 0 {s0 + a + gap + 1n} {on}
-+ {s0 + tseg - 5n} {on} {s0 + tseg - 5n + 1n} 0
-+ {s1} 0 {s1 + 1n} {on}
-+ {s1 + r} {on} {s1 + r + 1n} 0
-+ {s1 + a + gap} 0 {s1 + a + gap + 1n} {on}
-+ {s1 + tseg - 5n} {on} {s1 + tseg - 5n + 1n} 0
-+ {s2} 0 {s2 + 1n} {on}
-+ {s2 + r} {on} {s2 + r + 1n} 0
-+ {s2 + r + gap} 0 {s2 + r + gap + 1n} {on}
-+ {s2 + a} {on} {s2 + a + 1n} 0
-+ {s3} 0 {s3 + 1n} {on}
-+ {s3 + r} {on} {s3 + r + 1n} 0
-+ {s3 + r + gap} 0 {s3 + r + gap + 1n} {on}
-+ {s3 + a} {on} {s3 + a + 1n} 0
-+ {t1} 0 {t1 + 1n} {on}
-+ {t1 + r} {on} {t1 + r + 1n} 0
-+ {t1 + a + gap} 0 {t1 + a + gap + 1n} {on})
-rb_top    b_top_src b_top 1k
-vb_rst    b_rst_src 0 pwl(0 0
-+ {s0} 0 {s0 + 1n} {on}
-+ {s0 + r} {on} {s0 + r + 1n} 0
-+ {s1} 0 {s1 + 1n} {on}
-+ {s1 + r} {on} {s1 + r + 1n} 0
-+ {s2} 0 {s2 + 1n} {on}
-+ {s2 + r} {on} {s2 + r + 1n} 0
-+ {s3} 0 {s3 + 1n} {on}
-+ {s3 + r} {on} {s3 + r + 1n} 0
-+ {t1} 0 {t1 + 1n} {on}
-+ {t1 + r} {on} {t1 + r + 1n} 0)
-rb_rst    b_rst_src b_rst 1k
-vb_fb     b_fb_src 0 pwl(0 0
-+ {s0 + r + gap} 0 {s0 + r + gap + 1n} {on}
-+ {s0 + a + late} {on} {s0 + a + late + 1n} 0
-+ {s1 + r + gap} 0 {s1 + r + gap + 1n} {on}
-+ {s1 + a + late} {on} {s1 + a + late + 1n} 0
-+ {s2 + a + gap} 0 {s2 + a + gap + 1n} {on}
-+ {s2 + tseg - 3n} {on} {s2 + tseg - 3n + 1n} 0
-+ {s3 + a + gap} 0 {s3 + a + gap + 1n} {on}
-+ {s3 + tseg - 3n} {on} {s3 + tseg - 3n + 1n} 0
-+ {t1 + r + gap} 0 {t1 + r + gap + 1n} {on}
-+ {t1 + a + late} {on} {t1 + a + late + 1n} 0)
-rb_fb     b_fb_src b_fb 1k
-vb_o1     b_o1_src 0 pwl(0 0
-+ {s0 + r + gap} 0 {s0 + r + gap + 1n} {on}
-+ {s0 + a + late} {on} {s0 + a + late + 1n} 0
-+ {s0 + a + gap} 0 {s0 + a + gap + 1n} {on}
-+ {s0 + tseg - 3n} {on} {s0 + tseg - 3n + 1n} 0
-+ {s1 + r + gap} 0 {s1 + r + gap + 1n} {on}
-+ {s1 + a + late} {on} {s1 + a + late + 1n} 0
-+ {s1 + a + gap} 0 {s1 + a + gap + 1n} {on}
-+ {s1 + tseg - 3n} {on} {s1 + tseg - 3n + 1n} 0
-+ {s2 + r + gap} 0 {s2 + r + gap + 1n} {on}
-+ {s2 + a + late} {on} {s2 + a + late + 1n} 0
-+ {s3 + r + gap} 0 {s3 + r + gap + 1n} {on}
-+ {s3 + a + late} {on} {s3 + a + late + 1n} 0
-+ {t1 + r + gap} 0 {t1 + r + gap + 1n} {on}
-+ {t1 + a + late} {on} {t1 + a + late + 1n} 0
-+ {t1 + a + gap} 0 {t1 + a + gap + 1n} {on})
-rb_o1     b_o1_src b_o1 1k
-vb_o2     b_o2_src 0 pwl(0 0
-+ {s0 + r + gap} 0 {s0 + r + gap + 1n} {on}
-+ {s0 + a + late} {on} {s0 + a + late + 1n} 0
-+ {s0 + a + gap} 0 {s0 + a + gap + 1n} {on}
-+ {s0 + tseg - 3n} {on} {s0 + tseg - 3n + 1n} 0
-+ {s1 + r + gap} 0 {s1 + r + gap + 1n} {on}
-+ {s1 + a + late} {on} {s1 + a + late + 1n} 0
-+ {s1 + a + gap} 0 {s1 + a + gap + 1n} {on}
-+ {s1 + tseg - 3n} {on} {s1 + tseg - 3n + 1n} 0
-+ {s2 + r + gap} 0 {s2 + r + gap + 1n} {on}
-+ {s2 + a + late} {on} {s2 + a + late + 1n} 0
-+ {s2 + a + gap} 0 {s2 + a + gap + 1n} {on}
-+ {s2 + tseg - 3n} {on} {s2 + tseg - 3n + 1n} 0
-+ {s3 + r + gap} 0 {s3 + r + gap + 1n} {on}
-+ {s3 + a + late} {on} {s3 + a + late + 1n} 0
-+ {s3 + a + gap} 0 {s3 + a + gap + 1n} {on}
-+ {s3 + tseg - 3n} {on} {s3 + tseg - 3n + 1n} 0
-+ {t1 + r + gap} 0 {t1 + r + gap + 1n} {on}
-+ {t1 + a + late} {on} {t1 + a + late + 1n} 0
-+ {t1 + a + gap} 0 {t1 + a + gap + 1n} {on})
-rb_o2     b_o2_src b_o2 1k
-vb_o3     b_o3_src 0 pwl(0 0
-+ {s0 + r + gap} 0 {s0 + r + gap + 1n} {on}
-+ {s0 + a + late} {on} {s0 + a + late + 1n} 0
-+ {s1 + r + gap} 0 {s1 + r + gap + 1n} {on}
-+ {s1 + a + late} {on} {s1 + a + late + 1n} 0
-+ {s2 + a + gap} 0 {s2 + a + gap + 1n} {on}
-+ {s2 + tseg - 3n} {on} {s2 + tseg - 3n + 1n} 0
-+ {s3 + a + gap} 0 {s3 + a + gap + 1n} {on}
-+ {s3 + tseg - 3n} {on} {s3 + tseg - 3n + 1n} 0
-+ {t1 + r + gap} 0 {t1 + r + gap + 1n} {on}
-+ {t1 + a + late} {on} {t1 + a + late + 1n} 0)
-rb_o3     b_o3_src b_o3 1k
-vb_amp    b_amp_src 0 pwl(0 0
-+ {s2 + a + gap} 0 {s2 + a + gap + 1n} {on}
-+ {s2 + tseg - 3n} {on} {s2 + tseg - 3n + 1n} 0
-+ {s3 + a + gap} 0 {s3 + a + gap + 1n} {on}
-+ {s3 + tseg - 3n} {on} {s3 + tseg - 3n + 1n} 0)
-rb_amp    b_amp_src b_amp 1k
-ra_zero  a_zero vssa 1k
-
-
-* forced decision: 0 in segments 0 and 2, 1 in 1 and 3 and during the ramp
-vforce   force_src 0 {on}
-rforce   force_src force_en 1k
-vforcev  forcev_src 0 pwl(0 0 {s1} 0 {s1 + 1n} {on} {s2} {on} {s2 + 1n} 0 {s3} 0 {s3 + 1n} {on})
-rforcev  forcev_src force_val 1k
-vdlat    dlat_src 0 {on}
-rdlat    dlat_src dlat 1k
-* strobe every 20 ns during the ramp, high for 10 ns (0.4 mV a strobe)
-vstrobe  strobe_src 0 pulse(0 {on} {tramp} 0.2n 0.2n 10n 20n)
-rstrobe  strobe_src strobe 100
-* CMFB phases at 1.6 MHz
-vcmref   cmref_src 0 pulse(0 {on} 15n 0.3n 0.3n 295n 625n)
-rcmref   cmref_src cmref 1k
-vcmout   cmout_src 0 pulse(0 {on} 315n 0.3n 0.3n 305n 625n)
-rcmout   cmout_src cmout 1k
-
-xdut     vinp vinn vrefp vrefn vcm vcmi ibp ibn
-+        a_top a_rst a_fb a_o1 a_o2 a_o3 a_amp a_in a_zero
-+        b_top b_rst b_fb b_o1 b_o2 b_o3 b_amp
-+        force_en force_val strobe dlat cmref cmout d vdda vssa stage
+* While the comparator's regeneration nodes are apart, a current of the
+* decision's sign charges 1 pF, about 7 mV of vrefp for the first strobe.
+bserv    0 vcorr i = time > tservo ? 7.5u*exp(-(time - tservo)*0.5978/tcyc)
++        * (v(xdut.xstage.xcmp.xn) - v(xdut.xstage.xcmp.xp))/vdd : 0
+cserv    vcorr 0 1p
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-option method=gear
-save xdut.outp xdut.outn xdut.q
-tran 0.5n 6.25u 0 5n
-let vd = v(xdut.outp) - v(xdut.outn)
-let half = 0.5*maximum(v(xdut.q))
+option klu trtol=1
+save xdut.xstage.outp xdut.xstage.outn vcorr
+tran 0.5n 10.002u 0 5n
+let diff = v(xdut.xstage.outp) - v(xdut.xstage.outn)
+let tw = 2e-6
+let tc = 400e-9
 
-* held value at the end of sampling and residue at the end of each segment
-let seg = 0
-while seg < 4
-  let th = 2.2e-6 + seg*0.6e-6 + 350e-9 - 2e-9
-  let te = 2.2e-6 + (seg + 1)*0.6e-6 - 6e-9
-  meas tran held find vd at=$&th
-  meas tran resid find vd at=$&te
-  echo "offset_segment $&seg held $&held residue $&resid"
-  let seg = seg + 1
-end
+* held value and two residues of each set, read at the clock edges
+let t3 = tw + 3*tc
+let t4 = tw + 4*tc
+let t5 = tw + 5*tc
+let t7 = tw + 7*tc
+let t8 = tw + 8*tc
+let t9 = tw + 9*tc
+meas tran held_a find diff at=$&t3
+meas tran res_a0 find diff at=$&t4
+meas tran res_a1 find diff at=$&t5
+meas tran held_b find diff at=$&t7
+meas tran res_b0 find diff at=$&t8
+meas tran res_b1 find diff at=$&t9
+echo "offset_segment 0 held $&held_a residue $&res_a0"
+echo "offset_segment 1 held $&held_a residue $&res_a1"
+echo "offset_segment 2 held $&held_b residue $&res_b0"
+echo "offset_segment 3 held $&held_b residue $&res_b1"
 
-* first strobe after which the decision falls, and the output before it
-let tramp = 2.2e-6 + 4*0.6e-6 + 0.6e-6
-meas tran tflip when v(xdut.q)=$&half fall=1 td=$&tramp
-let k = floor((tflip - tramp)/20e-9)
-let tk = tramp + k*20e-9 - 0.5e-9
-let tp = tk - 20e-9
-meas tran vafter find vd at=$&tk
-meas tran vbefore find vd at=$&tp
-echo "offset_threshold before $&vbefore after $&vafter"
+* threshold: the residue at the last two strobes of the servo
+let t19 = tw + 19*tc
+let t20 = tw + 20*tc
+meas tran before find diff at=$&t19
+meas tran after find diff at=$&t20
+echo "offset_threshold before $&before after $&after"
 .endc
 
 .end

@@ -8,21 +8,25 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 * ----------------------------------------------------------------------------
 * Frame
 * ----------------------------------------------------------------------------
-* Four-cycle frames: A holds the last residue while B resets, A samples the
-* input while B holds zero, A transfers while B samples, B forms the residue
-* while A samples. The amplifier is never left open loop. The word changes
-* on the falling edge before each cycle, as the controller's does.
+* Four-cycle frames in the converter's own order: B amplifies while A
+* samples the input, A transfers while B samples, B and then A amplify. Every
+* decision is forced, so every step is known. The word of a cycle is on the
+* pins from the falling edge before it to the falling edge in it, as the
+* controller drives it.
 .param tcyc    = 250n
 .param fastbit = 1
+.param nframes = 14
+.param run     = 0
 .param frame   = {4*tcyc}
 .param t0      = {frame*ceil(4u/frame)}
+.param edge    = 0.5n
 
-* settle frames (k = 0..3), then swing frames (k = 4..13) in fast mode
+* settle frames (k = 0..3), then swing frames (k = 4..13) in fast mode:
+* residues of 0, +-0.62 and +-0.70 V in cycle 2, each also 20 mV higher
 .param vin0  =  0.59
 .param vin1  = -0.59
 .param vin2  =  0.02
 .param vin3  = -0.02
-* residue levels 0, +-0.62 and +-0.70 V, each input and input + 20 mV
 .param vin4  =  0.3106
 .param vin5  =  0.3306
 .param vin6  =  0.6540
@@ -34,10 +38,18 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 .param vin12 = -0.6982
 .param vin13 = -0.6782
 
+* One run has one clock period and bias. The settle bench's command runs
+* four: fast mode (run 0), fast mode with 5 us phases (run 1), 10-bit mode
+* (run 2) and 10-bit mode with 5 us phases (run 3).
+vpar_tcyc    par_tcyc    0 {tcyc}
+vpar_fast    par_fast    0 {fastbit}
+vpar_frames  par_frames  0 {nframes}
+vpar_run     par_run     0 {run}
+
 * ----------------------------------------------------------------------------
 * Supplies, reference, clock
 * ----------------------------------------------------------------------------
-vdda     vdda_src 0 pwl(0 0 1u {vdd})
+vdda     vdda_src 0 pwl(0 0 0.5u {vdd})
 rdda     vdda_src vdda 0.5
 vssa     vssa 0 0
 vrefp    vrefp_src 0 1.1
@@ -48,166 +60,150 @@ vclk     clk_src 0 pulse(0 {vdd} 0 2n 2n {tcyc/2 - 2n} {tcyc})
 rclk     clk_src clk 50
 
 * ----------------------------------------------------------------------------
-* Control word, one source per bit, repeating every frame
+* Word
 * ----------------------------------------------------------------------------
-* high for cycles first .. last of each frame; the whole pattern is delayed
-* by 3.5 cycles, so each word arrives half a cycle before its cycle
-.subckt word_bit out vdd_level=1.8 first=0 last=0 cycle=250n
-vbit src 0 pwl(0 0
-+ {first*cycle + 0.5n} 0 {first*cycle + 1n} {vdd_level}
-+ {(last + 1)*cycle - 1n} {vdd_level} {(last + 1)*cycle - 0.5n} 0
-+ {4*cycle} 0) td={3.5*cycle} r=0
-rbit src out 1k
-.ends word_bit
+* set A amplifies in odd cycles
+vamp     amp_src 0 pulse(0 {vdd} {tcyc/2} {edge} {edge} {tcyc - edge} {2*tcyc})
+rwamp    amp_src w_amp 1k
+* input in words 0 and 1, transfer in words 1 and 2
+vin      in_src 0 pulse(0 {vdd} {frame - tcyc/2} {edge} {edge} {2*tcyc - edge} {frame})
+rwin     in_src w_in 1k
+vxfer    xfer_src 0 pulse(0 {vdd} {tcyc/2} {edge} {edge} {2*tcyc - edge} {frame})
+rwxfer   xfer_src w_xfer 1k
+vzero    zero_src 0 0
+rwzero   zero_src w_zero 1k
+* decisions forced in words 2, 3 and 0
+vfen     fen_src 0 pulse(0 {vdd} {1.5*tcyc} {edge} {edge} {3*tcyc - edge} {frame})
+rwfen    fen_src force_en 1k
+vfast    fast_src 0 {fastbit*vdd}
+rwfast   fast_src fast_bias 1k
 
-* two windows, the second after the first
-.subckt word_bit2 out vdd_level=1.8 first=0 last=0 second=2 until=2 cycle=250n
-vbit src 0 pwl(0 0
-+ {first*cycle + 0.5n} 0 {first*cycle + 1n} {vdd_level}
-+ {(last + 1)*cycle - 1n} {vdd_level} {(last + 1)*cycle - 0.5n} 0
-+ {second*cycle + 0.5n} 0 {second*cycle + 1n} {vdd_level}
-+ {(until + 1)*cycle - 1n} {vdd_level} {(until + 1)*cycle - 0.5n} 0
-+ {4*cycle} 0) td={3.5*cycle} r=0
-rbit src out 1k
-.ends word_bit2
+* Forced decisions of cycles 2, 3 and 0 of frame k, each keeping the
+* residue in range; the sources are stacked, one frame each.
+.subckt forced_frame top bottom k=0 d2=0 d3=0 d0=0 tcyc=250n t0=4u vdd_level=1.8
+.param s2 = {t0 + 4*k*tcyc + 1.5*tcyc}
+vframe top bottom pwl(0 0 {s2} 0 {s2 + 0.5n} {d2*vdd_level}
++ {s2 + tcyc} {d2*vdd_level} {s2 + tcyc + 0.5n} {d3*vdd_level}
++ {s2 + 2*tcyc} {d3*vdd_level} {s2 + 2*tcyc + 0.5n} {d0*vdd_level}
++ {s2 + 3*tcyc} {d0*vdd_level} {s2 + 3*tcyc + 0.5n} 0)
+.ends forced_frame
 
-* set A: holds its last sample in 0, samples the input in 1, transfers in 2,
-* samples the residue in 3
-xw0    w0    word_bit2 vdd_level={vdd} first=1 last=1 second=3 until=3 cycle={tcyc}
-rw1   w1   vssa 1k
-xw2    w2    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=2 cycle={tcyc}
-xw3    w3    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=3 cycle={tcyc}
-xw4    w4    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=3 cycle={tcyc}
-xw5    w5    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=2 cycle={tcyc}
-rw6   w6   vssa 1k
-xw7   w7   word_bit vdd_level={vdd} first=1 last=1 cycle={tcyc}
-rw8   w8   vssa 1k
-* set B: reset in 0, holds zero charge in 1, samples in 2, residue in 3
-xw9    w9    word_bit2 vdd_level={vdd} first=0 last=0 second=2 until=2 cycle={tcyc}
-xw10  w10  word_bit vdd_level={vdd} first=0 last=0 cycle={tcyc}
-xw11   w11   word_bit2 vdd_level={vdd} first=1 last=1 second=3 until=3 cycle={tcyc}
-xw12  w12  word_bit vdd_level={vdd} first=1 last=2 cycle={tcyc}
-xw13  w13  word_bit vdd_level={vdd} first=1 last=3 cycle={tcyc}
-xw14   w14   word_bit2 vdd_level={vdd} first=1 last=1 second=3 until=3 cycle={tcyc}
-xw15  w15  word_bit vdd_level={vdd} first=3 last=3 cycle={tcyc}
-rw16  w16  vssa 1k
-rw17  w17  vssa 1k
-vw18  w18_src 0 {fastbit*vdd}
-rw18  w18_src w18 1k
+xfv0     fv0  vssa forced_frame k=0  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv1     fv1  fv0  forced_frame k=1  d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv2     fv2  fv1  forced_frame k=2  d2=1 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv3     fv3  fv2  forced_frame k=3  d2=0 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv4     fv4  fv3  forced_frame k=4  d2=1 d3=1 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv5     fv5  fv4  forced_frame k=5  d2=1 d3=1 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv6     fv6  fv5  forced_frame k=6  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv7     fv7  fv6  forced_frame k=7  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv8     fv8  fv7  forced_frame k=8  d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv9     fv9  fv8  forced_frame k=9  d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv10    fv10 fv9  forced_frame k=10 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv11    fv11 fv10 forced_frame k=11 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv12    fv12 fv11 forced_frame k=12 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv13    fv13 fv12 forced_frame k=13 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+rwfv     fv13 force_val 1k
 
 * ----------------------------------------------------------------------------
-* Input, 1 kOhm per side, changed at the start of each frame
+* Breakpoints
 * ----------------------------------------------------------------------------
-.param ti = {t0 - frame}
+* A breakpoint every nanosecond from 6 to 19 ns after each rising clock edge,
+* where the gap ends, keeps the solver from stepping across the end of the
+* gap (convert bench).
+vcomb    comb 0 pwl(0 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0
++        15n 0 16n 0 17n 0 18n 0 19n 0 {tcyc} 0) td=0 r=0
+rcomb    comb 0 1meg
+
+* ----------------------------------------------------------------------------
+* Input, 1 kOhm per side, changed one cycle before set A samples it
+* ----------------------------------------------------------------------------
+.param ti = {t0 - tcyc}
 vinp  vinp_src 0 pwl(0 {0.8 + vin0/2}
-+ {ti + 1*frame} {0.8 + vin0/2}  {ti + 1*frame + 5n} {0.8 + vin0/2}
-+ {ti + 2*frame} {0.8 + vin0/2}  {ti + 2*frame + 5n} {0.8 + vin1/2}
-+ {ti + 3*frame} {0.8 + vin1/2}  {ti + 3*frame + 5n} {0.8 + vin2/2}
-+ {ti + 4*frame} {0.8 + vin2/2}  {ti + 4*frame + 5n} {0.8 + vin3/2}
-+ {ti + 5*frame} {0.8 + vin3/2}  {ti + 5*frame + 5n} {0.8 + vin4/2}
-+ {ti + 6*frame} {0.8 + vin4/2}  {ti + 6*frame + 5n} {0.8 + vin5/2}
-+ {ti + 7*frame} {0.8 + vin5/2}  {ti + 7*frame + 5n} {0.8 + vin6/2}
-+ {ti + 8*frame} {0.8 + vin6/2}  {ti + 8*frame + 5n} {0.8 + vin7/2}
-+ {ti + 9*frame} {0.8 + vin7/2}  {ti + 9*frame + 5n} {0.8 + vin8/2}
-+ {ti + 10*frame} {0.8 + vin8/2} {ti + 10*frame + 5n} {0.8 + vin9/2}
-+ {ti + 11*frame} {0.8 + vin9/2} {ti + 11*frame + 5n} {0.8 + vin10/2}
-+ {ti + 12*frame} {0.8 + vin10/2} {ti + 12*frame + 5n} {0.8 + vin11/2}
-+ {ti + 13*frame} {0.8 + vin11/2} {ti + 13*frame + 5n} {0.8 + vin12/2}
-+ {ti + 14*frame} {0.8 + vin12/2} {ti + 14*frame + 5n} {0.8 + vin13/2})
++ {ti + 1*frame} {0.8 + vin0/2}   {ti + 1*frame + 5n} {0.8 + vin1/2}
++ {ti + 2*frame} {0.8 + vin1/2}   {ti + 2*frame + 5n} {0.8 + vin2/2}
++ {ti + 3*frame} {0.8 + vin2/2}   {ti + 3*frame + 5n} {0.8 + vin3/2}
++ {ti + 4*frame} {0.8 + vin3/2}   {ti + 4*frame + 5n} {0.8 + vin4/2}
++ {ti + 5*frame} {0.8 + vin4/2}   {ti + 5*frame + 5n} {0.8 + vin5/2}
++ {ti + 6*frame} {0.8 + vin5/2}   {ti + 6*frame + 5n} {0.8 + vin6/2}
++ {ti + 7*frame} {0.8 + vin6/2}   {ti + 7*frame + 5n} {0.8 + vin7/2}
++ {ti + 8*frame} {0.8 + vin7/2}   {ti + 8*frame + 5n} {0.8 + vin8/2}
++ {ti + 9*frame} {0.8 + vin8/2}   {ti + 9*frame + 5n} {0.8 + vin9/2}
++ {ti + 10*frame} {0.8 + vin9/2}  {ti + 10*frame + 5n} {0.8 + vin10/2}
++ {ti + 11*frame} {0.8 + vin10/2} {ti + 11*frame + 5n} {0.8 + vin11/2}
++ {ti + 12*frame} {0.8 + vin11/2} {ti + 12*frame + 5n} {0.8 + vin12/2}
++ {ti + 13*frame} {0.8 + vin12/2} {ti + 13*frame + 5n} {0.8 + vin13/2})
 vinn  vinn_src 0 pwl(0 {0.8 - vin0/2}
-+ {ti + 1*frame} {0.8 - vin0/2}  {ti + 1*frame + 5n} {0.8 - vin0/2}
-+ {ti + 2*frame} {0.8 - vin0/2}  {ti + 2*frame + 5n} {0.8 - vin1/2}
-+ {ti + 3*frame} {0.8 - vin1/2}  {ti + 3*frame + 5n} {0.8 - vin2/2}
-+ {ti + 4*frame} {0.8 - vin2/2}  {ti + 4*frame + 5n} {0.8 - vin3/2}
-+ {ti + 5*frame} {0.8 - vin3/2}  {ti + 5*frame + 5n} {0.8 - vin4/2}
-+ {ti + 6*frame} {0.8 - vin4/2}  {ti + 6*frame + 5n} {0.8 - vin5/2}
-+ {ti + 7*frame} {0.8 - vin5/2}  {ti + 7*frame + 5n} {0.8 - vin6/2}
-+ {ti + 8*frame} {0.8 - vin6/2}  {ti + 8*frame + 5n} {0.8 - vin7/2}
-+ {ti + 9*frame} {0.8 - vin7/2}  {ti + 9*frame + 5n} {0.8 - vin8/2}
-+ {ti + 10*frame} {0.8 - vin8/2} {ti + 10*frame + 5n} {0.8 - vin9/2}
-+ {ti + 11*frame} {0.8 - vin9/2} {ti + 11*frame + 5n} {0.8 - vin10/2}
-+ {ti + 12*frame} {0.8 - vin10/2} {ti + 12*frame + 5n} {0.8 - vin11/2}
-+ {ti + 13*frame} {0.8 - vin11/2} {ti + 13*frame + 5n} {0.8 - vin12/2}
-+ {ti + 14*frame} {0.8 - vin12/2} {ti + 14*frame + 5n} {0.8 - vin13/2})
++ {ti + 1*frame} {0.8 - vin0/2}   {ti + 1*frame + 5n} {0.8 - vin1/2}
++ {ti + 2*frame} {0.8 - vin1/2}   {ti + 2*frame + 5n} {0.8 - vin2/2}
++ {ti + 3*frame} {0.8 - vin2/2}   {ti + 3*frame + 5n} {0.8 - vin3/2}
++ {ti + 4*frame} {0.8 - vin3/2}   {ti + 4*frame + 5n} {0.8 - vin4/2}
++ {ti + 5*frame} {0.8 - vin4/2}   {ti + 5*frame + 5n} {0.8 - vin5/2}
++ {ti + 6*frame} {0.8 - vin5/2}   {ti + 6*frame + 5n} {0.8 - vin6/2}
++ {ti + 7*frame} {0.8 - vin6/2}   {ti + 7*frame + 5n} {0.8 - vin7/2}
++ {ti + 8*frame} {0.8 - vin7/2}   {ti + 8*frame + 5n} {0.8 - vin8/2}
++ {ti + 9*frame} {0.8 - vin8/2}   {ti + 9*frame + 5n} {0.8 - vin9/2}
++ {ti + 10*frame} {0.8 - vin9/2}  {ti + 10*frame + 5n} {0.8 - vin10/2}
++ {ti + 11*frame} {0.8 - vin10/2} {ti + 11*frame + 5n} {0.8 - vin11/2}
++ {ti + 12*frame} {0.8 - vin11/2} {ti + 12*frame + 5n} {0.8 - vin12/2}
++ {ti + 13*frame} {0.8 - vin12/2} {ti + 13*frame + 5n} {0.8 - vin13/2})
 rinp  vinp_src vinp 1k
 rinn  vinn_src vinn 1k
 
 * ----------------------------------------------------------------------------
 * Converter's analog top, word from the sources above
 * ----------------------------------------------------------------------------
-xdut  vinp vinn vrefp vrefn clk
-+     w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18
-+     d_out vdda vssa anorad
+xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
++        force_en force_val fast_bias d vdda vssa anorad
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu trtol=1
 save xdut.xstage.outp xdut.xstage.outn
+let run = floor(@vpar_run[dc] + 0.5)
+let tc = @vpar_tcyc[dc]
+let fb = floor(@vpar_fast[dc] + 0.5)
+let nf = floor(@vpar_frames[dc] + 0.5)
+let fr = 4*tc
+let start = fr*ceil(4e-6/fr)
+let stop = start + nf*fr + tc
+let tmax = tc/25
+if tmax > 20e-9
+  let tmax = 20e-9
+end
+tran 0.5n $&stop 0 $&tmax
+let diff = v(xdut.xstage.outp) - v(xdut.xstage.outn)
+let twin = 250e-9
+if fb = 1
+  let twin = 100e-9
+end
 
-* runs: fast, fast with 5 us phases, 10-bit, 10-bit with 5 us phases
-let cycles = vector(4)
-let cycles[0] = 250e-9
-let cycles[1] = 5e-6
-let cycles[2] = 625e-9
-let cycles[3] = 5e-6
-let frames = vector(4)
-let frames[0] = 14
-let frames[1] = 4
-let frames[2] = 4
-let frames[3] = 4
-
-let run = 0
-while run < 4
-  setplot const
-  let tc = cycles[run]
-  let fb = 1 - floor(run/2)
-  let nf = frames[run]
-  alterparam tcyc = $&tc
-  alterparam fastbit = $&fb
-  reset
-  save xdut.xstage.outp xdut.xstage.outn
-  let fr = 4*tc
-  let start = fr*ceil(4e-6/fr)
-  let stop = start + nf*fr + tc
-  let tmax = tc/25
-  tran 0.5n $&stop 0 $&tmax
-  let diff = v(xdut.xstage.outp) - v(xdut.xstage.outn)
-  let twin = 250e-9
-  if fb = 1
-    let twin = 100e-9
+* settle frames: end of cycles 0 to 3, extremes from twin to the end
+let k = 0
+while k < 4
+  let c = 0
+  while c < 4
+    let tstart = start + (4*k + c)*tc
+    let tend = tstart + tc
+    let ta = tstart + twin
+    meas tran endv find diff at=$&tend
+    meas tran hi max diff from=$&ta to=$&tend
+    meas tran lo min diff from=$&ta to=$&tend
+    echo "settle_raw run $&run frame $&k cycle $&c end $&endv high $&hi low $&lo"
+    let c = c + 1
   end
+  let k = k + 1
+end
 
-* settle frames: end of cycles 1 to 3, extremes from twin to the end of 2 and 3
-  let k = 0
-  while k < 4
-    let c = 1
-    while c < 4
-      let tstart = start + (4*k + c)*tc
-      let tend = tstart + tc - 1e-9
-      let ta = tstart + twin
-      meas tran endv find diff at=$&tend
-      meas tran hi max diff from=$&ta to=$&tend
-      meas tran lo min diff from=$&ta to=$&tend
-      echo "settle_raw run $&run frame $&k cycle $&c end $&endv high $&hi low $&lo"
-      let c = c + 1
-    end
-    let k = k + 1
-  end
-
-* swing frames: settled residue
-  let k = 4
-  while k < nf
-    let tend = start + (4*k + 4)*tc - 1e-9
-    meas tran sv find diff at=$&tend
-    echo "swing_raw frame $&k end $&sv"
-    let k = k + 1
-  end
-  setplot const
-  destroy all
-  let run = run + 1
+* swing frames: residue at the end of cycle 2
+let k = 4
+while k < nf
+  let tend = start + (4*k + 3)*tc
+  meas tran sv find diff at=$&tend
+  echo "swing_raw frame $&k end $&sv"
+  let k = k + 1
 end
 .endc
 

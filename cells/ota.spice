@@ -23,16 +23,18 @@ xmbcp  vcasp ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=1     l=2         
 xmcp1  vcasp vcasp   pcs   vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=1          ad=0.29    as=0.29    pd=2.58   ps=2.58
 xmcp2  pcs   vcasp   vdda  vdda sky130_fd_pr__pfet_01v8     w=3     l=1          ad=0.87    as=0.87    pd=6.58   ps=6.58
 
-* vbref replica, same density as the CMFB sources at 1.3 I_ref
-xmbr   vbref ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=1.3   l=2          ad=0.377   as=0.377   pd=3.18   ps=3.18
-xmref  vbref vbref   vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=2          ad=1.16    as=1.16    pd=8.58   ps=8.58
+* vbref replica, I_ref/2 at the density of the CMFB sources at balance.
+* The switched-capacitor loop holds cmctl - vcm at vbref - vcm, so any
+* difference between the two densities moves the output common mode.
+xmbr   vbref ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=2     l=2          ad=0.58    as=0.58    pd=4.58   ps=4.58
+xmref  vbref vbref   vdda  vdda sky130_fd_pr__pfet_01v8     w=3.6   l=1          ad=1.044   as=1.044   pd=7.78   ps=7.78
 
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
 
 * tail 8 I_ref, 0.5 V across it at ss_cold
-xmtail tail  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=32    l=1    nf=8  ad=9.28    as=9.28    pd=64.58  ps=64.58
+xmtail tail  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=28.8  l=1    nf=8  ad=8.35    as=8.35    pd=58.18  ps=58.18
 
 * low-Vt pair at vcmi, gm/Id about 17 at ss_cold, Cgs 0.1 pF
 xminp  foldp inp     tail  tail sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5        ad=11.6    as=11.6    pd=80.58  ps=80.58
@@ -54,20 +56,22 @@ xmncn  outn  vcasn   foldn vssa sky130_fd_pr__nfet_01v8     w=20    l=1         
 xmpcp  outp  vcasp   topp  vdda sky130_fd_pr__pfet_01v8_lvt w=36    l=1          ad=10.44   as=10.44   pd=72.58  ps=72.58
 xmpcn  outn  vcasp   topn  vdda sky130_fd_pr__pfet_01v8_lvt w=36    l=1          ad=10.44   as=10.44   pd=72.58  ps=72.58
 
-* fixed sources 2 I_ref
-xmtopp topp  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=2.32    as=2.32    pd=16.58  ps=16.58
-xmtopn topn  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=2.32    as=2.32    pd=16.58  ps=16.58
+* fixed sources 1 I_ref
+xmtopp topp  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=3.6   l=1          ad=1.044   as=1.044   pd=7.78   ps=7.78
+xmtopn topn  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=3.6   l=1          ad=1.044   as=1.044   pd=7.78   ps=7.78
 
-* CMFB-controlled sources, about 1.3 I_ref at balance
-xmcmp  topp  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=2.32    as=2.32    pd=16.58  ps=16.58
-xmcmn  topn  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=8     l=1    nf=2  ad=2.32    as=2.32    pd=16.58  ps=16.58
+* CMFB-controlled sources, 2 I_ref at balance (sink 7, half tail 4, fixed
+* 1). They carry most of the top current, so a few percent of error in the
+* sinks moves their gate, and so the output common mode, only a little.
+xmcmp  topp  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=14.4  l=1    nf=4  ad=4.18    as=4.18    pd=29.38  ps=29.38
+xmcmn  topn  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=14.4  l=1    nf=4  ad=4.18    as=4.18    pd=29.38  ps=29.38
 
 * ----------------------------------------------------------------------------
 * Output load
 * ----------------------------------------------------------------------------
 
-* 0.3 pF per side keeps 55 degrees in the zero-charge hold, whose only load
-* is the feedback set; residue settling has margin to spare for it
+* 0.3 pF per side for the phase margin in clock 0, where only the
+* amplifying set loads the outputs; settling has margin to spare for it
 xclp   outp vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcln   outn vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
@@ -75,19 +79,41 @@ xcln   outn vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
 
-* sense capacitors, 4 units per side
+* sense capacitors, 10 units per side, so cmctl follows the output common
+* mode at about 45 % against the CMFB gates
 xccp1  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xccp2  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xccp3  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xccp4  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccp5  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccp6  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccp7  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccp8  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccp9  outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccp10 outp cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xccn1  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xccn2  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xccn3  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xccn4  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn5  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn6  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn7  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn8  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn9  outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccn10 outn cmctl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* refresh capacitors, 1 unit per side
-xcsp    csp  crp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcsn    csn  crn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* refresh capacitors, 5 units per side: a common-mode error left by a
+* power-up or an overload shrinks by about a sixth in every cycle
+xcsp1   csp  crp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsp2   csp  crp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsp3   csp  crp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsp4   csp  crp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsp5   csp  crp   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsn1   csn  crn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsn2   csn  crn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsn3   csn  crn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsn4   csn  crn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsn5   csn  crn   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Output-side gates sit near 0.8 V, where both low-Vt devices are at threshold
 * at ss_cold. They are left weak on purpose, because each refresh only has to

@@ -1,95 +1,110 @@
 * ----------------------------------------------------------------------------
-* phases.spice    Switch phases, strobe and CMFB clocks from the clock
+* phases.spice    Switch phases, strobe and CMFB clocks
 * ----------------------------------------------------------------------------
 
-.subckt phases clk w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 d
-+ a_top a_rst a_fb a_o1 a_o2 a_o3 a_amp a_in a_zero
-+ b_top b_rst b_fb b_o1 b_o2 b_o3 b_amp
-+ force_en force_val fast_mode strobe dlat cmref cmout d_out vdda vssa
+.subckt phases clk w_amp w_in w_zero w_xfer done strobe sum_rst dlat
++ a_top_s b_top_s a_amp b_amp a_c1o a_c2o a_in a_zero a_dac
++ cmref cmref_b cmout cmout_b vdda vssa
 
-* ------------------------------------------------------------------
-* Clock taps
-* ------------------------------------------------------------------
-xckin       clk vssa vssa vdda vdda ck0 sky130_fd_sc_hd__buf_2
-xckinv      ck0 vssa vssa vdda vdda ck0_n sky130_fd_sc_hd__inv_2
+* ----------------------------------------------------------------------------
+* Clock
+* ----------------------------------------------------------------------------
+xck      clk      vssa vssa vdda vdda ck       sky130_fd_sc_hd__buf_2
+xckb     ck       vssa vssa vdda vdda ckb      sky130_fd_sc_hd__inv_1
 
-* strobe tap, about 1 ns after the edge
-xdly1a      ck0 vssa vssa vdda vdda ck1a sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly1b      ck1a vssa vssa vdda vdda ck1 sky130_fd_sc_hd__buf_2
-xstrdrv     ck1 vssa vssa vdda vdda strobe sky130_fd_sc_hd__buf_4
+* ----------------------------------------------------------------------------
+* Release: the decision or the time-out, cleared while the clock is low
+* ----------------------------------------------------------------------------
+xrset    done tmo vssa vssa vdda vdda rset     sky130_fd_sc_hd__or2_1
+xrel     ckb relb vssa vssa vdda vdda rel      sky130_fd_sc_hd__nor2_1
+xrelb    rset rel vssa vssa vdda vdda relb     sky130_fd_sc_hd__nor2_1
 
-* late tap
-xdly2a      ck1 vssa vssa vdda vdda ck2a sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly2b      ck2a vssa vssa vdda vdda ck2 sky130_fd_sc_hd__clkdlybuf4s50_1
+* ----------------------------------------------------------------------------
+* Strobe
+* ----------------------------------------------------------------------------
+* A delay cell behind the early group, so the sampling set's top plate is
+* open before the comparator kicks the output. It falls at the release.
+* The undelayed clock is in the gate too: at the falling edge rel clears
+* before ckd falls, and without ck the strobe would pulse there.
+xckd     ck       vssa vssa vdda vdda ckd      sky130_fd_sc_hd__clkdlybuf4s50_1
+xstg     rel ck ckd vssa vssa vdda vdda strg   sky130_fd_sc_hd__and3b_1
+xstr     strg     vssa vssa vdda vdda strobe   sky130_fd_sc_hd__buf_2
 
-* Gap end. The non-overlap gap comes from a poly RC, because the kit's
-* dlygate cells fail BSIM parameter checks at ss and -40 C.
-xrgap      ck0 rc3 vssa sky130_fd_pr__res_high_po w=0.35 l=120
-xcgap      rc3 vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xgapbuf     rc3 vssa vssa vdda vdda ck3a sky130_fd_sc_hd__buf_1
-xgapdrv     ck3a vssa vssa vdda vdda ck3 sky130_fd_sc_hd__buf_2
+* time-out about 10 ns after the strobe, RC 15 ns
+xrtmo    strobe tm vssa sky130_fd_pr__res_high_po w=0.35 l=150
+xctmo    tm vssa       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xtmo     tm       vssa vssa vdda vdda tmo      sky130_fd_sc_hd__buf_1
 
-* CMFB output phase starts about 1.5 ns after the falling edge
-xdlyfa      ck0 vssa vssa vdda vdda ckfa sky130_fd_sc_hd__clkdlybuf4s50_1
-xdlyfb      ckfa vssa vssa vdda vdda ckf sky130_fd_sc_hd__clkdlybuf4s50_1
+* ----------------------------------------------------------------------------
+* Non-overlap gap
+* ----------------------------------------------------------------------------
+* About 8 ns at tt from a poly RC, because the kit's dlygate cells fail BSIM
+* parameter checks at ss and -40 C.
+xrgap    rel gp   vssa sky130_fd_pr__res_high_po w=0.35 l=120
+xcgap    gp vssa       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xgap     gp       vssa vssa vdda vdda gap_rc   sky130_fd_sc_hd__buf_1
+xgapd1   gap_rc   vssa vssa vdda vdda gap_d1   sky130_fd_sc_hd__clkdlybuf4s50_1
+xgapd2   gap_d1   vssa vssa vdda vdda gap_end  sky130_fd_sc_hd__buf_1
 
-* ------------------------------------------------------------------
-* Blanking windows and CMFB phases
-* ------------------------------------------------------------------
-xblke       ck3 ck0 vssa vssa vdda vdda blank_e sky130_fd_sc_hd__and2b_1
-xblkl       ck3 ck2 vssa vssa vdda vdda blank_l sky130_fd_sc_hd__and2b_1
-xdlatdrv    blank_l vssa vssa vdda vdda dlat sky130_fd_sc_hd__buf_2
-xcmrefg     ck0 ck3 vssa vssa vdda vdda cmref sky130_fd_sc_hd__and2_1
-xcmoutg     ck0 ckf vssa vssa vdda vdda cmout sky130_fd_sc_hd__nor2_1
+* The summing nodes are held at vcmi from a delay cell after the release,
+* when the amplifying set's top plates are open, until a delay cell and a
+* buffer before the gap ends, so no charge left by the comparator's kick
+* reaches the next residue and the new set's plates move only after they
+* are free.
+xreld    rel      vssa vssa vdda vdda rel_d    sky130_fd_sc_hd__clkdlybuf4s50_1
+xsrst    gap_rc rel_d vssa vssa vdda vdda sum_rst sky130_fd_sc_hd__and2b_1
 
-* ------------------------------------------------------------------
-* Word latches, open only while their group is blanked. The word
-* changes on the falling edge, half a clock away.
-* ------------------------------------------------------------------
-xwl_a_top   w0 blank_e vssa vssa vdda vdda wl_a_top sky130_fd_sc_hd__dlxtp_1
-xwl_a_rst   w1 blank_l vssa vssa vdda vdda wl_a_rst sky130_fd_sc_hd__dlxtp_1
-xwl_a_fb    w2 blank_l vssa vssa vdda vdda wl_a_fb sky130_fd_sc_hd__dlxtp_1
-xwl_a_o1    w3 blank_l vssa vssa vdda vdda wl_a_o1 sky130_fd_sc_hd__dlxtp_1
-xwl_a_o2    w4 blank_l vssa vssa vdda vdda wl_a_o2 sky130_fd_sc_hd__dlxtp_1
-xwl_a_o3    w5 blank_l vssa vssa vdda vdda wl_a_o3 sky130_fd_sc_hd__dlxtp_1
-xwl_a_amp   w6 blank_l vssa vssa vdda vdda wl_a_amp sky130_fd_sc_hd__dlxtp_1
-xwl_a_in    w7 blank_l vssa vssa vdda vdda wl_a_in sky130_fd_sc_hd__dlxtp_1
-xwl_a_zero  w8 blank_l vssa vssa vdda vdda wl_a_zero sky130_fd_sc_hd__dlxtp_1
-xwl_b_top   w9 blank_e vssa vssa vdda vdda wl_b_top sky130_fd_sc_hd__dlxtp_1
-xwl_b_rst   w10 blank_l vssa vssa vdda vdda wl_b_rst sky130_fd_sc_hd__dlxtp_1
-xwl_b_fb    w11 blank_l vssa vssa vdda vdda wl_b_fb sky130_fd_sc_hd__dlxtp_1
-xwl_b_o1    w12 blank_l vssa vssa vdda vdda wl_b_o1 sky130_fd_sc_hd__dlxtp_1
-xwl_b_o2    w13 blank_l vssa vssa vdda vdda wl_b_o2 sky130_fd_sc_hd__dlxtp_1
-xwl_b_o3    w14 blank_l vssa vssa vdda vdda wl_b_o3 sky130_fd_sc_hd__dlxtp_1
-xwl_b_amp   w15 blank_l vssa vssa vdda vdda wl_b_amp sky130_fd_sc_hd__dlxtp_1
-xwl_force_en w16 blank_l vssa vssa vdda vdda wl_force_en sky130_fd_sc_hd__dlxtp_1
-xwl_force_val w17 blank_l vssa vssa vdda vdda wl_force_val sky130_fd_sc_hd__dlxtp_1
-xwl_fast_mode w18 blank_l vssa vssa vdda vdda wl_fast_mode sky130_fd_sc_hd__dlxtp_1
+* early blanking from the edge, late blanking from the release
+xble     gap_end ck  vssa vssa vdda vdda blank_e sky130_fd_sc_hd__and2b_1
+xbll     gap_end rel vssa vssa vdda vdda blank_l sky130_fd_sc_hd__and2b_1
 
-* decision to the controller on the falling edge
-xdsample    ck0_n d vssa vssa vdda vdda d_out sky130_fd_sc_hd__dfxtp_1
+* ----------------------------------------------------------------------------
+* Word
+* ----------------------------------------------------------------------------
+* Only the set that amplifies changes every cycle, so only that bit is held.
+* The controller keeps in, zero and xfer for two words, and each gate below
+* masks them in the cycles where they change.
+xlat     w_amp blank_l vssa vssa vdda vdda amp amp_b sky130_fd_sc_hd__dlxbp_1
+xinb     w_in     vssa vssa vdda vdda in_b     sky130_fd_sc_hd__inv_1
+xzerob   w_zero   vssa vssa vdda vdda zero_b   sky130_fd_sc_hd__inv_1
+xsout    w_in w_zero vssa vssa vdda vdda s_out sky130_fd_sc_hd__nor2_1
 
-* ------------------------------------------------------------------
-* Gated phases
-* ------------------------------------------------------------------
-xg_a_top    blank_e wl_a_top vssa vssa vdda vdda a_top sky130_fd_sc_hd__and2b_1
-xg_b_top    blank_e wl_b_top vssa vssa vdda vdda b_top sky130_fd_sc_hd__and2b_1
-xg_a_rst    blank_l wl_a_rst vssa vssa vdda vdda a_rst sky130_fd_sc_hd__and2b_1
-xg_a_fb     blank_l wl_a_fb vssa vssa vdda vdda a_fb sky130_fd_sc_hd__and2b_1
-xg_a_o1     blank_l wl_a_o1 vssa vssa vdda vdda a_o1 sky130_fd_sc_hd__and2b_1
-xg_a_o2     blank_l wl_a_o2 vssa vssa vdda vdda a_o2 sky130_fd_sc_hd__and2b_1
-xg_a_o3     blank_l wl_a_o3 vssa vssa vdda vdda a_o3 sky130_fd_sc_hd__and2b_1
-xg_a_amp    blank_l wl_a_amp vssa vssa vdda vdda a_amp sky130_fd_sc_hd__and2b_1
-xg_a_in     blank_l wl_a_in vssa vssa vdda vdda a_in sky130_fd_sc_hd__and2b_1
-xg_a_zero   blank_l wl_a_zero vssa vssa vdda vdda a_zero sky130_fd_sc_hd__and2b_1
-xg_b_rst    blank_l wl_b_rst vssa vssa vdda vdda b_rst sky130_fd_sc_hd__and2b_1
-xg_b_fb     blank_l wl_b_fb vssa vssa vdda vdda b_fb sky130_fd_sc_hd__and2b_1
-xg_b_o1     blank_l wl_b_o1 vssa vssa vdda vdda b_o1 sky130_fd_sc_hd__and2b_1
-xg_b_o2     blank_l wl_b_o2 vssa vssa vdda vdda b_o2 sky130_fd_sc_hd__and2b_1
-xg_b_o3     blank_l wl_b_o3 vssa vssa vdda vdda b_o3 sky130_fd_sc_hd__and2b_1
-xg_b_amp    blank_l wl_b_amp vssa vssa vdda vdda b_amp sky130_fd_sc_hd__and2b_1
-xo_force_en wl_force_en vssa vssa vdda vdda force_en sky130_fd_sc_hd__buf_1
-xo_force_val wl_force_val vssa vssa vdda vdda force_val sky130_fd_sc_hd__buf_1
-xo_fast_mode wl_fast_mode vssa vssa vdda vdda fast_mode sky130_fd_sc_hd__buf_1
+* ----------------------------------------------------------------------------
+* Phases
+* ----------------------------------------------------------------------------
+* sampling top plates, early group
+xatops   amp   blank_e vssa vssa vdda vdda a_top_s sky130_fd_sc_hd__nor2_1
+xbtops   amp_b blank_e vssa vssa vdda vdda b_top_s sky130_fd_sc_hd__nor2_1
+
+* amplifying set, late group
+xaamp    amp_b blank_l vssa vssa vdda vdda a_amp   sky130_fd_sc_hd__nor2_1
+xbamp    amp   blank_l vssa vssa vdda vdda b_amp   sky130_fd_sc_hd__nor2_1
+xadac    amp_b w_xfer blank_l vssa vssa vdda vdda a_dac sky130_fd_sc_hd__nor3_1
+
+* set A's sources while it samples
+xain     amp in_b blank_l   vssa vssa vdda vdda a_in   sky130_fd_sc_hd__nor3_1
+xazero   amp zero_b blank_l vssa vssa vdda vdda a_zero sky130_fd_sc_hd__nor3_1
+
+* A's C2 on the output while it samples the output or amplifies
+xc2m     amp s_out   vssa vssa vdda vdda c2m     sky130_fd_sc_hd__nor2_1
+xac2o    c2m blank_l vssa vssa vdda vdda a_c2o   sky130_fd_sc_hd__nor2_1
+
+* A's C1 on the output while it samples the output or transfers
+xc1m     s_out w_xfer amp vssa vssa vdda vdda c1m sky130_fd_sc_hd__mux2i_1
+xac1o    c1m blank_l vssa vssa vdda vdda a_c1o   sky130_fd_sc_hd__nor2_1
+
+* decision latch of the DAC, open only in the gap
+xdlat    blank_l  vssa vssa vdda vdda dlat     sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* CMFB clocks
+* ----------------------------------------------------------------------------
+* The refresh capacitors meet the outputs only during the gap. The refresh
+* phase starts a delay cell after the gap ends, so the two never overlap.
+xcmo     blank_l  vssa vssa vdda vdda cmout    sky130_fd_sc_hd__buf_1
+xcmob    blank_l  vssa vssa vdda vdda cmout_b  sky130_fd_sc_hd__inv_1
+xcmrd    blank_e  vssa vssa vdda vdda cmrd     sky130_fd_sc_hd__clkdlybuf4s50_1
+xcmrb    cmrd     vssa vssa vdda vdda cmref_b  sky130_fd_sc_hd__buf_1
+xcmr     cmref_b  vssa vssa vdda vdda cmref    sky130_fd_sc_hd__inv_1
 
 .ends phases

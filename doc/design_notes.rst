@@ -1,11 +1,52 @@
 Design notes
 ============
 
-1 Departures from the plan
+1 Frame and switching
+---------------------
+
+The stage follows the architecture, with the changes listed in section 2.
+Set A amplifies in odd clocks and set B in even ones, in every frame. Set A
+samples the input (or the zero input during calibration) in clock 0 while
+set B amplifies the residue left by clock 15, transfers it in clock 1, and
+from then on the two sets alternate. The decisions of clocks 13 to 0 are
+ignored, and those clocks carry residues that stay in range, so the OTA is
+always in a residue or transfer configuration and no capacitor is ever
+reset.
+
+Each clock edge runs the same sequence in the phases block. The sampling
+set's top plates open first, the comparator is strobed, and the amplifying
+set stays in feedback until the comparator reports a decision or a time-out
+of about 10 ns has passed. Then the amplifying set's switches open, the
+summing nodes are held at vcmi, the refresh capacitors of the CMFB meet the
+outputs, and the decision passes to the DAC. After a gap set by a poly RC
+the new configuration closes. The timing bench prints these intervals, and
+the table gives them for the schematic (`signoff sim` of the timing bench at
+each corner named).
+
+.. list-table:: Decision and release times, 4 MHz clock, 1 mV input
+   :header-rows: 1
+
+   * - Corner
+     - Strobe to decision
+     - Decision to release
+     - Gap
+   * - tt
+     - 0.76 ns
+     - 0.57 ns
+     - 8.8 ns
+   * - ss_hot
+     - 1.11 ns
+     - 0.89 ns
+     - 12.8 ns
+   * - ss_cold
+     - 1.24 ns
+     - 1.12 ns
+     - 13.0 ns
+
+2 Departures from the plan
 --------------------------
 
-The first cut follows the architecture except where the table below says
-otherwise, and each change has the reason given beside it.
+Each change to the planned architecture is given below with its reason.
 
 .. list-table:: Changes to the planned architecture
    :header-rows: 1
@@ -13,75 +54,87 @@ otherwise, and each change has the reason given beside it.
 
    * - Change
      - Reason
-   * - The fast pin doubles the two reference currents in the bias block
-       (matched mirror legs there), and the OTA has no fast pin.
+   * - No set is reset. Clocks 13 to 0 go on amplifying residues, and set A
+       samples the input in clock 0 while set B amplifies.
+     - The planned reset needs bottom-plate switches to vcm, which sit at
+       0.8 V and must be bootstrapped. Without it every clock is a residue
+       or transfer configuration. Clock 0 has the lightest load, because
+       nothing samples the output, and the loop bench measures it.
+   * - Set B's C2 is wired to the output.
+     - It is on the output in every clock, sampling or amplifying.
+   * - The word has seven bits (set A amplifies, input, zero, transfer,
+       force enable, force value, fast), and the phases block holds only
+       the first in a latch.
+     - Input, zero and transfer are held by the controller for two words,
+       and each gate that uses them is masked by the held bit in the clock
+       where they change. The force bits act at the strobe.
+   * - A forced decision is set in the comparator's output latch at the
+       strobe.
+     - The latch then holds it for the whole clock, and no word bit has to
+       cover a phase that spans a falling edge.
+   * - The decision reaches the DAC through a latch that is open only in
+       the gap, and the controller reads that latch on the falling edge.
+     - The amplifying set keeps its reference until its plates are free,
+       and the DAC and the controller always use the same value.
+   * - The summing nodes are held at vcmi in the gap.
+     - The comparator's kick and the old set's switching leave charge on
+       the summing nodes, which the next residue would carry (design
+       failures note).
+   * - The CMFB has ten sense and five refresh units per side, and its
+       controlled sources carry 2 of the 3 I_ref at the top of each branch.
+     - After power-up or an overload the output common mode recovers by
+       about a sixth in every clock, and a few percent of error in the other
+       branch currents moves the common mode by only a few millivolts.
+   * - The fast pin doubles the two reference currents in the bias block,
+       and the OTA has no fast pin.
      - Every OTA current, its cascode bias branches included, then scales
-       with I_ref, so no second set of cascode biases is needed.
-   * - The controller holds the word in a falling-edge register, and the
-       phases block keeps it in latches open only while their group is
-       blanked.
-     - The timing is the plan's (the word changes half a clock away from
-       the edges that apply it), but 19 flip-flops of the phases block
-       doubled the transistors of every whole-converter run.
-   * - After the last residue, the set that sampled it holds it while the
-       other set resets, then the reset set holds zero charge while the
-       first resets (cycles 13 to 15 in 10-bit mode, 10 to 15 in fast
-       mode, 15 in calibration frames).
-     - Resetting both sets at once left the OTA open loop for three
-       cycles, so its output and CMFB wound up and the next hold and
-       transfer did not recover in time.
-   * - C1 and C2 are reset, and C3 is zeroed while its set samples, by
-       shorting each capacitor's plates at the top-plate node (plain NMOS
-       at vcmi).
-     - A switch from a bottom plate to vcm sits at 0.8 V, inside the band
-       where plain gates are off at ss_cold; zero charge is what the frame
-       needs, and the top-plate node is at 0.4 V.
-   * - vcmi is 4/5 of vrefn, a res_high_po divider with 4.2 pF.
-     - No device voltage holds 0.35 to 0.45 V over the corners; the
-       divider adds about 10 uA to the vrefn pin.
-   * - The non-overlap gap comes from a res_high_po and MIM RC.
+       with I_ref.
+   * - vcmi is four fifths of vrefn, from a res_high_po divider with 4.2 pF.
+     - No device voltage holds 0.35 to 0.45 V over the corners.
+   * - The non-overlap gap and the time-out come from poly RC delays.
      - The kit's dlygate cells fail BSIM parameter checks at ss and -40 C.
    * - Calibration averages 128 pairs for bit 1, 64 for bit 2, 32 for
        bit 3 and 16 for bits 4 to 8.
-     - Bit 1 carries the full sampled noise (design review S1); one 10-bit
+     - Bit 1 carries the full sampled noise (design review S1). One 10-bit
        calibration takes 608 frames, 6.1 ms at 1.6 MHz.
-   * - Each OTA output carries a 0.3 pF MIM load.
-     - The zero-charge hold, whose only load is the feedback set, had a
-       41 degree margin at tt without it (loop bench, local schematic run).
 
-2 Control word
+3 Control word
 --------------
 
-The controller launches one 19-bit word per cycle. Bit 18 selects the fast
-bias, bits 16 and 17 force the decision, and the rest enable switch groups.
+The controller launches one word per clock on the falling edge before it.
 The table lists the bits.
 
 .. list-table:: Control word
    :header-rows: 1
 
-   * - Bits
-     - Set A
-     - Set B
-   * - top plate to vcmi, C3 zeroed
-     - 0
-     - 9
-   * - C1 and C2 zeroed
-     - 1
-     - 10
-   * - top plate to the summing node
-     - 2
-     - 11
-   * - C1, C2, C3 bottom plate to the output
-     - 3, 4, 5
-     - 12, 13, 14
-   * - DAC (C1 to vrefp or vrefn by the decision)
-     - 6
-     - 15
-   * - input, zero input
-     - 7, 8
-     -
+   * - Bit
+     - Name
+     - Meaning
+   * - 0
+     - amp
+     - set A amplifies (held by the phases block in the gap)
+   * - 1
+     - in
+     - set A samples the input, words 0 and 1 of a conversion frame
+   * - 2
+     - zero
+     - set A samples the zero input, words 0 and 1 of a calibration frame
+   * - 3
+     - xfer
+     - set A transfers, words 1 and 2
+   * - 4, 5
+     - force_en, force_val
+     - decision forced at the strobe of this clock
+   * - 6
+     - fast
+     - fast-mode bias
 
-The top-plate group opens at the rising clock edge and the comparator strobes
-about 1 ns later. Every other group opens about 2 ns after the edge, and the
-new groups close once the non-overlap gap, set by a poly RC, has passed. The decision latch is open during the late blanking
-window only, so the DAC never switches while the comparator evaluates.
+4 Simulation settings
+---------------------
+
+Every transient bench runs with KLU and trtol = 1. With the relaxed value
+of 7 the solver took steps of 0.3 ns across clock edges and, about once in
+a few hundred clocks, landed a latch in its other state with no input
+change (design failures note). The convert bench runs its two modes as two
+ngspice processes side by side, because one run of both took about 16
+minutes at tt.

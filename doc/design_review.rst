@@ -1,10 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it. Each
-finding below was shown on a concrete case. The table gives the case, its
-severity, the fix taken and the test or run that covers it, with its state in
-the first cut (schematic level, typical corner first).
+The plan was reviewed before design by readers who had no part in it, then
+again after the first cut and after the plan was changed. Each finding below
+was shown on a concrete case. The tables give the case, its severity, the
+fix taken and the test or run that covers it, with its state on the
+schematic.
+
+1 Review of the plan
+--------------------
+
+The first table holds the findings on the plan itself.
 
 .. list-table:: Findings and their tests
    :header-rows: 1
@@ -106,3 +112,105 @@ the first cut (schematic level, typical corner first).
        0.05 unit. One 10-bit calibration then takes 608 frames (6.1 ms).
      - In the controller RTL; the weight-accuracy check waits for the
        controller bench and the model (pending).
+
+2 Review of the first cut and of the changed plan
+-------------------------------------------------
+
+The second table holds the findings on the first cut (L) and on the plan as
+changed after it (M). The second cut reworked the frame, the phases block and
+the benches (design notes, section 2).
+
+.. list-table:: Findings on the first cut and the changed plan
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test and state
+   * - L0
+     - The convert bench stepped over whole decisions (0.8 ns steps at
+       loose tolerances) and gave different codes with different solvers.
+     - serious
+     - Default tolerances with trtol = 1 in every transient bench. A make
+       target reruns one frame of each mode with tolerances ten times
+       tighter and a breakpoint every 0.2 ns for 4 ns after each rising
+       edge.
+     - `make tolerance` (the tolerance bench) and the convert trace.
+   * - L10
+     - A latch changed state in one time step with no gate letting it.
+     - serious
+     - The mechanism was found: with trtol = 7 a single step crossed a
+       standard cell's switching and Newton landed the latch in its other
+       state. A real race at the falling edge (the strobe gate) was mended
+       as well (design failures note).
+     - The convert post script counts every strobe that follows no rising
+       edge and every decision change outside a strobe (latch_upsets).
+       None in the convert run at tt.
+   * - L1
+     - The feedback opened while the comparator regenerated.
+     - serious
+     - The late group opens on the comparator's decision or a 10 ns
+       time-out.
+     - Timing bench at tt, ss_hot and ss_cold, 1 and 50 mV (design notes,
+       section 1).
+   * - L2
+     - The output latch was said to be set by the precharge.
+     - not confirmed
+     - The latch listens only while the strobe is high, and a DAC latch
+       open only in the gap sits behind it.
+     - Timing bench (comparator driven by the phases block's strobe) and
+       the convert trace.
+   * - L3
+     - Nothing showed which decision went wrong.
+     - serious
+     - The convert bench prints each bit cycle's residue at the clock edge,
+       its decision and a WRONG flag past the 21 mV redundancy.
+     - Convert trace at tt: no flagged decision.
+   * - L4, M3
+     - The zero-charge hold put the OTA input near 0.8 V.
+     - serious
+     - No set is reset and there is no hold; the summing nodes are held at
+       vcmi in every gap.
+     - Loop bench prints the summing-node common mode and the tail's
+       voltage before its tones.
+   * - M1
+     - Clock 0 has the lightest load.
+     - serious
+     - It remains the lightest (set A samples the input), with 0.3 pF on
+       each output.
+     - Loop bench configuration 2 at every corner.
+   * - L5
+     - The CMFB refresh kicked the residue mid-phase.
+     - moderate
+     - Refresh capacitors meet the outputs only in the gap.
+     - Settle rows.
+   * - L6
+     - The settle bench measured a step that the comparator chose.
+     - moderate
+     - Every decision of the settle bench is forced.
+     - Settle rows.
+   * - L7
+     - Phase margin was interpolated between tones an octave apart.
+     - moderate
+     - 25 tones a quarter octave apart from 6 to 384 MHz.
+     - loop_post tests on a two-pole loop between tones.
+   * - L9
+     - The output common mode sat 20 to 120 mV from vcm.
+     - moderate
+     - The CMFB sources ran at a third of an I_ref, a quarter of the
+       density of their vbref replica. The tail, fixed and CMFB sources now
+       carry 8, 2 and 1 I_ref at the replica's density.
+     - Loop bench prints the output common mode before the tones.
+   * - L8, M2
+     - The whole-converter bench took 34 to over 60 minutes.
+     - serious
+     - About half the transistors, and the two modes as two processes side
+       by side.
+     - Each bench's time in the sign-off run's report.
+   * - M4
+     - Comparator sigma near 5 mV leaves too little margin.
+     - moderate
+     - Input pair 16/0.5 um and regeneration pairs 4/0.3 um.
+     - decision_error row in 30 samples.

@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Entries are in the order
-they were met.
+they were met, and a later entry can replace the fix of an earlier one.
+
+1 First cut
+-----------
 
 .. list-table:: Failures met while building the first cut
    :header-rows: 1
@@ -14,11 +17,9 @@ they were met.
    * - Comparator decided the wrong way for inputs of 1 to 5 mV at tt (a
        unit deck of the comparator alone).
      - The SR latch loaded the two regeneration nodes differently in each
-       state (a NAND input whose source sat at ground versus one near its
-       threshold), a memory offset of several millivolts.
-     - Equal inverters buffer both nodes into a NOR latch, so both nodes
-       see the same load while precharged. 0.2 mV then decides correctly
-       at tt and ss_cold.
+       state, a memory offset of several millivolts.
+     - Equal inverters buffer both nodes, so both see the same load while
+       precharged.
    * - The kit's dlygate4sd3 cell stopped ngspice at ss and -40 C.
      - Its long high-Vt PMOS falls in a model bin whose Dsub and Pclm are
        negative at that corner (a BSIM fatal error).
@@ -34,28 +35,11 @@ they were met.
        each clock edge reached Icarus as 0 to x and x to 1, two rising
        edges in Verilog.
      - One threshold at vdd/2 for every bridge into the controller.
-   * - Whole-converter transient ran at about 2 us of circuit time per
-       10 minutes (first local runs at tt).
-     - The time step was capped at the print step (1 ns), and the 19
-       falling-edge flip-flops of the first phases block doubled the
-       transistor count of the digital part.
-     - The word is registered on the falling edge inside the controller,
-       the phases block holds it in latches open only while their group is
-       blanked, and the bench sets a 10 ns step cap with looser Newton
-       tolerances; the codes need about 1 mV.
    * - Both capacitor sets were reset together at the end of each frame,
        and the next hold and transfer came out railed.
      - The OTA ran open loop for the reset cycles, its outputs and CMFB
        wound up and did not recover within a cycle.
-     - One set holds its last sample while the other resets, so the OTA
-       is always in feedback (design notes, section 1).
-   * - Phase margin in the zero-charge hold was 41 degrees at tt (loop
-       bench, local run).
-     - The hold's only load is the feedback set, so the crossover is high
-       against the folding poles.
-     - 0.3 pF MIM on each OTA output; the loop bench then reads 56 degrees
-       in hold at tt, 10-bit bias, in the first sign-off run. The slow
-       corners are still far short (pm rows in signoff/pending).
+     - Superseded: no set is reset (design notes, section 2).
    * - The settle bench drove word bits half way between the rails.
      - Two pulse sources per bit were joined through resistors, a divider
        rather than an OR.
@@ -64,58 +48,113 @@ they were met.
      - Its .param lines inside the subcircuit are read as formal
        parameters in the HSPICE compatibility mode that signoff selects.
      - Sizes are written as expressions of w in each device line.
-   * - Whole-converter runs took about 60 minutes at tt (local runs).
-     - ngspice cuts trtol to 1 when XSPICE devices are present, so the
-       controller's bridges made every time step seven times tighter.
-     - set xtrtol=7 in the convert bench; in the first sign-off run it took
-       about 34 minutes at tt.
    * - Whole-converter codes at tt were off by up to 144 LSB in 10-bit
        mode (first sign-off run), with single cycles taking the wrong DAC
        polarity and single frames transferring zero.
-     - A debug transient of the convert bench at tt that saved the
-       comparator output shows its SR latch changing state when the strobe
-       falls: as the low regeneration node precharges, the cross-coupled
-       NMOS shares the still-discharged pair drain onto the high node, that
-       node dips through the buffer's threshold, and the latch is set the
-       wrong way, and the next decision can start from that wrong state.
-       The lost samples are a second symptom, not yet explained: in the
-       frame that transferred zero, the phases block kept a_top on through
-       the transfer cycle although the word had it off.
-     - Open: gate both latch inputs with the strobe (NOR of each
-       regeneration node with the inverted strobe), so the latch only
-       listens while the comparator evaluates, and precharge the pair drains
-       harder; trace the early word latch in the same debug run; then rerun
-       convert and settle.
-   * - Comparator offset sigma near 5 mV at ss_cold, against 2 mV in the
-       budget (offset bench samples).
-     - The regeneration pair is 2/0.15 um, whose mismatch is referred to
-       the input through only the input pair's gain.
-     - Open: larger regeneration devices or a preamplifier.
+     - Two causes, found in the second cut (section 2): latches landing in
+       their other state under the relaxed step control, and charge left
+       on the summing nodes at the release.
+     - trtol = 1 in every transient bench, the summing nodes held at vcmi
+       in the gap, and a DAC latch open only in the gap.
    * - Residue settling error of 2.2 % at 250 ns in 10-bit mode at ss_hot,
-       against 0.05 % (settle bench, sign-off run).
-     - The error is a bump of about 12 mV inside the measured window, not
-       a slow tail: the CMFB output phase starts at the falling clock edge,
-       inside the window, and its charge kick reaches the differential
-       output.
-     - Open: move the CMFB refresh away from the settling window, or match
-       the refresh charge so that it stays common mode.
+       against 0.05 % (settle bench, first sign-off run).
+     - The CMFB output phase started at the falling clock edge, inside the
+       settling window, and its charge kick reached the differential output.
+     - The refresh capacitors meet the outputs only in the gap.
    * - A residue of 19 mV took the wrong DAC polarity at ss_hot (settle
-       bench, fast mode).
-     - The late switch group opens about 1.5 ns after the strobe, and the
-       output step it causes can reach the comparator before it has
-       regenerated.
-     - Open: strobe earlier or hold the late group until the decision is
-       latched.
-   * - The convert bench at ff_cold did not finish within its time limit
-       (first sign-off run).
-     - At ff and -40 C Newton needs about 20 iterations a time step once
-       the standard-cell phases block is in the circuit (local schematic
-       runs of the analog top and of the phases block alone); the exact
-       device is not isolated.
-     - Open: find the cell that converges badly at ff_cold, then size the
-       bench limit from a measured run.
+       bench, fast mode, first sign-off run).
+     - The late switch group opened about 1.5 ns after the strobe, so the
+       output moved before the comparator had regenerated.
+     - The late group opens on the comparator's decision or a 10 ns
+       time-out (timing bench).
    * - Three of 30 offset samples gave no value (first sign-off run).
-     - The bench sweeps the comparator over only +-10 mV, and those
-       samples' thresholds lie outside it.
-     - Open: widen the sweep together with the comparator fix.
+     - The bench swept the comparator over only +-10 mV.
+     - The threshold is now found by a servo over about +-16 mV with steps
+       that shrink to under 0.1 mV.
 
+2 Second cut
+------------
+
+.. list-table:: Failures met while making the converter work at typical
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice stopped on the DAC switches to vrefp ("could not find a
+       valid modelname").
+     - pfet_01v8_lvt has no model bin below 0.35 um length.
+     - The low-Vt PMOS switches are 16/0.35 um.
+   * - The whole-converter deck took about 54 ms a time step with about
+       7 Newton iterations a point (first cut, 12 us at tt, KLU).
+     - About 1,100 transistors, 19 word latches, and a bootstrapped reset
+       switch on every bottom plate.
+     - The second cut has about 580 transistors: no reset switches, one
+       word latch, set B's C2 wired to the output.
+   * - Residue errors of 15 to 45 mV in cycles whose decision differed
+       from the previous one (convert bench at tt, second cut).
+     - The new decision reached the DAC of the set still in feedback, and
+       the comparator's kick disturbed the loop, just before the release.
+       The summing nodes kept the resulting charge into the next residue.
+     - The summing nodes are held at vcmi in the gap, and the decision
+       reaches the DAC through a latch open only in the gap.
+   * - The strobe pulsed at some falling clock edges and set the
+       decision latch in the middle of a cycle (convert bench at tt).
+     - The release latch clears on the falling edge before the delayed
+       clock that gates the strobe has fallen.
+     - The strobe gate takes the undelayed clock as well.
+   * - A latch changed state within one 0.3 to 0.4 ns time step with no
+       input change, at about one clock edge in a few hundred (word
+       latch at a rising edge, release latch at a falling edge; convert
+       and settle benches at tt and ss_cold, trtol 7, KLU and Sparse).
+     - With trtol = 7 the step control let single steps cross the
+       switching of standard cells. The discretised equations then have
+       a second solution in which the latch has flipped, and Newton
+       found it. The same run stopped at 2.6 us repeated the flip, and
+       a run with other saved vectors did not.
+     - trtol = 1 in every transient bench. A whole convert run at tt then
+       showed no wrong decision and no latch upset, and the convert post
+       script counts both in every run.
+   * - Set A's residues in the offset bench were 30 to 40 mV off when it
+       amplified twice on the same charge.
+     - The summing-node hold closed before the amplifying set's top
+       plates had opened, and changed their charge.
+     - The hold starts a delay cell after the release.
+   * - The offset bench's first cycles gave residues 40 to 120 mV off at
+       ss_cold.
+     - After power-up the output common mode sat near 0.2 V, the set that
+       sampled it pushed the summing nodes above the input pair's range,
+       and the CMFB with one refresh unit per side took about ten clocks
+       to recover.
+     - Five refresh and ten sense units per side, and every bench clocks
+       the converter for several cycles before it measures.
+   * - The convert bench took about 16 minutes at tt with trtol = 1.
+     - About 280 accepted and 100 rejected steps a clock, at about 5
+       Newton iterations each, over 240 clocks.
+     - The two modes run as two ngspice processes side by side, 8.6
+       minutes at tt (`signoff sim` of the convert bench). The same split
+       took about 12.5 minutes at ff_cold, so each mode's seven inputs are
+       now split over two runs as well.
+   * - A 10-bit transfer of the settle bench at ss_cold did not happen, and
+       another cycle amplified with the wrong set (trtol = 1).
+     - A single 4 ns step crossed the end of the gap, where the word latch
+       closes. The gap is timed by a poly RC, whose slow ramp lets the
+       solver grow its steps, and Newton landed the latch at 0 with its
+       input at 1.
+     - Every bench that runs the phases block puts a breakpoint every
+       nanosecond from 6 to 19 ns after each rising clock edge. The settle
+       bench at ss_cold then gave 0.0054 % and 0.026 %.
+   * - The settle and loop benches ran their settings as several transients
+       in one ngspice session with alterparam and reset, and a later
+       transient did not always start as a fresh run does.
+     - Not found; the same transient run alone behaved differently.
+     - Each setting runs as its own ngspice process, side by side.
+   * - The convert bench printed one input more than it converted.
+     - A parameter read in the control section through a source's dc value
+       is not an exact integer, so a loop bounded by it ran once more.
+     - Integer parameters are rounded where they are read.
+   * - The loop bench took about 10 minutes for one configuration.
+     - Its tone source was one B-source built from nested functions with
+       logarithms, about 9 ms an iteration.
+     - One windowed sine source per tone.

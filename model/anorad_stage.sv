@@ -15,50 +15,41 @@ module anorad_stage #(
     parameter real THRESHOLD   = 0.0
 ) (
     input  logic        clk,
-    input  logic [18:0] word,
+    input  logic [6:0]  word,
     input  real         vin,
     output logic        d
 );
 
     // word bits, as in the controller
-    localparam int A_TOP = 0, A_RST = 1, A_FB = 2, A_O1 = 3, A_AMP = 6, A_IN = 7, A_ZERO = 8;
-    localparam int B_TOP = 9, B_RST = 10, B_FB = 11, B_O1 = 12, B_AMP = 15;
-    localparam int FORCE_EN = 16, FORCE_VAL = 17;
+    localparam int AMP = 0, IN = 1, ZERO = 2, XFER = 3, FORCE_EN = 4, FORCE_VAL = 5;
 
-    logic [18:0] applied      = '0;
-    logic        decision     = 1'b0;
-    real         output_v     = 0.0;
-    real         held_a       = 0.0;
-    real         held_b       = 0.0;
+    logic [6:0] applied  = '0;
+    logic       decision = 1'b0;
+    real        output_v = 0.0;
+    real        held_a   = 0.0;
+    real        held_b   = 0.0;
 
-    always @(negedge clk)
-        d <= decision;
+    // the comparator's latch, read by the controller on the falling edge
+    assign d = decision;
 
+    // V(k+1) = G (V(k) - (2 D(k) - 1) DAC VR), transfer V = G_T Vin
     always @(posedge clk) begin
-        logic strobe;
-        real  next_a, next_b, residue;
+        real sign;
 
-        // strobe, then the set that sampled holds its value
-        strobe   = output_v > THRESHOLD;
-        decision = word[FORCE_EN] ? word[FORCE_VAL] : strobe;
+        decision = word[FORCE_EN] ? word[FORCE_VAL] : output_v > THRESHOLD;
+        sign     = decision ? 1.0 : -1.0;
 
-        next_a = held_a;
-        next_b = held_b;
-        if (applied[A_TOP]) next_a = applied[A_RST] ? 0.0 : applied[A_IN] ? vin : applied[A_ZERO] ? 0.0 : output_v;
-        if (applied[B_TOP]) next_b = applied[B_RST] ? 0.0 : output_v;
-        held_a = next_a;
-        held_b = next_b;
+        if (applied[AMP])
+            held_b = output_v;
+        else
+            held_a = applied[IN] ? vin : applied[ZERO] ? 0.0 : output_v;
         applied = word;
 
-        // output of the new cycle
-        residue = 0.0;
-        if (applied[A_FB])
-            residue = applied[A_AMP] ? GAIN_A * (held_a - (decision ? 1.0 : -1.0) * DAC_A * REFERENCE) + OFFSET
-                    : applied[A_O1] ? TRANSFER * held_a + OFFSET : OFFSET;
-        else if (applied[B_FB])
-            residue = applied[B_AMP] ? GAIN_B * (held_b - (decision ? 1.0 : -1.0) * DAC_B * REFERENCE) + OFFSET
-                    : applied[B_O1] ? TRANSFER * held_b + OFFSET : OFFSET;
-        output_v = residue;
+        if (applied[AMP])
+            output_v = applied[XFER] ? TRANSFER * held_a + OFFSET
+                                     : GAIN_A * (held_a - sign * DAC_A * REFERENCE) + OFFSET;
+        else
+            output_v = GAIN_B * (held_b - sign * DAC_B * REFERENCE) + OFFSET;
     end
 
 endmodule

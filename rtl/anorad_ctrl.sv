@@ -8,7 +8,7 @@ module anorad_ctrl (
     input  logic        fast,
     input  logic        cal,
     input  logic        d,
-    output logic [18:0] word,
+    output logic [6:0]  word,
     output logic [9:0]  code,
     output logic        eoc
 );
@@ -18,11 +18,8 @@ module anorad_ctrl (
     // ------------------------------------------------------------------------
     // Control word layout
     // ------------------------------------------------------------------------
-    localparam int A_TOP = 0, A_RST = 1, A_FB = 2, A_O1 = 3, A_O2 = 4, A_O3 = 5,
-                   A_AMP = 6, A_IN = 7, A_ZERO = 8;
-    localparam int B_TOP = 9, B_RST = 10, B_FB = 11, B_O1 = 12, B_O2 = 13,
-                   B_O3 = 14, B_AMP = 15;
-    localparam int FORCE_EN = 16, FORCE_VAL = 17, FAST_MODE = 18;
+    localparam int AMP = 0, IN = 1, ZERO = 2, XFER = 3, FORCE_EN = 4, FORCE_VAL = 5,
+                   FAST_MODE = 6;
 
     typedef struct packed {
         logic       calibrate;
@@ -46,62 +43,34 @@ module anorad_ctrl (
     // ------------------------------------------------------------------------
     // Word for one cycle of a frame
     // ------------------------------------------------------------------------
-    function automatic logic [18:0] cycle_word(input logic [3:0] n, input frame_t frame);
-        logic [18:0] w;
-        logic [3:0]  last_bit;
-        logic [3:0]  apply;
-        logic [3:0]  last_amp;
+    // Set A amplifies in odd cycles and set B in even ones, every frame.
+    // The phases block holds only AMP; IN, ZERO and XFER stay up for two
+    // words so that they cover the whole phase they select, and the force
+    // bits are taken by the comparator's latch at the strobe.
+    function automatic logic [6:0] cycle_word(input logic [3:0] n, input frame_t frame);
+        logic [6:0] w;
+        logic [3:0] apply;
 
-        w        = '0;
-        last_bit = frame.fast_mode ? 4'd9 : 4'd12;
-        apply    = frame.bit_index[0] ? 4'd2 : 4'd1;
-        last_amp = frame.calibrate ? 4'd14 : last_bit;
+        w            = '0;
+        apply        = frame.bit_index[0] ? 4'd2 : 4'd1;
+        w[AMP]       = n[0];
         w[FAST_MODE] = frame.fast_mode;
 
-        if (n == 4'd0) begin
-            w[A_TOP] = 1'b1;
-            if (frame.calibrate) w[A_ZERO] = 1'b1;
-            else                 w[A_IN]   = 1'b1;
-            w[B_FB] = 1'b1; w[B_O1] = 1'b1; w[B_O2] = 1'b1; w[B_O3] = 1'b1;
-        end else if (n == 4'd1 && !(frame.calibrate && apply == 4'd1)) begin
-            w[A_FB] = 1'b1; w[A_O1] = 1'b1; w[A_O2] = 1'b1; w[A_O3] = 1'b1;
-            w[B_TOP] = 1'b1; w[B_O1] = 1'b1; w[B_O2] = 1'b1;
-        end else if (n <= last_amp) begin
-            if (n[0]) begin
-                w[A_FB] = 1'b1; w[A_O2] = 1'b1; w[A_O3] = 1'b1; w[A_AMP] = 1'b1;
-                w[B_TOP] = 1'b1; w[B_O1] = 1'b1; w[B_O2] = 1'b1;
-            end else begin
-                w[B_FB] = 1'b1; w[B_O2] = 1'b1; w[B_O3] = 1'b1; w[B_AMP] = 1'b1;
-                w[A_TOP] = 1'b1; w[A_O1] = 1'b1; w[A_O2] = 1'b1;
-            end
-            if (frame.calibrate && n == apply) begin
-                w[FORCE_EN]  = 1'b1;
-                w[FORCE_VAL] = frame.forced;
-            end
-        end else if (n == last_amp + 4'd1) begin
-            // the set that took the last residue holds it while the other resets,
-            // so the amplifier never runs open loop
-            if (last_amp[0]) begin
-                w[B_FB] = 1'b1; w[B_O1] = 1'b1; w[B_O2] = 1'b1; w[B_O3] = 1'b1;
-                w[A_TOP] = 1'b1; w[A_RST] = 1'b1;
-            end else begin
-                w[A_FB] = 1'b1; w[A_O1] = 1'b1; w[A_O2] = 1'b1; w[A_O3] = 1'b1;
-                w[B_TOP] = 1'b1; w[B_RST] = 1'b1;
-            end
-        end else if (n == last_amp + 4'd2 && last_amp[0]) begin
-            w[A_FB] = 1'b1; w[A_O1] = 1'b1; w[A_O2] = 1'b1; w[A_O3] = 1'b1;
-            w[B_TOP] = 1'b1; w[B_RST] = 1'b1;
-        end else begin
-            // B holds zero charge for the next frame's first cycle
-            w[A_TOP] = 1'b1; w[A_RST] = 1'b1;
-            w[B_FB] = 1'b1; w[B_O1] = 1'b1; w[B_O2] = 1'b1; w[B_O3] = 1'b1;
+        if (n <= 4'd1) begin
+            w[IN]   = !frame.calibrate;
+            w[ZERO] = frame.calibrate;
+        end
+        if ((n == 4'd1 || n == 4'd2) && !(frame.calibrate && apply == 4'd1))
+            w[XFER] = 1'b1;
+        if (frame.calibrate && n == apply) begin
+            w[FORCE_EN]  = 1'b1;
+            w[FORCE_VAL] = frame.forced;
         end
         return w;
     endfunction
 
-    // both sets reset, used only while the reset pin is asserted
-    localparam logic [18:0] RESET_WORD = (19'd1 << A_TOP) | (19'd1 << A_RST)
-                                       | (19'd1 << B_TOP) | (19'd1 << B_RST);
+    // set B amplifies and set A samples the output while the reset is held
+    localparam logic [6:0] RESET_WORD = 7'd0;
 
     // pairs averaged for each calibrated bit; the top bits carry the most noise
     function automatic logic [7:0] pairs_for(input logic [3:0] bit_index);
@@ -207,11 +176,17 @@ module anorad_ctrl (
     // Word to the phases block, moved half a clock away from the edges that
     // change it, so the phases block can take it with latches.
     // ------------------------------------------------------------------------
-    logic [18:0] next_word;
+    logic [6:0]  next_word;
+    logic        d_sample;
 
     always_ff @(negedge clk or posedge reset)
-        if (reset) word <= RESET_WORD;
-        else       word <= next_word;
+        if (reset) begin
+            word     <= RESET_WORD;
+            d_sample <= 1'b0;
+        end else begin
+            word     <= next_word;
+            d_sample <= d;
+        end
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
@@ -251,7 +226,7 @@ module anorad_ctrl (
             if (!current.calibrate) begin
                 if (count == 4'd1)
                     sum_x <= '0;
-                else if (count >= 4'd2 && output_cycle <= (current.fast_mode ? 4'd9 : 4'd12) && d)
+                else if (count >= 4'd2 && output_cycle <= (current.fast_mode ? 4'd9 : 4'd12) && d_sample)
                     sum_x <= sum_x + {4'd0, weight[output_cycle]};
                 if (count == 4'd14 && started) begin
                     code <= code_value;
@@ -260,7 +235,7 @@ module anorad_ctrl (
             end else begin
                 if (count == 4'd1)
                     sum_back <= '0;
-                else if (count >= 4'd2 && output_cycle >= apply_cycle && d)
+                else if (count >= 4'd2 && output_cycle >= apply_cycle && d_sample)
                     sum_back <= sum_back + back_weight;
             end
 
@@ -277,7 +252,7 @@ module anorad_ctrl (
                 if (current.calibrate) begin
                     logic [23:0] frame_sum;
                     logic signed [31:0] total;
-                    frame_sum = sum_back + ((output_cycle >= apply_cycle && d) ? back_weight : 24'd0);
+                    frame_sum = sum_back + ((output_cycle >= apply_cycle && d_sample) ? back_weight : 24'd0);
                     last_back_sum <= frame_sum;
                     total = current.forced ? accumulator - $signed({8'd0, frame_sum})
                                            : accumulator + $signed({8'd0, frame_sum});

@@ -9,14 +9,22 @@ namespace eval loop {
     variable base       6e6
     variable cm_scale   4.0
     variable pi         3.14159265358979
+    variable vcm        0.8
 }
 
 proc loop::parse {text} {
     set steps [dict create]
     set tones [dict create]
+    set bias [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[string match "loop_step*" $line]} {
+        if {[string match "loop_bias*" $line]} {
+            if {[scan $line "loop_bias run %d config %d fast %d out_cm %g out_diff %g sum_cm %g tail_vsd %g%s" \
+                     run config fast out_cm out_diff sum_cm tail_vsd rest] != 7} {
+                error "unparsed line: $line"
+            }
+            dict set bias $run [list $out_cm $sum_cm $tail_vsd]
+        } elseif {[string match "loop_step*" $line]} {
             if {[scan $line "loop_step run %d config %d fast %d before %g after %g%s" \
                      run config fast before after rest] != 5} {
                 error "unparsed line: $line"
@@ -30,7 +38,7 @@ proc loop::parse {text} {
             dict lappend tones $run,$kind [list $freq $in_phase $quadrature]
         }
     }
-    return [list $steps $tones]
+    return [list $steps $tones $bias]
 }
 
 # complex numbers as {re im}
@@ -127,12 +135,13 @@ proc loop::common {tones} {
 }
 
 proc loop::report {text} {
-    lassign [parse $text] steps tones
+    variable vcm
+    lassign [parse $text] steps tones bias
     set lines {}
     set worst [dict create 0 {} 1 {}]
     set common {}
     for {set run 0} {$run < 6} {incr run} {
-        foreach key [list $run $run,diff $run,cm] source {steps tones tones} {
+        foreach key [list $run $run,diff $run,cm $run] source {steps tones tones bias} {
             if {![dict exists [set $source] $key]} {
                 error "missing results of run $run"
             }
@@ -146,6 +155,17 @@ proc loop::report {text} {
         dict lappend worst $fast $pm
         lappend common $cm
     }
+    # common-mode error of the output and least voltage across the tail,
+    # before the tones
+    set cm_error 0.0
+    set tail {}
+    dict for {run values} $bias {
+        lassign $values out_cm sum_cm tail_vsd
+        set cm_error [expr {max($cm_error, abs($out_cm - $vcm))}]
+        lappend tail $tail_vsd
+    }
+    lappend lines [format "out_cm_error_mv = %.1f" [expr {1000.0*$cm_error}]]
+    lappend lines [format "tail_vsd_min_v = %.3f" [tcl::mathfunc::min {*}$tail]]
     lappend lines [format "pm_10b_deg = %.2f" [tcl::mathfunc::min {*}[dict get $worst 0]]]
     lappend lines [format "pm_fast_deg = %.2f" [tcl::mathfunc::min {*}[dict get $worst 1]]]
     lappend lines [format "cm_pm_deg = %.2f" [tcl::mathfunc::min {*}$common]]

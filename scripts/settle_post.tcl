@@ -39,13 +39,14 @@ proc settle::fetch {raw key} {
     return [dict get $raw $key]
 }
 
-# Worst deviation from the long-phase value, in % of the largest step.
+# Worst deviation from the long-phase value, in % of the largest step. The
+# steps are the transfer (cycle 1) and the two residues after it.
 proc settle::error_pct {raw run reference} {
     variable settle_frames
     set worst   0.0
     set largest 0.0
     for {set frame 0} {$frame < $settle_frames} {incr frame} {
-        foreach cycle {2 3} {
+        foreach cycle {1 2 3} {
             set final    [lindex [fetch $raw $reference,$frame,$cycle] 0]
             set previous [lindex [fetch $raw $reference,$frame,[expr {$cycle - 1}]] 0]
             lassign [fetch $raw $run,$frame,$cycle] end high low

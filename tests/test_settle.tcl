@@ -12,20 +12,21 @@ proc swing_points {plus62 plus70 minus62 minus70} {
                  10 0.70 11 [expr {0.70 + 0.02*$plus70}] 12 -0.70 13 [expr {-0.70 + 0.02*$minus70}]]
 }
 
-# Reference ends: cycle 1 at 0, cycle 2 at +-0.57 or +-0.02, cycle 3 at the
-# residue. The normal run deviates by dev_high above and dev_low below.
+# Reference ends: cycle 0 at 0, the transfer in cycle 1 at +-0.57 or
+# +-0.02, cycles 2 and 3 at the residues. The normal run deviates by
+# dev_high above and dev_low below.
 proc settle_log {dev_fast dev_10b {frame_of_worst 0} {swap 0}} {
     set ends {
-        0 {0.0 0.570 0.505}
-        1 {0.0 -0.570 -0.505}
-        2 {0.0 0.019 -0.525}
-        3 {0.0 -0.019 0.525}
+        0 {0.0 0.570 0.505 0.383}
+        1 {0.0 -0.570 -0.505 -0.383}
+        2 {0.0 0.019 -0.525 -0.420}
+        3 {0.0 -0.019 0.525 0.420}
     }
     set lines {}
     foreach {normal reference deviation} [list 0 1 $dev_fast 2 3 $dev_10b] {
         foreach {frame values} $ends {
-            foreach cycle {1 2 3} {
-                set end [lindex $values [expr {$cycle - 1}]]
+            foreach cycle {0 1 2 3} {
+                set end [lindex $values $cycle]
                 set d [expr {$frame == $frame_of_worst && $cycle == 3 ? $deviation : $deviation/10.0}]
                 set high [expr {$end + ($swap ? $d/2.0 : $d)}]
                 set low  [expr {$end - ($swap ? $d : $d/2.0)}]
@@ -72,6 +73,10 @@ check_error settle_missing_line {settle::report $partial}
 check_error settle_garbled_line {settle::parse "settle_raw run 0 frame x cycle 2 end 1"}
 check_error settle_empty_log {settle::report ""}
 
-# a log from a case file gives the figures; a garbled one fails
-set case_log [file join $::root tests cases settle_garbled.log]
+# a garbled case file fails on its unparsed line, not on a missing file
+set case_log [file join $::root tests cases settle garbled.txt]
 check_error settle_garbled_file {exec tclsh [file join $::root scripts settle_post.tcl] $case_log}
+check_equal settle_garbled_reason {
+    catch {exec tclsh [file join $::root scripts settle_post.tcl] $case_log} message
+    regexp {unparsed line} $message
+} 1

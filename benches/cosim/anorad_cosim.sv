@@ -10,7 +10,7 @@ module anorad_cosim (
     input  logic        fast,
     input  logic        cal,
     input  logic        d,
-    output logic [18:0] word,
+    output logic [6:0]  word,
     output logic [9:0]  code,
     output logic        eoc,
     output logic [15:0] back_sum

@@ -11,7 +11,7 @@ module ramp_tb;
     logic        fast = 1'b0;
     logic        cal = 1'b0;
     logic        d;
-    logic [18:0] word;
+    logic [6:0]  word;
     logic [9:0]  code;
     logic        eoc;
     real         vin = 0.0;

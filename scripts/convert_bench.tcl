@@ -1,0 +1,45 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# convert_bench.tcl    Runs the convert deck in both modes side by side
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] bench_runs.tcl]
+source [file join [file dirname [info script]] convert_post.tcl]
+
+namespace eval convert_bench {}
+
+# log text and table of one run folder
+proc convert_bench::results {run} {
+    return [list [runs::log $run] [convert::read_table [file join $run convert.dat]]]
+}
+
+# the seven inputs of each mode, four in one run and three in another
+namespace eval convert_bench {
+    variable inputs {-0.59 -0.35 -0.12 0.0004 0.12 0.35 0.59}
+    variable parts  {a 0 4 b 4 3}
+}
+
+proc convert_bench::main {} {
+    variable inputs
+    variable parts
+    set root [pwd]
+    set decks {}
+    foreach {bits fast} {8 1 10 0} {
+        foreach {part first count} $parts {
+            set settings [dict create fastmode $fast nframes $count]
+            for {set k 0} {$k < $count} {incr k} {
+                dict set settings vin$k [lindex $inputs [expr {$first + $k}]]
+            }
+            lappend decks convert_${bits}_$part [runs::deck $root convert $settings]
+        }
+    }
+    set results [lmap run [runs::run_all $decks] {results $run}]
+    puts [convert::report $results]
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch convert_bench::main message]} {
+        puts stderr "convert_bench: $message"
+        exit 1
+    }
+}
