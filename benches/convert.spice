@@ -88,16 +88,16 @@ vinn     vinn_src 0 pwl(0 {0.8 - vin0/2}
 rinp     vinp_src vinp 1k
 rinn     vinn_src vinn 1k
 
-* ----------------------------------------------------------------------------
-* Breakpoints
-* ----------------------------------------------------------------------------
-* A breakpoint every nanosecond from 6 to 19 ns after each rising clock edge,
-* where the gap ends at every corner, keeps the first step after each under
-* 0.1 ns. The gap is timed by a poly RC whose slow ramp let the solver take
-* 4 ns steps, and a step across the end of the gap landed the word latch in
-* its other state.
-vcomb    comb 0 pwl(0 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0
-+        15n 0 16n 0 17n 0 18n 0 19n 0 {tcyc} 0) td=200n r=0
+* Breakpoints every 0.25 ns over the first 3 ns after each clock edge, where
+* the strobe, the decision and the word change, and every nanosecond from 6
+* to 19 ns after each rising edge, where the gap ends at every corner. Steps
+* of 0.3 to 4 ns across either place let Newton land a latch in its other
+* state (word, release and DAC latches; design failures note); the
+* tolerance bench checks the figures against a run with tighter settings.
+vcomb    comb 0 pwl(0 0 0.25n 0 0.5n 0 0.75n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0 3n 0
++        6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 18n 0 19n 0
++        {tcyc/2} 0 {tcyc/2 + 0.25n} 0 {tcyc/2 + 0.5n} 0 {tcyc/2 + 0.75n} 0 {tcyc/2 + 1n} 0 {tcyc/2 + 1.25n} 0
++        {tcyc/2 + 1.5n} 0 {tcyc/2 + 1.75n} 0 {tcyc/2 + 2n} 0 {tcyc/2 + 2.25n} 0 {tcyc/2 + 2.5n} 0 {tcyc/2 + 2.75n} 0 {tcyc/2 + 3n} 0 {tcyc} 0) td=200n r=0
 rcomb    comb 0 1meg
 
 * ----------------------------------------------------------------------------

@@ -88,15 +88,18 @@ vckraw   ckraw 0 pulse(0 {vdd} {tw - 6*tcyc} 2n 2n {tcyc/2 - 2n} {tcyc})
 bck      clk_src 0 v = time < tstopck ? v(ckraw) : 0
 rclk     clk_src clk 50
 
-* ----------------------------------------------------------------------------
-* Breakpoints
-* ----------------------------------------------------------------------------
-* A breakpoint every nanosecond from 6 to 19 ns after each rising clock edge
-* while the clock runs, where the gap ends, keeps the solver from stepping
-* across the end of the gap (convert bench).
+* While the clock runs, breakpoints every 0.25 ns over the first 3 ns after
+* each clock edge, where the strobe, the decision and the word change, and
+* every nanosecond from 6 to 19 ns after each rising edge, where the gap ends
+* at every corner. Steps of 0.3 to 4 ns across either place let Newton land
+* a latch in its other state (word, release and DAC latches; design failures
+* note); the tolerance bench checks the figures against a run with tighter
+* settings.
 .subckt comb_cycle td=0
-vcomb comb 0 pwl(0 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0
-+ 15n 0 16n 0 17n 0 18n 0 19n 0) td={td}
+vcomb comb 0 pwl(0 0 0.25n 0 0.5n 0 0.75n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0 3n 0
++ 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 18n 0 19n 0
++ {tcyc/2} 0 {tcyc/2 + 0.25n} 0 {tcyc/2 + 0.5n} 0 {tcyc/2 + 0.75n} 0 {tcyc/2 + 1n} 0 {tcyc/2 + 1.25n} 0
++ {tcyc/2 + 1.5n} 0 {tcyc/2 + 1.75n} 0 {tcyc/2 + 2n} 0 {tcyc/2 + 2.25n} 0 {tcyc/2 + 2.5n} 0 {tcyc/2 + 2.75n} 0 {tcyc/2 + 3n} 0) td={td}
 rcomb comb 0 1meg
 .ends comb_cycle
 xcomb0   comb_cycle td={tw - 6*tcyc}

@@ -9,14 +9,15 @@ Anorad offset bench: decision-level error of the stage, untrimmed
 * Sequence
 * ----------------------------------------------------------------------------
 * The converter's own phases run a fixed word at 2.5 MHz with the 10-bit
-* bias. Four cycles of the first word let the common mode settle. Cycles 0 to 4: A transfers the input to about 0.29 V, B takes it to
-* near zero, A samples that and amplifies it twice on the same charge, with D
-* forced to 0 and then 1. Cycles 5 to 8: A transfers a zero sample, B
-* samples it and amplifies it twice with D forced to 0 and 1. From cycle 9
-* set A amplifies its sample of 0.3 V with D forced to 1 in every cycle, and
-* a servo moves vrefp after each strobe by the comparator's own decision,
-* in steps that shrink to 0.55 of the last in every cycle, so ten cycles
-* cover about +-16 mV and end within 0.05 mV of the comparator's threshold.
+* bias. Four cycles of the first word let the common mode settle. Cycles 0
+* to 4: A transfers the input to about 0.29 V, B takes it to near zero, A
+* samples that and amplifies it twice on the same charge, with D forced to 0
+* and then 1. Cycles 5 to 8: A transfers a zero sample, B samples it and
+* amplifies it twice with D forced to 0 and 1. From cycle 9 set A amplifies
+* its sample of 0.3 V with D forced to 1 in every cycle, and a servo moves
+* vrefp after each strobe by the comparator's own decision, in steps that
+* shrink to 0.6 of the last in every cycle, so 14 cycles cover about
+* +-30 mV and end with steps of about 0.01 mV.
 .param tcyc    = 400n
 .param tw      = 2u
 .param edge    = 0.5n
@@ -40,14 +41,16 @@ rinn     vinn_src vinn 1k
 vclk     clk_src 0 pulse(0 {vdd} {tw - 4*tcyc} 2n 2n {tcyc/2 - 2n} {tcyc})
 rclk     clk_src clk 50
 
-* ----------------------------------------------------------------------------
-* Breakpoints
-* ----------------------------------------------------------------------------
-* A breakpoint every nanosecond from 6 to 19 ns after each rising clock edge,
-* where the gap ends, keeps the solver from stepping across the end of the
-* gap (convert bench).
-vcomb    comb 0 pwl(0 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0
-+        15n 0 16n 0 17n 0 18n 0 19n 0 {tcyc} 0) td={tw - 4*tcyc} r=0
+* Breakpoints every 0.25 ns over the first 3 ns after each clock edge, where
+* the strobe, the decision and the word change, and every nanosecond from 6
+* to 19 ns after each rising edge, where the gap ends at every corner. Steps
+* of 0.3 to 4 ns across either place let Newton land a latch in its other
+* state (word, release and DAC latches; design failures note); the
+* tolerance bench checks the figures against a run with tighter settings.
+vcomb    comb 0 pwl(0 0 0.25n 0 0.5n 0 0.75n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0 3n 0
++        6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 18n 0 19n 0
++        {tcyc/2} 0 {tcyc/2 + 0.25n} 0 {tcyc/2 + 0.5n} 0 {tcyc/2 + 0.75n} 0 {tcyc/2 + 1n} 0 {tcyc/2 + 1.25n} 0
++        {tcyc/2 + 1.5n} 0 {tcyc/2 + 1.75n} 0 {tcyc/2 + 2n} 0 {tcyc/2 + 2.25n} 0 {tcyc/2 + 2.5n} 0 {tcyc/2 + 2.75n} 0 {tcyc/2 + 3n} 0 {tcyc} 0) td={tw - 4*tcyc} r=0
 rcomb    comb 0 1meg
 
 * ----------------------------------------------------------------------------
@@ -93,8 +96,8 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 * Servo
 * ----------------------------------------------------------------------------
 * While the comparator's regeneration nodes are apart, a current of the
-* decision's sign charges 1 pF, about 7 mV of vrefp for the first strobe.
-bserv    0 vcorr i = time > tservo ? 7.5u*exp(-(time - tservo)*0.5978/tcyc)
+* decision's sign charges 1 pF, about 12 mV of vrefp for the first strobe.
+bserv    0 vcorr i = time > tservo ? 12u*exp(-(time - tservo)*0.5108/tcyc)
 +        * (v(xdut.xstage.xcmp.xn) - v(xdut.xstage.xcmp.xp))/vdd : 0
 cserv    vcorr 0 1p
 
@@ -104,8 +107,8 @@ cserv    vcorr 0 1p
 .control
 set num_threads=1
 option klu trtol=1
-save xdut.xstage.outp xdut.xstage.outn vcorr
-tran 0.5n 10.002u 0 5n
+save xdut.xstage.outp xdut.xstage.outn vcorr xdut.xstage.xcmp.xn xdut.xstage.xcmp.xp
+tran 0.5n 11.612u 0 5n
 let diff = v(xdut.xstage.outp) - v(xdut.xstage.outn)
 let tw = 2e-6
 let tc = 400e-9
@@ -129,11 +132,25 @@ echo "offset_segment 2 held $&held_b residue $&res_b0"
 echo "offset_segment 3 held $&held_b residue $&res_b1"
 
 * threshold: the residue at the last two strobes of the servo
-let t19 = tw + 19*tc
-let t20 = tw + 20*tc
-meas tran before find diff at=$&t19
-meas tran after find diff at=$&t20
+let t23 = tw + 23*tc
+let t24 = tw + 24*tc
+meas tran before find diff at=$&t23
+meas tran after find diff at=$&t24
 echo "offset_threshold before $&before after $&after"
+
+* the comparator's own decision at each strobe of the servo, from the sign
+* of its regeneration nodes over the 10 ns after the edge; a threshold
+* outside the servo's range gives the same decision at every strobe
+let regen = v(xdut.xstage.xcmp.xn) - v(xdut.xstage.xcmp.xp)
+let k = 10
+while k < 25
+  let ta = tw + k*tc
+  let tb = ta + 10e-9
+  meas tran area integ regen from=$&ta to=$&tb
+  let dk = area gt 0
+  echo "offset_servo edge $&k decision $&dk"
+  let k = k + 1
+end
 .endc
 
 .end

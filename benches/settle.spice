@@ -18,7 +18,9 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 .param nframes = 14
 .param run     = 0
 .param frame   = {4*tcyc}
-.param t0      = {frame*ceil(4u/frame)}
+* at least 4 us and two frames of warm-up: with 5 us phases the first frame
+* starts during power-up, and its residues rail
+.param t0      = {frame*max(2, ceil(4u/frame))}
 .param edge    = 0.5n
 
 * settle frames (k = 0..3), then swing frames (k = 4..13) in fast mode:
@@ -88,7 +90,11 @@ vframe top bottom pwl(0 0 {s2} 0 {s2 + 0.5n} {d2*vdd_level}
 + {s2 + 3*tcyc} {d0*vdd_level} {s2 + 3*tcyc + 0.5n} 0)
 .ends forced_frame
 
-xfv0     fv0  vssa forced_frame k=0  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+* before frame 0 the converter runs frames of the first input, whose
+* decisions are all 1; with 0 its residues would rail and frame 0 would
+* start from an overload
+vfvw     fvw  vssa pwl(0 {vdd} {t0 + 0.5*tcyc} {vdd} {t0 + 0.5*tcyc + 0.5n} 0)
+xfv0     fv0  fvw  forced_frame k=0  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
 xfv1     fv1  fv0  forced_frame k=1  d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
 xfv2     fv2  fv1  forced_frame k=2  d2=1 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
 xfv3     fv3  fv2  forced_frame k=3  d2=0 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
@@ -104,14 +110,16 @@ xfv12    fv12 fv11 forced_frame k=12 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_leve
 xfv13    fv13 fv12 forced_frame k=13 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
 rwfv     fv13 force_val 1k
 
-* ----------------------------------------------------------------------------
-* Breakpoints
-* ----------------------------------------------------------------------------
-* A breakpoint every nanosecond from 6 to 19 ns after each rising clock edge,
-* where the gap ends, keeps the solver from stepping across the end of the
-* gap (convert bench).
-vcomb    comb 0 pwl(0 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0
-+        15n 0 16n 0 17n 0 18n 0 19n 0 {tcyc} 0) td=0 r=0
+* Breakpoints every 0.25 ns over the first 3 ns after each clock edge, where
+* the strobe, the decision and the word change, and every nanosecond from 6
+* to 19 ns after each rising edge, where the gap ends at every corner. Steps
+* of 0.3 to 4 ns across either place let Newton land a latch in its other
+* state (word, release and DAC latches; design failures note); the
+* tolerance bench checks the figures against a run with tighter settings.
+vcomb    comb 0 pwl(0 0 0.25n 0 0.5n 0 0.75n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0 2.75n 0 3n 0
++        6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 18n 0 19n 0
++        {tcyc/2} 0 {tcyc/2 + 0.25n} 0 {tcyc/2 + 0.5n} 0 {tcyc/2 + 0.75n} 0 {tcyc/2 + 1n} 0 {tcyc/2 + 1.25n} 0
++        {tcyc/2 + 1.5n} 0 {tcyc/2 + 1.75n} 0 {tcyc/2 + 2n} 0 {tcyc/2 + 2.25n} 0 {tcyc/2 + 2.5n} 0 {tcyc/2 + 2.75n} 0 {tcyc/2 + 3n} 0 {tcyc} 0) td=0 r=0
 rcomb    comb 0 1meg
 
 * ----------------------------------------------------------------------------
@@ -168,6 +176,9 @@ let fb = floor(@vpar_fast[dc] + 0.5)
 let nf = floor(@vpar_frames[dc] + 0.5)
 let fr = 4*tc
 let start = fr*ceil(4e-6/fr)
+if start < 2*fr
+  let start = 2*fr
+end
 let stop = start + nf*fr + tc
 let tmax = tc/25
 if tmax > 20e-9

@@ -3,7 +3,6 @@ Anorad switch bench
 * switch.spice    On-resistance and gate drive of the signal switches
 * ----------------------------------------------------------------------------
 
-.include ../cells/tgate.spice
 .include ../cells/tgate_boot.spice
 
 * ----------------------------------------------------------------------------
@@ -44,18 +43,20 @@ cl2    b2    0  100f
 ib2    b2    0  pwl(0 0 20n 0 21n {itest} 30n {itest} 31n {-itest})
 
 * ----------------------------------------------------------------------------
-* Plain gate at both ends of its range
+* DAC switches: NMOS at vrefn, low-Vt PMOS at vrefp
 * ----------------------------------------------------------------------------
 
 vlow   alow  0  0.5
 xdlow  ctl_b onlow onblow vdda vssa driver
-xlow   alow  blow onlow onblow vdda vssa tgate w=2
+xlow   alow  onlow blow vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
 cllow  blow  0  100f
 ilow   blow  0  pwl(0 0 20n 0 21n {itest} 30n {itest} 31n {-itest})
 
 vhigh  ahigh 0  1.1
 xdhigh ctl_b onhigh onbhigh vdda vssa driver
-xhigh  ahigh bhigh onhigh onbhigh vdda vssa tgate w=2
+xhigh  ahigh onbhigh bhigh vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
++      ad=4.64 as=4.64 pd=32.58 ps=32.58
 clhigh bhigh 0  100f
 ihigh  bhigh 0  pwl(0 0 20n 0 21n {itest} 30n {itest} 31n {-itest})
 
@@ -84,7 +85,8 @@ save vdda on4 on2 a4 b4 a2 b2 xb4.g xb2.g alow blow ahigh bhigh atop btop
 let vsweep    = vector(8)*0.1 + 0.45
 let ron_w4    = 0
 let ron_w2    = 0
-let ron_tgate = 0
+let ron_dac_n = 0
+let ron_dac_p = 0
 let ron_top   = 0
 let vgs_min   = 10
 let ton_max   = 0
@@ -158,9 +160,10 @@ while const.k < length(const.vsweep)
     meas tran negtop  find droptop  at=39.5n
     let ronlow  = (poslow - neglow)/(2*5u)
     let ronhigh = (poshigh - neghigh)/(2*5u)
-    let const.ron_tgate = max(ronlow, ronhigh)
+    let const.ron_dac_n = ronlow
+    let const.ron_dac_p = ronhigh
     let const.ron_top   = (postop - negtop)/(2*5u)
-    echo "point  tgate w2  ron at 0.5 V $&ronlow  ron at 1.1 V $&ronhigh"
+    echo "point  dac  ron at vrefn $&ronlow  ron at vrefp $&ronhigh"
   end
 
   destroy
@@ -177,7 +180,8 @@ let toff_ns = toff_max*1e9
 echo
 echo "ron_boot_w4_ohm = $&ron_w4"
 echo "ron_boot_w2_ohm = $&ron_w2"
-echo "ron_tgate_w2_ohm = $&ron_tgate"
+echo "ron_dac_n_ohm = $&ron_dac_n"
+echo "ron_dac_p_ohm = $&ron_dac_p"
 echo "ron_top_ohm = $&ron_top"
 echo "boot_gate_v_min = $&vgs_min"
 echo "boot_ton_ns = $&ton_ns"

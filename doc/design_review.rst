@@ -137,14 +137,20 @@ the benches (design notes, section 2).
        target reruns one frame of each mode with tolerances ten times
        tighter and a breakpoint every 0.2 ns for 4 ns after each rising
        edge.
-     - `make tolerance` (the tolerance bench) and the convert trace.
+     - `make tolerance` (the tolerance bench) and the convert trace. At
+       tt the largest residue difference the tighter run added was
+       0.0038 mV, with no decision changed (`signoff sim` of the tolerance
+       bench, schematic).
    * - L10
      - A latch changed state in one time step with no gate letting it.
      - serious
      - The mechanism was found: with trtol = 7 a single step crossed a
        standard cell's switching and Newton landed the latch in its other
-       state. A real race at the falling edge (the strobe gate) was mended
-       as well (design failures note).
+       state. The same happened to the DAC latch at a rising edge with
+       trtol = 1 (settle bench at ss_hot). Every bench with running phases
+       has breakpoints every 0.25 ns for 3 ns after each clock edge and
+       every nanosecond where the gap ends. A real race at the falling edge
+       (the strobe gate) was mended as well (design failures note).
      - The convert post script counts every strobe that follows no rising
        edge and every decision change outside a strobe (latch_upsets).
        None in the convert run at tt.
@@ -201,8 +207,11 @@ the benches (design notes, section 2).
      - moderate
      - The CMFB sources ran at a third of an I_ref, a quarter of the
        density of their vbref replica. The tail, fixed and CMFB sources now
-       carry 8, 2 and 1 I_ref at the replica's density.
-     - Loop bench prints the output common mode before the tones.
+       carry 8, 1 and 2 I_ref at the replica's density.
+     - Loop bench prints the output common mode before the tones: 28 to
+       38 mV from vcm at the four corners (`signoff sim` of the loop bench,
+       schematic), still above the 10 mV asked; open in the pending list
+       (cm_offset).
    * - L8, M2
      - The whole-converter bench took 34 to over 60 minutes.
      - serious
@@ -213,4 +222,6 @@ the benches (design notes, section 2).
      - Comparator sigma near 5 mV leaves too little margin.
      - moderate
      - Input pair 16/0.5 um and regeneration pairs 4/0.3 um.
-     - decision_error row in 30 samples.
+     - decision_error row in 30 samples: comparator sigma 7.3 mV and
+       decision-level error -16.5 to +26.6 mV at ss_cold (`signoff sim` of
+       the offset bench, schematic); missed, open in the pending list.

@@ -158,3 +158,28 @@ they were met, and a later entry can replace the fix of an earlier one.
      - Its tone source was one B-source built from nested functions with
        logarithms, about 9 ms an iteration.
      - One windowed sine source per tone.
+   * - Frame 0 of the settle bench at ss_hot started from railed residues,
+       and its 10-bit figure read 0.05 %, then 0.75 %.
+     - Before frame 0 the forced-decision source held every decision at 0,
+       so the warm-up frames of the first input overloaded the stage. With
+       that fixed, the reference runs with 5 us phases still had one
+       warm-up frame, which starts during power-up; its last residue
+       railed, and frame 0 of the reference differed by 5 to 30 mV from
+       the run it judges.
+     - The warm-up frames take the decisions of the first input (all 1),
+       and every run has at least two warm-up frames. The settle bench at
+       ss_hot then gave 0.0033 % (10-bit) and 0.027 % (fast).
+   * - One 10-bit residue of the settle bench at ss_hot was 47 mV off, and
+       the 10-bit figure read 2.2 %. The per-cycle trace showed the DAC
+       latch's output fall within one 0.5 ns step at a rising clock edge,
+       with its gate closed and its input high; set B's DAC then moved
+       while B was in feedback.
+     - A numerical upset of the same kind as the word-latch upsets: the
+       step across the clock edge let Newton land the latch in its other
+       state. The same deck with 0.25 ns breakpoints at the edge, with
+       reltol 1e-4, or with Gear integration kept the latch.
+     - Every bench with running phases puts breakpoints every 0.25 ns over
+       the first 3 ns after each clock edge. Gear integration was not
+       taken: to 12 us it took 9,516 time points against 7,450 with
+       breakpoints at the rising edges and 6,709 with neither (10-bit run
+       at ss_hot).

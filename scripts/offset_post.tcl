@@ -10,6 +10,7 @@ namespace eval offset {
 proc offset::parse {text} {
     set segments [dict create]
     set threshold {}
+    set decisions {}
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match "offset_segment*" $line]} {
@@ -17,6 +18,11 @@ proc offset::parse {text} {
                 error "unparsed line: $line"
             }
             dict set segments $segment [list $held $residue]
+        } elseif {[string match "offset_servo*" $line]} {
+            if {[scan $line "offset_servo edge %d decision %d%s" edge decision rest] != 2} {
+                error "unparsed line: $line"
+            }
+            lappend decisions $decision
         } elseif {[string match "offset_threshold*" $line]} {
             if {[scan $line "offset_threshold before %g after %g%s" before after rest] != 2} {
                 error "unparsed line: $line"
@@ -31,6 +37,14 @@ proc offset::parse {text} {
     }
     if {$threshold eq ""} {
         error "missing comparator threshold"
+    }
+    # a threshold outside the servo's range gives one decision at every
+    # strobe of the servo
+    if {[llength $decisions] < 2} {
+        error "missing servo decisions"
+    }
+    if {[llength [lsort -unique $decisions]] < 2} {
+        error "the servo did not reach the comparator's threshold"
     }
     return [list $segments $threshold]
 }

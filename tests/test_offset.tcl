@@ -5,13 +5,18 @@
 source [file join $::root scripts offset_post.tcl]
 
 # comparator threshold 3.0 mV; residue offsets c_A = 2 mV, c_B = -4 mV
-proc offset_log {ca cb before after} {
+proc offset_log {ca cb before after {servo {1 0 1 0}}} {
     set g 1.869
     set held 0.001
     set lines {}
     foreach {segment c d} [list 0 $ca 0 1 $ca 1 2 $cb 0 3 $cb 1] {
         set residue [expr {$g*($held - (2*$d - 1)*0.3) + $c}]
         lappend lines "offset_segment $segment held $held residue $residue"
+    }
+    set edge 21
+    foreach d $servo {
+        lappend lines "offset_servo edge $edge decision $d"
+        incr edge
     }
     lappend lines "offset_threshold before $before after $after"
     return [join $lines \n]
@@ -35,6 +40,12 @@ check_near offset_negative {set negative} -13.7 0.051
 check_error offset_missing_threshold {offset::report [join [lrange [split [offset_log 0 0 0 0] \n] 0 3] \n]}
 check_error offset_missing_segment {offset::report [join [lrange [split [offset_log 0 0 0 0] \n] 1 4] \n]}
 check_error offset_garbled {offset::parse "offset_segment 1 held x residue 0.1"}
+check_error offset_garbled_servo {offset::parse "offset_servo edge 21 decision high"}
+
+# a servo whose decisions never change has not found the threshold
+check_error offset_servo_stuck_high {offset::report [offset_log 0.002 -0.004 0.0031 0.0029 {1 1 1 1}]}
+check_error offset_servo_stuck_low {offset::report [offset_log 0.002 -0.004 0.0031 0.0029 {0 0 0 0}]}
+check_error offset_servo_missing {offset::report [offset_log 0.002 -0.004 0.0031 0.0029 {}]}
 
 # the command line fails on a missing log, as a sign-off run must
 check_error offset_missing_log {exec tclsh [file join $::root scripts offset_post.tcl] [file join $::root tests cases no_such.log]}
