@@ -135,6 +135,12 @@ The table lists the bits.
 Every transient bench runs with KLU and trtol = 1. With the relaxed value
 of 7 the solver took steps of 0.3 ns across clock edges and, about once in
 a few hundred clocks, landed a latch in its other state with no input
-change (design failures note). The convert bench runs its two modes as two
-ngspice processes side by side, because one run of both took about 16
-minutes at tt.
+change (design failures note). With trtol = 1 the same happened to the word
+latch where the gap ends and to the DAC latch at a rising edge, so every
+bench that runs the phases block adds breakpoints every 0.25 ns over the
+first 3 ns after each clock edge and every nanosecond from 6 to 19 ns after
+each rising edge. The tolerance bench (`make tolerance`) reruns one frame
+of each mode with tolerances ten times tighter and checks that no residue
+moves by more than 0.2 mV and no decision changes. The convert bench runs
+each mode's seven inputs as two ngspice processes, four side by side,
+because one run of both modes took about 16 minutes at tt.
