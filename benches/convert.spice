@@ -10,7 +10,7 @@ Anorad convert bench: whole converter with the controller in d_cosim
 * ----------------------------------------------------------------------------
 * One run converts in one mode: fast = 1 for 8-bit frames at 4 MHz, 0 for
 * 10-bit frames at 1.6 MHz. Frame k converts vin k, for nframes frames. The
-* convert bench's command splits the seven inputs of each mode over two runs.
+* convert bench's command runs the seven inputs of each mode in one run.
 .param fastmode = 0
 .param tcyc   = {fastmode ? 250n : 625n}
 .param tframe = {16*tcyc}

@@ -36,25 +36,22 @@ Anorad loop bench: differential and common-mode loop gain of the stage
 * amplifies it to 0.3 V for B to amplify to zero (config 2)
 .param vin_dc  = {config = 2 ? 0.4605 : 0.3106}
 
-* differential tones, quarter octave apart from 6 to 384 MHz: 3 settling
-* and 3 measured periods each
+* Differential tones, a quarter octave apart from 6 to 96 MHz: 3 settling
+* and 3 measured periods each. Common-mode tones, a quarter octave apart
+* from 4 to 64 MHz, then one at 96 MHz that gives the load capacitance: 2
+* settling and 2 measured periods each. The bench prints each crossover,
+* which must lie inside its set's range. The two sets run at
+* the same time, the differential into the summing nodes and the common
+* mode into the outputs, and each is read from its own output component.
 .param ratio = 1.189207115
 .param tdiff = {tset + 0.5u}
-.param tdiffend = {tdiff + 6/6meg*(1 - ratio**(-25))/(1 - 1/ratio)}
-* common-mode tones: 4 periods each, 1.5 to 96 MHz
-.param g1 = 1.5meg
-.param g2 = 3meg
-.param g3 = 6meg
-.param g4 = 12meg
-.param g5 = 24meg
-.param g6 = 96meg
-.param tcm = {tdiffend}
-.param c2 = {tcm + 4/g1}
-.param c3 = {c2 + 4/g2}
-.param c4 = {c3 + 4/g3}
-.param c5 = {c4 + 4/g4}
-.param c6 = {c5 + 4/g5}
-.param tend = {c6 + 4/g6}
+.param ndiff = 17
+.param tdiffend = {tdiff + 6/6meg*(1 - ratio**(-ndiff))/(1 - 1/ratio)}
+.param tcm = {tdiff}
+.param ncm = 17
+.param tcm96 = {tcm + 4/4meg*(1 - ratio**(-ncm))/(1 - 1/ratio)}
+.param tcmend = {tcm96 + 4/96meg}
+.param tend = {max(tdiffend, tcmend)}
 * current amplitude per side, about 10 mV at the output near crossover
 .param ia = 160n
 
@@ -154,8 +151,10 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 * ----------------------------------------------------------------------------
 * A charge step, then one windowed tone source each, differential into the
 * summing nodes and common mode into both outputs. Tone k of the
-* differential set runs 6 periods of 6 MHz ratio^k from tk, and its current
-* grows with frequency so that the output stays near 10 mV around crossover.
+* differential set runs 6 periods of 6 MHz ratio^k from tk, tone k of the
+* common-mode set 4 periods of 4 MHz ratio^k from ck (the last 96 MHz), and
+* each current grows with frequency so that the output stays near 10 mV
+* around crossover.
 .func win(t, a, b) {(t >= a) * (t < b)}
 .func tone(t, a, f) {ia*f/6meg*sin(6.283185307*f*(t - a))}
 .param t0  = {tdiff + 6/6meg*(1 - ratio**(-0))/(1 - 1/ratio)}
@@ -176,14 +175,6 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 .param t15 = {tdiff + 6/6meg*(1 - ratio**(-15))/(1 - 1/ratio)}
 .param t16 = {tdiff + 6/6meg*(1 - ratio**(-16))/(1 - 1/ratio)}
 .param t17 = {tdiff + 6/6meg*(1 - ratio**(-17))/(1 - 1/ratio)}
-.param t18 = {tdiff + 6/6meg*(1 - ratio**(-18))/(1 - 1/ratio)}
-.param t19 = {tdiff + 6/6meg*(1 - ratio**(-19))/(1 - 1/ratio)}
-.param t20 = {tdiff + 6/6meg*(1 - ratio**(-20))/(1 - 1/ratio)}
-.param t21 = {tdiff + 6/6meg*(1 - ratio**(-21))/(1 - 1/ratio)}
-.param t22 = {tdiff + 6/6meg*(1 - ratio**(-22))/(1 - 1/ratio)}
-.param t23 = {tdiff + 6/6meg*(1 - ratio**(-23))/(1 - 1/ratio)}
-.param t24 = {tdiff + 6/6meg*(1 - ratio**(-24))/(1 - 1/ratio)}
-.param t25 = {tdiff + 6/6meg*(1 - ratio**(-25))/(1 - 1/ratio)}
 .param f0  = {6meg*ratio**0}
 .param f1  = {6meg*ratio**1}
 .param f2  = {6meg*ratio**2}
@@ -201,14 +192,42 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 .param f14 = {6meg*ratio**14}
 .param f15 = {6meg*ratio**15}
 .param f16 = {6meg*ratio**16}
-.param f17 = {6meg*ratio**17}
-.param f18 = {6meg*ratio**18}
-.param f19 = {6meg*ratio**19}
-.param f20 = {6meg*ratio**20}
-.param f21 = {6meg*ratio**21}
-.param f22 = {6meg*ratio**22}
-.param f23 = {6meg*ratio**23}
-.param f24 = {6meg*ratio**24}
+.param c0  = {tcm + 4/4meg*(1 - ratio**(-0))/(1 - 1/ratio)}
+.param c1  = {tcm + 4/4meg*(1 - ratio**(-1))/(1 - 1/ratio)}
+.param c2  = {tcm + 4/4meg*(1 - ratio**(-2))/(1 - 1/ratio)}
+.param c3  = {tcm + 4/4meg*(1 - ratio**(-3))/(1 - 1/ratio)}
+.param c4  = {tcm + 4/4meg*(1 - ratio**(-4))/(1 - 1/ratio)}
+.param c5  = {tcm + 4/4meg*(1 - ratio**(-5))/(1 - 1/ratio)}
+.param c6  = {tcm + 4/4meg*(1 - ratio**(-6))/(1 - 1/ratio)}
+.param c7  = {tcm + 4/4meg*(1 - ratio**(-7))/(1 - 1/ratio)}
+.param c8  = {tcm + 4/4meg*(1 - ratio**(-8))/(1 - 1/ratio)}
+.param c9  = {tcm + 4/4meg*(1 - ratio**(-9))/(1 - 1/ratio)}
+.param c10 = {tcm + 4/4meg*(1 - ratio**(-10))/(1 - 1/ratio)}
+.param c11 = {tcm + 4/4meg*(1 - ratio**(-11))/(1 - 1/ratio)}
+.param c12 = {tcm + 4/4meg*(1 - ratio**(-12))/(1 - 1/ratio)}
+.param c13 = {tcm + 4/4meg*(1 - ratio**(-13))/(1 - 1/ratio)}
+.param c14 = {tcm + 4/4meg*(1 - ratio**(-14))/(1 - 1/ratio)}
+.param c15 = {tcm + 4/4meg*(1 - ratio**(-15))/(1 - 1/ratio)}
+.param c16 = {tcm + 4/4meg*(1 - ratio**(-16))/(1 - 1/ratio)}
+.param c17 = {tcm + 4/4meg*(1 - ratio**(-17))/(1 - 1/ratio)}
+.param g0  = {4meg*ratio**0}
+.param g1  = {4meg*ratio**1}
+.param g2  = {4meg*ratio**2}
+.param g3  = {4meg*ratio**3}
+.param g4  = {4meg*ratio**4}
+.param g5  = {4meg*ratio**5}
+.param g6  = {4meg*ratio**6}
+.param g7  = {4meg*ratio**7}
+.param g8  = {4meg*ratio**8}
+.param g9  = {4meg*ratio**9}
+.param g10 = {4meg*ratio**10}
+.param g11 = {4meg*ratio**11}
+.param g12 = {4meg*ratio**12}
+.param g13 = {4meg*ratio**13}
+.param g14 = {4meg*ratio**14}
+.param g15 = {4meg*ratio**15}
+.param g16 = {4meg*ratio**16}
+.param g17 = 96meg
 bstep    xdut.xstage.sum_n xdut.xstage.sum_p i = qstep/20n*win(time, tset, tset + 20n)
 bd0      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t0, t1)*tone(time, t0, f0)
 bd1      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t1, t2)*tone(time, t1, f1)
@@ -227,26 +246,42 @@ bd13     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t13, t14)*tone(time, 
 bd14     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t14, t15)*tone(time, t14, f14)
 bd15     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t15, t16)*tone(time, t15, f15)
 bd16     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t16, t17)*tone(time, t16, f16)
-bd17     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t17, t18)*tone(time, t17, f17)
-bd18     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t18, t19)*tone(time, t18, f18)
-bd19     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t19, t20)*tone(time, t19, f19)
-bd20     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t20, t21)*tone(time, t20, f20)
-bd21     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t21, t22)*tone(time, t21, f21)
-bd22     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t22, t23)*tone(time, t22, f22)
-bd23     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t23, t24)*tone(time, t23, f23)
-bd24     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t24, t25)*tone(time, t24, f24)
-bcp0     0 xdut.xstage.outp i = 4*win(time, tcm, c2)*tone(time, tcm, g1)
-bcn0     0 xdut.xstage.outn i = 4*win(time, tcm, c2)*tone(time, tcm, g1)
-bcp1     0 xdut.xstage.outp i = 4*win(time, c2, c3)*tone(time, c2, g2)
-bcn1     0 xdut.xstage.outn i = 4*win(time, c2, c3)*tone(time, c2, g2)
-bcp2     0 xdut.xstage.outp i = 4*win(time, c3, c4)*tone(time, c3, g3)
-bcn2     0 xdut.xstage.outn i = 4*win(time, c3, c4)*tone(time, c3, g3)
-bcp3     0 xdut.xstage.outp i = 4*win(time, c4, c5)*tone(time, c4, g4)
-bcn3     0 xdut.xstage.outn i = 4*win(time, c4, c5)*tone(time, c4, g4)
-bcp4     0 xdut.xstage.outp i = 4*win(time, c5, c6)*tone(time, c5, g5)
-bcn4     0 xdut.xstage.outn i = 4*win(time, c5, c6)*tone(time, c5, g5)
-bcp5     0 xdut.xstage.outp i = 4*win(time, c6, tend)*tone(time, c6, g6)
-bcn5     0 xdut.xstage.outn i = 4*win(time, c6, tend)*tone(time, c6, g6)
+bcp0     0 xdut.xstage.outp i = 4*win(time, c0, c1)*tone(time, c0, g0)
+bcn0     0 xdut.xstage.outn i = 4*win(time, c0, c1)*tone(time, c0, g0)
+bcp1     0 xdut.xstage.outp i = 4*win(time, c1, c2)*tone(time, c1, g1)
+bcn1     0 xdut.xstage.outn i = 4*win(time, c1, c2)*tone(time, c1, g1)
+bcp2     0 xdut.xstage.outp i = 4*win(time, c2, c3)*tone(time, c2, g2)
+bcn2     0 xdut.xstage.outn i = 4*win(time, c2, c3)*tone(time, c2, g2)
+bcp3     0 xdut.xstage.outp i = 4*win(time, c3, c4)*tone(time, c3, g3)
+bcn3     0 xdut.xstage.outn i = 4*win(time, c3, c4)*tone(time, c3, g3)
+bcp4     0 xdut.xstage.outp i = 4*win(time, c4, c5)*tone(time, c4, g4)
+bcn4     0 xdut.xstage.outn i = 4*win(time, c4, c5)*tone(time, c4, g4)
+bcp5     0 xdut.xstage.outp i = 4*win(time, c5, c6)*tone(time, c5, g5)
+bcn5     0 xdut.xstage.outn i = 4*win(time, c5, c6)*tone(time, c5, g5)
+bcp6     0 xdut.xstage.outp i = 4*win(time, c6, c7)*tone(time, c6, g6)
+bcn6     0 xdut.xstage.outn i = 4*win(time, c6, c7)*tone(time, c6, g6)
+bcp7     0 xdut.xstage.outp i = 4*win(time, c7, c8)*tone(time, c7, g7)
+bcn7     0 xdut.xstage.outn i = 4*win(time, c7, c8)*tone(time, c7, g7)
+bcp8     0 xdut.xstage.outp i = 4*win(time, c8, c9)*tone(time, c8, g8)
+bcn8     0 xdut.xstage.outn i = 4*win(time, c8, c9)*tone(time, c8, g8)
+bcp9     0 xdut.xstage.outp i = 4*win(time, c9, c10)*tone(time, c9, g9)
+bcn9     0 xdut.xstage.outn i = 4*win(time, c9, c10)*tone(time, c9, g9)
+bcp10    0 xdut.xstage.outp i = 4*win(time, c10, c11)*tone(time, c10, g10)
+bcn10    0 xdut.xstage.outn i = 4*win(time, c10, c11)*tone(time, c10, g10)
+bcp11    0 xdut.xstage.outp i = 4*win(time, c11, c12)*tone(time, c11, g11)
+bcn11    0 xdut.xstage.outn i = 4*win(time, c11, c12)*tone(time, c11, g11)
+bcp12    0 xdut.xstage.outp i = 4*win(time, c12, c13)*tone(time, c12, g12)
+bcn12    0 xdut.xstage.outn i = 4*win(time, c12, c13)*tone(time, c12, g12)
+bcp13    0 xdut.xstage.outp i = 4*win(time, c13, c14)*tone(time, c13, g13)
+bcn13    0 xdut.xstage.outn i = 4*win(time, c13, c14)*tone(time, c13, g13)
+bcp14    0 xdut.xstage.outp i = 4*win(time, c14, c15)*tone(time, c14, g14)
+bcn14    0 xdut.xstage.outn i = 4*win(time, c14, c15)*tone(time, c14, g14)
+bcp15    0 xdut.xstage.outp i = 4*win(time, c15, c16)*tone(time, c15, g15)
+bcn15    0 xdut.xstage.outn i = 4*win(time, c15, c16)*tone(time, c15, g15)
+bcp16    0 xdut.xstage.outp i = 4*win(time, c16, c17)*tone(time, c16, g16)
+bcn16    0 xdut.xstage.outn i = 4*win(time, c16, c17)*tone(time, c16, g16)
+bcp17    0 xdut.xstage.outp i = 4*win(time, c17, tcmend)*tone(time, c17, g17)
+bcn17    0 xdut.xstage.outn i = 4*win(time, c17, tcmend)*tone(time, c17, g17)
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -263,6 +298,12 @@ let tdiff = @vpar_tdiff[dc]
 let tcm = @vpar_tcm[dc]
 let stop = @vpar_tend[dc]
 let ratio = 1.189207115
+* Step limit 1 ns: the tones are about 10 mV on a 0.8 V operating point, so
+* the truncation-error control alone let the step grow to a few points a
+* period (at 5 ns the common-mode margin of configuration 0 read 39 degrees
+* against 83). Against a run with a ten times smaller limit (0.1 ns) the
+* differential margins read 0.7 to 1.1 degrees high and the common-mode
+* margins 3.1 to 3.3 degrees low (third cut, tt, schematic).
 tran 0.05n $&stop 0 1n
 linearize
 let vd = v(xdut.xstage.outp) - v(xdut.xstage.outn)
@@ -287,7 +328,7 @@ echo "loop_step run $&run config $&cf fast $&fb before $&before after $&after"
 * differential tones, three periods measured after three settling periods
 let start = tdiff
 let k = 0
-while k < 25
+while k < 17
   let f = 6e6*ratio^k
   let wa = start + 3/f
   let wb = start + 6/f
@@ -302,16 +343,12 @@ end
 
 * common-mode tones, two periods measured after two settling periods
 let start = tcm
-let cmfreqs = vector(6)
-let cmfreqs[0] = 1.5e6
-let cmfreqs[1] = 3e6
-let cmfreqs[2] = 6e6
-let cmfreqs[3] = 12e6
-let cmfreqs[4] = 24e6
-let cmfreqs[5] = 96e6
 let k = 0
-while k < 6
-  let f = cmfreqs[k]
+while k < 18
+  let f = 4e6*ratio^k
+  if k = 17
+    let f = 96e6
+  end
   let wa = start + 2/f
   let wb = start + 4/f
   let ps = vc*sin(2*pi*f*(time - start))

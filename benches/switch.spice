@@ -3,7 +3,7 @@ Anorad switch bench
 * switch.spice    On-resistance and gate drive of the signal switches
 * ----------------------------------------------------------------------------
 
-.include ../cells/tgate_boot.spice
+.include ../cells/tgate.spice
 
 * ----------------------------------------------------------------------------
 * Supply and control
@@ -27,18 +27,18 @@ xonb   on    vssa vssa vdda vdda on_b sky130_fd_sc_hd__inv_2
 .param itest = 5u
 
 * ----------------------------------------------------------------------------
-* Bootstrapped switches, swept from the control section
+* Low-Vt transmission gates, swept from the control section
 * ----------------------------------------------------------------------------
 
 va4    a4    0  0.45
 xd4    ctl_b on4 onb4 vdda vssa driver
-xb4    a4    b4 on4 onb4 vdda vssa tgate_boot w=4
+xb4    a4    b4 on4 onb4 vdda vssa tgate w=4
 cl4    b4    0  100f
 ib4    b4    0  pwl(0 0 20n 0 21n {itest} 30n {itest} 31n {-itest})
 
 va2    a2    0  0.45
 xd2    ctl_b on2 onb2 vdda vssa driver
-xb2    a2    b2 on2 onb2 vdda vssa tgate_boot w=2
+xb2    a2    b2 on2 onb2 vdda vssa tgate w=2
 cl2    b2    0  100f
 ib2    b2    0  pwl(0 0 20n 0 21n {itest} 30n {itest} 31n {-itest})
 
@@ -77,7 +77,7 @@ itop   btop  0  pwl(0 0 20n 0 21n {itest} 30n {itest} 31n {-itest})
 
 .control
 set num_threads=1
-save vdda on4 on2 a4 b4 a2 b2 xb4.g xb2.g alow blow ahigh bhigh atop btop
+save vdda on4 on2 a4 b4 a2 b2 alow blow ahigh bhigh atop btop
 
 * Ron is taken between the two test currents, so offsets from leakage and
 * charge injection drop out. Each measure starts from a sentinel that a
@@ -88,9 +88,6 @@ let ron_w2    = 0
 let ron_dac_n = 0
 let ron_dac_p = 0
 let ron_top   = 0
-let vgs_min   = 10
-let ton_max   = 0
-let toff_max  = 0
 let k         = 0
 
 while const.k < length(const.vsweep)
@@ -98,48 +95,24 @@ while const.k < length(const.vsweep)
   alter va2 dc = const.vsweep[const.k]
   tran 20p 50n
 
-  * on-resistance and held Vgs
-  let vgs4  = v(xb4.g) - v(a4)
-  let vgs2  = v(xb2.g) - v(a2)
+  * on-resistance
   let drop4 = v(a4) - v(b4)
   let drop2 = v(a2) - v(b2)
   let pos4  = 1e9
   let neg4  = -1e9
   let pos2  = 1e9
   let neg2  = -1e9
-  let held4 = 0
-  let held2 = 0
   meas tran pos4  find drop4 at=29.5n
   meas tran neg4  find drop4 at=39.5n
   meas tran pos2  find drop2 at=29.5n
   meas tran neg2  find drop2 at=39.5n
-  meas tran held4 min  vgs4  from=15n to=40n
-  meas tran held2 min  vgs2  from=15n to=40n
   let ron4 = (pos4 - neg4)/(2*5u)
   let ron2 = (pos2 - neg2)/(2*5u)
   let const.ron_w4  = max(const.ron_w4, ron4)
   let const.ron_w2  = max(const.ron_w2, ron2)
-  let const.vgs_min = min(const.vgs_min, min(held4, held2))
-
-  * turn-on to 90 % of the held Vgs, turn-off to 10 % of it
-  let mid   = v(vdda)[0]/2
-  let high4 = 0.9*held4
-  let low4  = 0.1*held4
-  let high2 = 0.9*held2
-  let low2  = 0.1*held2
-  let ton4  = 1
-  let toff4 = 1
-  let ton2  = 1
-  let toff2 = 1
-  meas tran ton4  trig v(on4) val=$&mid rise=1 targ vgs4 val=$&high4 rise=1
-  meas tran toff4 trig v(on4) val=$&mid fall=1 targ vgs4 val=$&low4  fall=1
-  meas tran ton2  trig v(on2) val=$&mid rise=1 targ vgs2 val=$&high2 rise=1
-  meas tran toff2 trig v(on2) val=$&mid fall=1 targ vgs2 val=$&low2  fall=1
-  let const.ton_max  = max(const.ton_max, max(ton4, ton2))
-  let const.toff_max = max(const.toff_max, max(toff4, toff2))
 
   let vnow = const.vsweep[const.k]
-  echo "point  v(a) $&vnow  ron_w4 $&ron4  ron_w2 $&ron2  vgs_w4 $&held4  vgs_w2 $&held2"
+  echo "point  v(a) $&vnow  ron_w4 $&ron4  ron_w2 $&ron2"
 
   * fixed-level switches, taken from the first run only
   if const.k = 0
@@ -175,17 +148,12 @@ end
 * ----------------------------------------------------------------------------
 
 setplot const
-let ton_ns  = ton_max*1e9
-let toff_ns = toff_max*1e9
 echo
-echo "ron_boot_w4_ohm = $&ron_w4"
-echo "ron_boot_w2_ohm = $&ron_w2"
+echo "ron_tgate_w4_ohm = $&ron_w4"
+echo "ron_tgate_w2_ohm = $&ron_w2"
 echo "ron_dac_n_ohm = $&ron_dac_n"
 echo "ron_dac_p_ohm = $&ron_dac_p"
 echo "ron_top_ohm = $&ron_top"
-echo "boot_gate_v_min = $&vgs_min"
-echo "boot_ton_ns = $&ton_ns"
-echo "boot_toff_ns = $&toff_ns"
 .endc
 
 .end

@@ -4,7 +4,7 @@
 
 .include ota.spice
 .include capset.spice
-.include tgate_boot.spice
+.include tgate.spice
 .include comparator.spice
 
 .subckt stage vinp vinn vrefp vrefn vcm vcmi ibp ibn
@@ -32,7 +32,7 @@ cw_sumn  sum_n vssa 20f
 * ----------------------------------------------------------------------------
 * Local drivers
 * ----------------------------------------------------------------------------
-* complements for the bootstrapped switches
+* complements for the transmission gates' PMOS
 xa_c1o_b a_c1o    vssa vssa vdda vdda a_c1o_b  sky130_fd_sc_hd__inv_2
 xa_c2o_b a_c2o    vssa vssa vdda vdda a_c2o_b  sky130_fd_sc_hd__inv_2
 xa_amp_b a_amp    vssa vssa vdda vdda a_amp_b  sky130_fd_sc_hd__inv_2
@@ -76,18 +76,18 @@ xc3sn_a  b3n_a b_amp   vcmi  vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 +        ad=0.15  as=0.15  pd=1.58  ps=1.58
 
 * bottom plates to the output
-xc1op_a  outp b1p_a a_c1o a_c1o_b vdda vssa tgate_boot w=4
-xc1on_a  outn b1n_a a_c1o a_c1o_b vdda vssa tgate_boot w=4
-xc2op_a  outp b2p_a a_c2o a_c2o_b vdda vssa tgate_boot w=4
-xc2on_a  outn b2n_a a_c2o a_c2o_b vdda vssa tgate_boot w=4
-xc3op_a  outp b3p_a a_amp a_amp_b vdda vssa tgate_boot w=2
-xc3on_a  outn b3n_a a_amp a_amp_b vdda vssa tgate_boot w=2
+xc1op_a  outp b1p_a a_c1o a_c1o_b vdda vssa tgate w=4
+xc1on_a  outn b1n_a a_c1o a_c1o_b vdda vssa tgate w=4
+xc2op_a  outp b2p_a a_c2o a_c2o_b vdda vssa tgate w=4
+xc2on_a  outn b2n_a a_c2o a_c2o_b vdda vssa tgate w=4
+xc3op_a  outp b3p_a a_amp a_amp_b vdda vssa tgate w=2
+xc3on_a  outn b3n_a a_amp a_amp_b vdda vssa tgate w=2
 
 * input
-xi1p_a   vinp b1p_a a_in a_in_b vdda vssa tgate_boot w=4
-xi2p_a   vinp b2p_a a_in a_in_b vdda vssa tgate_boot w=4
-xi1n_a   vinn b1n_a a_in a_in_b vdda vssa tgate_boot w=4
-xi2n_a   vinn b2n_a a_in a_in_b vdda vssa tgate_boot w=4
+xi1p_a   vinp b1p_a a_in a_in_b vdda vssa tgate w=4
+xi2p_a   vinp b2p_a a_in a_in_b vdda vssa tgate w=4
+xi1n_a   vinn b1n_a a_in a_in_b vdda vssa tgate w=4
+xi2n_a   vinn b2n_a a_in a_in_b vdda vssa tgate w=4
 
 * DAC and zero input: low-Vt PMOS at vrefp keeps 0.3 V of drive at ss_cold,
 * plain NMOS at vrefn
@@ -127,10 +127,10 @@ xc3sn_b  b3n_b a_amp   vcmi  vssa sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 +        ad=0.15  as=0.15  pd=1.58  ps=1.58
 
 * bottom plates to the output
-xc1op_b  outp b1p_b a_amp a_amp_b vdda vssa tgate_boot w=4
-xc1on_b  outn b1n_b a_amp a_amp_b vdda vssa tgate_boot w=4
-xc3op_b  outp b3p_b b_amp b_amp_b vdda vssa tgate_boot w=2
-xc3on_b  outn b3n_b b_amp b_amp_b vdda vssa tgate_boot w=2
+xc1op_b  outp b1p_b a_amp a_amp_b vdda vssa tgate w=4
+xc1on_b  outn b1n_b a_amp a_amp_b vdda vssa tgate w=4
+xc3op_b  outp b3p_b b_amp b_amp_b vdda vssa tgate w=2
+xc3on_b  outn b3n_b b_amp b_amp_b vdda vssa tgate w=2
 
 * DAC
 xdpp_b   b1p_b b_dp_b  vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35

@@ -56,8 +56,9 @@ Each change to the planned architecture is given below with its reason.
      - Reason
    * - No set is reset. Clocks 13 to 0 go on amplifying residues, and set A
        samples the input in clock 0 while set B amplifies.
-     - The planned reset needs bottom-plate switches to vcm, which sit at
-       0.8 V and must be bootstrapped. Without it every clock is a residue
+     - The planned reset needs bottom-plate switches to vcm at 0.8 V, the
+       weakest point of any switch at ss and -40 C, and one more switch on
+       every plate. Without it every clock is a residue
        or transfer configuration. Clock 0 has the lightest load, because
        nothing samples the output, and the loop bench measures it.
    * - Set B's C2 is wired to the output.
@@ -91,6 +92,15 @@ Each change to the planned architecture is given below with its reason.
        with I_ref.
    * - vcmi is four fifths of vrefn, from a res_high_po divider with 4.2 pF.
      - No device voltage holds 0.35 to 0.45 V over the corners.
+   * - The signal switches (input, capacitor-to-output and C3) are low-Vt
+       transmission gates, not gates with a bootstrapped NMOS (design
+       review R3).
+     - The plan expected a band near 0.8 V where even low-Vt gates are off
+       at ss and -40 C. The switch bench at ss_cold reads 1,506 Ohm worst
+       at w = 4 (0.85 V), so the low-Vt gate conducts across the range, and
+       the settle rows at ss_cold hold with it (design failures note,
+       third cut). The bootstrapped gates took a third of the device
+       evaluation of every bench with the stage.
    * - The non-overlap gap and the time-out come from poly RC delays.
      - The kit's dlygate cells fail BSIM parameter checks at ss and -40 C.
    * - Calibration averages 128 pairs for bit 1, 64 for bit 2, 32 for
@@ -141,6 +151,19 @@ bench that runs the phases block adds breakpoints every 0.25 ns over the
 first 3 ns after each clock edge and every nanosecond from 6 to 19 ns after
 each rising edge. The tolerance bench (`make tolerance`) reruns one frame
 of each mode with tolerances ten times tighter and checks that no residue
-moves by more than 0.2 mV and no decision changes. The convert bench runs
-each mode's seven inputs as two ngspice processes, four side by side,
-because one run of both modes took about 16 minutes at tt.
+moves by more than 0.2 mV and no decision changes.
+
+The command benches (convert, settle, loop) run their ngspice decks one
+after another. Signoff runs one bench for each core, so a command bench
+holds one core and takes its CPU time: about 16 minutes a corner for
+convert, 10 to 12 for loop and settle (third cut). Every
+time-out is therefore doubled (patience = 2 in anorad.toml), and the
+15-minute bench limit is open in the pending list. The convert bench runs
+each mode's seven inputs in one process. The loop bench keeps a step
+limit of 1 ns, which its tones need (design failures note); its
+differential and common-mode tones run at the same time.
+
+Decks rerun by hand outside signoff must read signoff's own start-up file
+(SPICE_USERINIT_DIR set to build/signoff/NAME/spice): without its
+ngbehavior=hsa the loop deck's output common mode read 0.754 V against
+0.795 V in the sign-off run of the same deck (second cut, tt).

@@ -43,11 +43,14 @@ The first table holds the findings on the plan itself.
      - Plain transmission gates are off between about 0.65 and 1.2 V at ss
        and -40 C.
      - serious
-     - Every switch whose node crosses that band is bootstrapped
-       (tgate_boot); fixed low nodes use plain NMOS.
-     - Switch bench at ss_cold (`signoff sim` of the switch bench,
-       schematic): 295 Ohm worst at w = 4 over 0.45 to 1.15 V; the plain
-       gate reads 13.7 kOhm at 1.1 V, so it is used on vrefn only.
+     - Every switch whose node crosses that band is a low-Vt transmission
+       gate (tgate); fixed low nodes use plain NMOS. The first cut
+       bootstrapped these switches, which took a third of the convert
+       bench's device evaluation (design failures note).
+     - Switch bench at ss_cold (`make switch`, schematic, third cut):
+       1,506 Ohm worst at w = 4 and 3,268 Ohm at w = 2 over 0.45 to
+       1.15 V, both at 0.85 V. The regular-Vt gate read 13.7 kOhm at 1.1 V
+       in the first cut's run of the same bench.
    * - R4
      - An NMOS input pair at 0.8 V leaves 0.1 V across its tail at ss_cold.
      - serious
@@ -139,8 +142,8 @@ the benches (design notes, section 2).
        edge.
      - `make tolerance` (the tolerance bench) and the convert trace. At
        tt the largest residue difference the tighter run added was
-       0.0038 mV, with no decision changed (`signoff sim` of the tolerance
-       bench, schematic).
+       0.0032 mV, with no decision changed (`make tolerance` at tt,
+       schematic, third cut).
    * - L10
      - A latch changed state in one time step with no gate letting it.
      - serious
@@ -200,28 +203,42 @@ the benches (design notes, section 2).
    * - L7
      - Phase margin was interpolated between tones an octave apart.
      - moderate
-     - 25 tones a quarter octave apart from 6 to 384 MHz.
-     - loop_post tests on a two-pole loop between tones.
+     - Differential tones a quarter octave apart from 6 to 96 MHz and
+       common-mode tones a quarter octave apart from 4 to 64 MHz (with one
+       at 96 MHz for the load), run at the same time; each crossover is
+       printed beside its margin and must lie inside its set.
+     - loop_post tests on a two-pole loop whose crossover lies between
+       tones, margin and crossover frequency. The bench's 1 ns step limit
+       reads the differential margins 0.7 to 1.1 degrees high and the
+       common-mode margins 3.1 to 3.3 degrees low against a run with a
+       0.1 ns limit (third cut, tt, schematic); open in the pending list
+       (loop_step).
    * - L9
      - The output common mode sat 20 to 120 mV from vcm.
      - moderate
      - The CMFB sources ran at a third of an I_ref, a quarter of the
        density of their vbref replica. The tail, fixed and CMFB sources now
        carry 8, 1 and 2 I_ref at the replica's density.
-     - Loop bench prints the output common mode before the tones: 28 to
-       38 mV from vcm at the four corners (`signoff sim` of the loop bench,
-       schematic), still above the 10 mV asked; open in the pending list
-       (cm_offset).
+     - Loop bench prints the output common mode before the tones: 30 to
+       52 mV from vcm at the four corners (`signoff sim` of the loop bench,
+       schematic, third cut), still above the 10 mV asked; open in the
+       pending list (cm_offset).
    * - L8, M2
      - The whole-converter bench took 34 to over 60 minutes.
      - serious
-     - About half the transistors, and the two modes as two processes side
-       by side.
-     - Each bench's time in the sign-off run's report.
+     - About half the transistors (second cut), low-Vt transmission gates
+       in place of the bootstrapped switches (third cut), one run a mode,
+       and one run at a time in each command bench.
+     - The convert bench takes about 16 CPU minutes a corner and the loop
+       and settle benches 10 to 12 (third cut, schematic), so on a full
+       machine the convert bench passes the 15-minute limit; every
+       time-out is doubled and the limit is open in the pending list
+       (bench_time).
    * - M4
      - Comparator sigma near 5 mV leaves too little margin.
      - moderate
      - Input pair 16/0.5 um and regeneration pairs 4/0.3 um.
-     - decision_error row in 30 samples: comparator sigma 7.3 mV and
-       decision-level error -16.5 to +26.6 mV at ss_cold (`signoff sim` of
-       the offset bench, schematic); missed, open in the pending list.
+     - decision_error row in 30 samples: comparator sigma 6.6 mV and
+       decision-level error -17.8 to +24.6 mV at ss_cold (sign-off run of
+       the third cut, offset bench, schematic); missed, open in the pending
+       list.

@@ -183,3 +183,66 @@ they were met, and a later entry can replace the fix of an earlier one.
        taken: to 12 us it took 9,516 time points against 7,450 with
        breakpoints at the rising edges and 6,709 with neither (10-bit run
        at ss_hot).
+
+3 Third cut: sign-off run time
+------------------------------
+
+.. list-table:: Failures met while bringing the sign-off run within its time
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the CI run of the second cut, the convert and loop benches at tt
+       and one offset sample passed the 15-minute bench time-out, and the
+       sign-off run failed.
+     - Signoff runs benches side by side, one for each core, and the
+       convert, settle and loop commands started four to six ngspice runs
+       each at once. On a 2-core machine a command bench then shared the
+       cores with the other benches' runs, and its wall time grew to
+       several times its CPU time (14.6 CPU minutes for loop at tt, 15.1
+       for convert, second cut, measured alone with `signoff sim`).
+     - The command benches run their decks one after another, and each
+       bench's CPU time was cut (the next two entries).
+   * - The bootstrapped switches took a third of the device evaluation of
+       every bench with the stage: one fast-mode frame of the convert deck
+       at tt took 138 s with them and 91 s with plain low-Vt transmission
+       gates in their place, at the same 10,377 time points and 52,171
+       iterations. Setting trtol to 7 or itl4 to 30 or 100 left the time
+       points unchanged, and removing the breakpoint comb saved under 1 %.
+     - Each bootstrapped switch is eleven transistors with five internal
+       nodes that move at every edge; fourteen of them were 154 of the
+       stage's 344 transistors.
+     - Low-Vt transmission gates (tgate). The switch bench at ss_cold
+       reads 1,506 Ohm worst at w = 4 (0.85 V) against 295 Ohm
+       bootstrapped; the settle bench at ss_cold then gave 0.0048 %
+       (10-bit) and 0.093 % (fast) against 0.016 % and 0.029 % before,
+       both within their limits, and the loop bench 73.2 and 75.9 degrees
+       against 70.6 and 72.9 (schematic, `make settle` and `make loop` at
+       ss_cold).
+   * - With the loop bench's step limit raised from 1 ns to 5 ns the
+       common-mode margin of configuration 0 read 38.7 degrees against
+       82.7 (second cut, tt).
+     - The tones are about 10 mV on a 0.8 V operating point, and the
+       truncation-error control, relative to the node voltage, lets the
+       step grow to a few points a period of the top tones, which set the
+       load capacitance of the common-mode reading.
+     - The step limit stays at 1 ns. The time went instead from the tone
+       plan: the common-mode tones run at the same time as the
+       differential ones, and tones above 96 MHz, far above every
+       crossover, are gone.
+   * - In the sign-off run of the third cut on an 8-core machine, the
+       convert bench at all four corners and the loop bench at three
+       passed the 15-minute time-out.
+     - Signoff ran eight benches at once, each with two runs, so each run
+       had half a core, and the convert bench needs about 16 CPU minutes
+       a corner (a 7- and a 9-minute run), the loop bench about 10. The
+       convert deck's time points did not move with trtol 7 (10,238 in one
+       fast-mode frame either way) or with the comb of breakpoints
+       removed; its cost is device evaluation at about 400 time points a
+       clock.
+     - One run at a time in every command bench, so no run shares its core,
+       and every time-out doubled (patience = 2). The 15-minute bench limit
+       stays open in the pending list (bench_time) until the benches are
+       made cheaper.

@@ -1,12 +1,19 @@
 # ----------------------------------------------------------------------------
-# bench_runs.tcl    Runs one bench deck at several settings side by side
+# bench_runs.tcl    Runs one bench deck at several settings
 # ----------------------------------------------------------------------------
 
 # A command bench writes its deck once for each setting into its own folder
 # under SIGNOFF_DIR, on the corner's header and the netlist that signoff
-# wrote, and runs them all at once, one ngspice thread each. Each run is a
-# fresh ngspice process, because a second transient after alterparam and
-# reset in one process did not always start from the state a fresh run has.
+# wrote, and runs them one after another, one ngspice thread each. Signoff
+# runs benches side by side, one for each core; when the convert and loop
+# benches started all their runs at once, in the sign-off run of the CI on
+# a 2-core machine, both passed the 15-minute time-out, and with two runs
+# at a time on a full 8-core machine each run had half a core and took about
+# a quarter more CPU time. One run at a time keeps a command bench on one
+# core, as a deck bench is. The tolerance bench, a make target that runs
+# alone, starts its four runs at once. Each run is a fresh ngspice
+# process, because a second transient after alterparam and reset in one
+# process did not always start from the state a fresh run has.
 
 namespace eval runs {}
 
@@ -65,24 +72,35 @@ proc runs::deck {root name settings {extra {}}} {
     return [join $lines \n]
 }
 
-# Runs each named deck in its own folder, all at once, and returns the
-# folders. An exit status other than zero or an ngspice error line fails.
-proc runs::run_all {decks} {
+# Runs each named deck in its own folder, at most limit at a time, the next
+# starting when one ends, and returns the folders. An exit status other
+# than zero or an ngspice error line fails; the runs after a failed one
+# still run, so every log is there.
+proc runs::run_all {decks {limit 1}} {
+    variable waiting
+    variable running
+    variable failed
     set folder [require SIGNOFF_DIR]
-    set pipes {}
+    set failed {}
+    set waiting {}
     foreach {name text} $decks {
         set run [file join $folder $name]
         file mkdir $run
         set handle [open [file join $run run.sp] w]
         puts $handle $text
         close $handle
-        lappend pipes $name [open "|sh -c {cd '$run' && exec ngspice -b run.sp > run.log 2>&1}" r]
+        lappend waiting $name $run
     }
-    set failed {}
-    foreach {name pipe} $pipes {
-        if {[catch {close $pipe} message]} {
-            lappend failed "$name failed: $message"
+    set running 0
+    while {[llength $waiting] > 0 || $running > 0} {
+        while {$running < $limit && [llength $waiting] > 0} {
+            set waiting [lassign $waiting name run]
+            set pipe [open "|sh -c {cd '$run' && exec ngspice -b run.sp > run.log 2>&1}" r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list runs::ended $name $pipe]
+            incr running
         }
+        vwait runs::running
     }
     set folders {}
     foreach {name text} $decks {
@@ -98,6 +116,21 @@ proc runs::run_all {decks} {
         error [join $failed "; "]
     }
     return $folders
+}
+
+# A run's pipe reads end of file when its process exits.
+proc runs::ended {name pipe} {
+    variable running
+    variable failed
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        lappend failed "$name failed: $message"
+    }
+    incr running -1
 }
 
 proc runs::log {run} {

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# convert_bench.tcl    Runs the convert deck in both modes side by side
+# convert_bench.tcl    Runs the convert deck in both modes
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] bench_runs.tcl]
@@ -13,10 +13,11 @@ proc convert_bench::results {run} {
     return [list [runs::log $run] [convert::read_table [file join $run convert.dat]]]
 }
 
-# the seven inputs of each mode, four in one run and three in another
+# the seven inputs of each mode in one run, so the reset and the first
+# frame's warm-up are simulated once a mode
 namespace eval convert_bench {
     variable inputs {-0.59 -0.35 -0.12 0.0004 0.12 0.35 0.59}
-    variable parts  {a 0 4 b 4 3}
+    variable parts  {a 0 7}
 }
 
 proc convert_bench::main {} {

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# loop_bench.tcl    Runs the loop deck's six configurations side by side
+# loop_bench.tcl    Runs the loop deck's six configurations
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] bench_runs.tcl]

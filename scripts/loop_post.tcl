@@ -72,7 +72,8 @@ proc loop::response {freq in_phase quadrature scale} {
     return [list [expr {2.0*$in_phase/$current}] [expr {2.0*$quadrature/$current}]]
 }
 
-# crossover of |T| = 1, interpolated in log frequency; margin = 180 + arg T
+# crossover of |T| = 1, interpolated in log frequency; margin = 180 + arg T.
+# Returns the margin and the crossover frequency.
 proc loop::margin {points} {
     set previous {}
     foreach point $points {
@@ -87,7 +88,8 @@ proc loop::margin {points} {
             set angle [expr {$a0 + $x*($a1 - $a0)}]
             set margin [expr {180.0 + $angle}]
             while {$margin > 180.0} { set margin [expr {$margin - 360.0}] }
-            return $margin
+            set crossover [expr {$f0 * pow($freq / $f0, $x)}]
+            return [list $margin $crossover]
         }
         set previous [list $freq $magnitude [cangle $gain]]
     }
@@ -148,10 +150,14 @@ proc loop::report {text} {
         }
         set step [dict get $steps $run]
         lassign $step config fast
-        set pm [differential $step [dict get $tones $run,diff]]
-        set cm [common [dict get $tones $run,cm]]
+        lassign [differential $step [dict get $tones $run,diff]] pm pm_freq
+        lassign [common [dict get $tones $run,cm]] cm cm_freq
         lappend lines [format "pm_config%d_fast%d_deg = %.2f" $config $fast $pm]
+        lappend lines [format "loop crossover config %d fast %d differential %.1f MHz" \
+                           $config $fast [expr {$pm_freq / 1e6}]]
         lappend lines [format "cm_config%d_fast%d_deg = %.2f" $config $fast $cm]
+        lappend lines [format "loop crossover config %d fast %d common mode %.1f MHz" \
+                           $config $fast [expr {$cm_freq / 1e6}]]
         dict lappend worst $fast $pm
         lappend common $cm
     }

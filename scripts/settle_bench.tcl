@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# settle_bench.tcl    Runs the settle deck's four runs side by side
+# settle_bench.tcl    Runs the settle deck's four runs
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] bench_runs.tcl]

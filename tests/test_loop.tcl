@@ -67,6 +67,13 @@ check_near loop_pm_known      {set pm10}   $pm_a 1.5
 check_near loop_pm_worst_fast {set pmfast} $pm_b 1.5
 check_near loop_cm_known      {set pmcm}   $pm_cm 2.0
 
+# crossover frequencies printed beside the margins: 10 MHz differential in
+# run 0, 4 MHz common mode, each between two tones an octave apart
+regexp {loop crossover config 0 fast 0 differential ([0-9.]+) MHz} $report -> fc_diff
+regexp {loop crossover config 0 fast 0 common mode ([0-9.]+) MHz} $report -> fc_cm
+check_near loop_crossover_diff {set fc_diff} 10.0 1.0
+check_near loop_crossover_cm   {set fc_cm}   4.0 0.4
+
 # the worst run moved from the fast group's middle to its first run
 set lines {}
 for {set run 0} {$run < 6} {incr run} {

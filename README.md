@@ -3,7 +3,7 @@
 Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. It converts one differential input of ±0.6 V at 100 kS/s from a 1.6 MHz clock, or at 250 kS/s with 8 bits from a 4 MHz clock, on a 1.62 to 1.98 V supply from -40 to 85 C. One residue stage of gain 1.869 (C2 = C1, C3 = 0.07 C1 in feedback) decides one bit per clock with two capacitor sets that take turns, and digital weight self-calibration makes the sub-radix code exact despite capacitor mismatch and finite amplifier gain.
 
 ```
- vinp,vinn --[bootstrapped input switches]--+
+ vinp,vinn --[low-Vt input switches]-------+
  vrefp,vrefn --[DAC switches]---------------+--> set A --+
                                             +--> set B --+--> OTA --+--> comparator --D--+
                                                  (summing nodes held |   (residue back to |
@@ -50,7 +50,7 @@ The folders hold these parts.
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit per block: ota, capset, tgate_boot, comparator, bias, phases, stage, anorad |
+| cells | one SPICE subcircuit per block: ota, capset, tgate, comparator, bias, phases, stage, anorad |
 | rtl | controller and its generated weight table |
 | model | real-number model of the stage and phases, used by the controller tests |
 | benches | one ngspice deck per bench; blocks/ holds unit benches used while sizing single blocks |
