@@ -155,11 +155,10 @@ moves by more than 0.2 mV and no decision changes.
 
 The command benches (convert, settle, loop) run their ngspice decks one
 after another. Signoff runs one bench for each core, so a command bench
-holds one core and takes its CPU time: about 16 minutes a corner for
-convert, 10 to 12 for loop and settle (third cut). Every
-time-out is therefore doubled (patience = 2 in anorad.toml), and the
-15-minute bench limit is open in the pending list. The convert bench runs
-each mode's seven inputs in one process. The loop bench keeps a step
+holds one core and takes its CPU time, as a deck bench does. In the CI run
+of the third cut the slowest bench took 11.8 minutes (convert at ff_cold)
+and the whole sign-off 125 CPU minutes. The convert bench runs each mode's
+seven inputs in one process. The loop bench keeps a step
 limit of 1 ns, which its tones need (design failures note); its
 differential and common-mode tones run at the same time.
 

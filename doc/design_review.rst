@@ -229,11 +229,10 @@ the benches (design notes, section 2).
      - About half the transistors (second cut), low-Vt transmission gates
        in place of the bootstrapped switches (third cut), one run a mode,
        and one run at a time in each command bench.
-     - The convert bench takes about 16 CPU minutes a corner and the loop
-       and settle benches 10 to 12 (third cut, schematic), so on a full
-       machine the convert bench passes the 15-minute limit; every
-       time-out is doubled and the limit is open in the pending list
-       (bench_time).
+     - CI run of the third cut on a clean clone (8 cores, schematic): the
+       slowest bench 11.8 minutes (convert at ff_cold), convert 10.1 to
+       11.8 a corner, the whole sign-off 125 CPU minutes and CI 21.7
+       minutes.
    * - M4
      - Comparator sigma near 5 mV leaves too little margin.
      - moderate

@@ -236,13 +236,13 @@ they were met, and a later entry can replace the fix of an earlier one.
        convert bench at all four corners and the loop bench at three
        passed the 15-minute time-out.
      - Signoff ran eight benches at once, each with two runs, so each run
-       had half a core, and the convert bench needs about 16 CPU minutes
-       a corner (a 7- and a 9-minute run), the loop bench about 10. The
-       convert deck's time points did not move with trtol 7 (10,238 in one
-       fast-mode frame either way) or with the comb of breakpoints
-       removed; its cost is device evaluation at about 400 time points a
-       clock.
-     - One run at a time in every command bench, so no run shares its core,
-       and every time-out doubled (patience = 2). The 15-minute bench limit
-       stays open in the pending list (bench_time) until the benches are
-       made cheaper.
+       had half a core and took about a quarter more CPU time; the convert
+       bench then needed about 16 CPU minutes a corner. The convert deck's
+       time points did not move with trtol 7 (10,238 in one fast-mode frame
+       either way) or with the comb of breakpoints removed; its cost is
+       device evaluation at about 400 time points a clock.
+     - One run at a time in every command bench, so no run shares its core.
+       In the CI run that followed, on a clean clone, the slowest bench took
+       11.8 minutes (convert at ff_cold), the loop bench 6.2 to 6.9, the
+       settle bench 6.9 and 9.9, each offset sample 1.2 to 1.5, and the
+       whole sign-off 125 CPU minutes.

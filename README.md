@@ -17,7 +17,28 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
 
 ## 1 Results
 
-RESULTS_TABLE
+All figures below come from the sign-off run of `.ci/run` on a clean clone of the third cut (commit 525d7cf, 2026-12-21, 8 cores), simulated on the schematic: no layout is drawn or extracted yet. Verdict SIGNOFF OPEN: every row not met stands in `signoff/pending`.
+
+| Row | Figure | Limit | Worst at | State |
+|---|---|---|---|---|
+| settle_10b: residue settling at 250 ns, 10-bit | 0.00484 % (0.00388 at ss_hot) | at most 0.05 % | ss_cold | met |
+| settle_fast: residue settling at 100 ns, fast | 0.1157 % (0.09269 at ss_cold) | at most 0.2 % | ss_hot | met |
+| swing_fast: OTA output swing, fast | 0.1167 V (0.6993 at ss_cold) | at least 0.62 V | ss_hot | missed |
+| decision_error: decision level, untrimmed, 30 samples | -17.8 to +24.6 mV, 7 outside | within ±12 mV | ss_cold sample 18 | missed |
+| decision_error_stretch | -17.8 to +24.6 mV, 11 outside | within ±8 mV | ss_cold sample 18 | missed (stretch) |
+| pm_10b: OTA phase margin, 10-bit bias, 3 configurations | 73.13 to 74.68 deg | at least 55 deg | ff_cold | met |
+| pm_fast: OTA phase margin, fast bias, 3 configurations | 74.42 to 77.36 deg | at least 55 deg | ff_cold | met |
+| cm_stability: common-mode loop phase margin | 80.04 to 81.8 deg | at least 45 deg | ss_cold | met |
+| supply_current: analog supply, 10-bit | 89.13 uA | at most 130 uA | tt | met |
+| convert_typical: DC code error, 7 inputs a mode | 1 LSB | at most 3 LSB | tt | met |
+| convert_corners: DC code error, every corner | 1 to 2 LSB | at most 4 LSB | ss_hot | met |
+| startup_time: bias start-up | 1.1506 to 1.947 us | at most 10 us | ff_cold | met |
+| startup_current: reference current after start-up | 3.4975 to 5.017 uA | at least 1 uA | ss_cold | met |
+| model_agreement, dnl, sndr, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | not built | | | pending |
+
+In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), the loop bench read its crossovers between 6.9 and 37.3 MHz (differential) and 4.7 and 18.0 MHz (common mode), and the tolerance bench (`make tolerance`, tt, schematic, third cut) reran one frame of each mode with ten times tighter tolerances: 0.0032 mV of largest added residue difference and no decision changed.
+
+CI time on a clean clone with an empty HOME: 1,301 s (21.7 minutes) on 8 cores, 125 CPU minutes in all. The slowest bench took 11.8 minutes (convert at ff_cold); each bench holds one core, so by this run's CPU time a 2-core machine would need about 65 minutes for the sign-off run (an estimate; no 2-core run was made).
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
