@@ -229,9 +229,9 @@ the benches (design notes, section 2).
      - About half the transistors (second cut), low-Vt transmission gates
        in place of the bootstrapped switches (third cut), one run a mode,
        and one run at a time in each command bench.
-     - CI run of the third cut on a clean clone (8 cores, schematic): the
-       slowest bench 11.8 minutes (convert at ff_cold), convert 10.1 to
-       11.8 a corner, the whole sign-off 125 CPU minutes and CI 21.7
+     - Last CI run of the third cut on a clean clone (8 cores, schematic):
+       the slowest bench 13.5 minutes (convert at ss_cold), convert 12.6
+       to 13.5 a corner, the whole sign-off 151 CPU minutes and CI 25.4
        minutes.
    * - M4
      - Comparator sigma near 5 mV leaves too little margin.
