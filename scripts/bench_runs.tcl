@@ -72,36 +72,26 @@ proc runs::deck {root name settings {extra {}}} {
     return [join $lines \n]
 }
 
-# Runs each named deck in its own folder, at most limit at a time, the next
-# starting when one ends, and returns the folders. An exit status other
-# than zero or an ngspice error line fails; the runs after a failed one
-# still run, so every log is there.
-proc runs::run_all {decks {limit 1}} {
-    variable waiting
-    variable running
-    variable failed
+# Runs each named deck in its own folder, one after another or with
+# at_once all together, and returns the folders. An exit status other than
+# zero or an ngspice error line fails; the runs after a failed one still
+# run, so every log is there.
+proc runs::run_all {decks {at_once 0}} {
     set folder [require SIGNOFF_DIR]
     set failed {}
-    set waiting {}
+    set pipes {}
     foreach {name text} $decks {
         set run [file join $folder $name]
         file mkdir $run
         set handle [open [file join $run run.sp] w]
         puts $handle $text
         close $handle
-        lappend waiting $name $run
-    }
-    set running 0
-    while {[llength $waiting] > 0 || $running > 0} {
-        while {$running < $limit && [llength $waiting] > 0} {
-            set waiting [lassign $waiting name run]
-            set pipe [open "|sh -c {cd '$run' && exec ngspice -b run.sp > run.log 2>&1}" r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list runs::ended $name $pipe]
-            incr running
+        lappend pipes $name [open "|sh -c {cd '$run' && exec ngspice -b run.sp > run.log 2>&1}" r]
+        if {!$at_once} {
+            wait_all pipes failed
         }
-        vwait runs::running
     }
+    wait_all pipes failed
     set folders {}
     foreach {name text} $decks {
         set run [file join $folder $name]
@@ -118,19 +108,15 @@ proc runs::run_all {decks {limit 1}} {
     return $folders
 }
 
-# A run's pipe reads end of file when its process exits.
-proc runs::ended {name pipe} {
-    variable running
-    variable failed
-    read $pipe
-    if {![eof $pipe]} {
-        return
+# Waits for every started run and empties the list, noting each failure.
+proc runs::wait_all {pipes_name failed_name} {
+    upvar $pipes_name pipes $failed_name failed
+    foreach {name pipe} $pipes {
+        if {[catch {close $pipe} message]} {
+            lappend failed "$name failed: $message"
+        }
     }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} {
-        lappend failed "$name failed: $message"
-    }
-    incr running -1
+    set pipes {}
 }
 
 proc runs::log {run} {

@@ -13,26 +13,22 @@ proc convert_bench::results {run} {
     return [list [runs::log $run] [convert::read_table [file join $run convert.dat]]]
 }
 
-# the seven inputs of each mode in one run, so the reset and the first
-# frame's warm-up are simulated once a mode
+# the seven inputs, all converted in one run of each mode, so the reset
+# and the first frame's warm-up are simulated once a mode
 namespace eval convert_bench {
     variable inputs {-0.59 -0.35 -0.12 0.0004 0.12 0.35 0.59}
-    variable parts  {a 0 7}
 }
 
 proc convert_bench::main {} {
     variable inputs
-    variable parts
     set root [pwd]
     set decks {}
     foreach {bits fast} {8 1 10 0} {
-        foreach {part first count} $parts {
-            set settings [dict create fastmode $fast nframes $count]
-            for {set k 0} {$k < $count} {incr k} {
-                dict set settings vin$k [lindex $inputs [expr {$first + $k}]]
-            }
-            lappend decks convert_${bits}_$part [runs::deck $root convert $settings]
+        set settings [dict create fastmode $fast nframes [llength $inputs]]
+        for {set k 0} {$k < [llength $inputs]} {incr k} {
+            dict set settings vin$k [lindex $inputs $k]
         }
+        lappend decks convert_$bits [runs::deck $root convert $settings]
     }
     set results [lmap run [runs::run_all $decks] {results $run}]
     puts [convert::report $results]
