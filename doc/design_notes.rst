@@ -156,9 +156,9 @@ moves by more than 0.2 mV and no decision changes.
 The command benches (convert, settle, loop) run their ngspice decks one
 after another. Signoff runs one bench for each core, so a command bench
 holds one core and takes its CPU time, as a deck bench does. In the last CI
-run of the third cut the slowest bench took 13.5 minutes (convert at
-ss_cold) and the whole sign-off 151 CPU minutes; the run before, with the
-same figures, 11.8 and 125. The convert bench runs each mode's
+run of the third cut the slowest bench took 14.6 minutes (convert at
+ff_cold) and the whole sign-off 167 CPU minutes; the two runs before, with
+the same figures, 11.8 and 13.5 minutes, 125 and 151 CPU minutes. The convert bench runs each mode's
 seven inputs in one process. The loop bench keeps a step
 limit of 1 ns, which its tones need (design failures note); its
 differential and common-mode tones run at the same time.

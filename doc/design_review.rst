@@ -230,9 +230,10 @@ the benches (design notes, section 2).
        in place of the bootstrapped switches (third cut), one run a mode,
        and one run at a time in each command bench.
      - Last CI run of the third cut on a clean clone (8 cores, schematic):
-       the slowest bench 13.5 minutes (convert at ss_cold), convert 12.6
-       to 13.5 a corner, the whole sign-off 151 CPU minutes and CI 25.4
-       minutes.
+       the slowest bench 14.6 minutes (convert at ff_cold), convert 12.8
+       to 14.6 a corner, the whole sign-off 167 CPU minutes and CI 28.5
+       minutes; the margin to 15 minutes is open in the pending list
+       (bench_margin).
    * - M4
      - Comparator sigma near 5 mV leaves too little margin.
      - moderate

@@ -17,7 +17,7 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
 
 ## 1 Results
 
-All figures below come from the sign-off run of `.ci/run` on a clean clone of the third cut (commit 36f55bb, 2026-12-21, 8 cores), simulated on the schematic: no layout is drawn or extracted yet. Verdict SIGNOFF OPEN: every row not met stands in `signoff/pending`.
+All figures below come from the sign-off run of `.ci/run` on a clean clone of the third cut (commit e01f55f, 2026-12-21, 8 cores), simulated on the schematic: no layout is drawn or extracted yet. Verdict SIGNOFF OPEN: every row not met stands in `signoff/pending`.
 
 | Row | Figure | Limit | Worst at | State |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ All figures below come from the sign-off run of `.ci/run` on a clean clone of th
 
 In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), the loop bench read its crossovers between 6.9 and 37.3 MHz (differential) and 4.7 and 18.0 MHz (common mode), and the tolerance bench (`make tolerance`, tt, schematic, third cut) reran one frame of each mode with ten times tighter tolerances: 0.0032 mV of largest added residue difference and no decision changed.
 
-CI time on a clean clone with an empty HOME: 1,524 s (25.4 minutes) on 8 cores, 151 CPU minutes in all. The slowest bench took 13.5 minutes (convert at ss_cold; convert 12.6 to 13.5 a corner, settle 8.4 and 12.1, loop 8.2 to 8.7, each offset sample 1.2 to 2.1). The CI run of the commit before, with the same figures, took 1,301 s and 125 CPU minutes, its slowest bench 11.8 minutes, so the 15-minute bench limit holds with 10 to 20 % to spare on this machine. Each bench holds one core, so by this run's CPU time a 2-core machine would need about 80 minutes for the sign-off run (an estimate; no 2-core run was made).
+CI time on a clean clone with an empty HOME: 1,709 s (28.5 minutes) on 8 cores, 167 CPU minutes in all. The slowest bench took 14.6 minutes (convert at ff_cold; convert 12.8 to 14.6 a corner, settle 10.3 and 13.9, loop 8.3 to 9.0, each offset sample 1.3 to 2.4). The two CI runs before it, with the same figures, took 1,301 s and 1,524 s, their slowest benches 11.8 and 13.5 minutes, so on this machine the 15-minute bench limit holds by 4 to 20 % from run to run; the margin is open in the pending list (bench_margin). Each bench holds one core, so by this run's CPU time a 2-core machine would need about 85 minutes for the sign-off run (an estimate; no 2-core run was made).
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
