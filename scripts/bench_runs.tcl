@@ -4,16 +4,22 @@
 
 # A command bench writes its deck once for each setting into its own folder
 # under SIGNOFF_DIR, on the corner's header and the netlist that signoff
-# wrote, and runs them one after another, one ngspice thread each. Signoff
-# runs benches side by side, one for each core; when the convert and loop
-# benches started all their runs at once, in the sign-off run of the CI on
-# a 2-core machine, both passed the 15-minute time-out, and with two runs
-# at a time on a full 8-core machine each run had half a core and took about
-# a quarter more CPU time. One run at a time keeps a command bench on one
-# core, as a deck bench is. The tolerance bench, a make target that runs
-# alone, starts its four runs at once. Each run is a fresh ngspice
+# wrote, and runs them at most WIDTH at a time, one ngspice thread each,
+# starting the next run as soon as any run ends. Each run is a fresh ngspice
 # process, because a second transient after alterparam and reset in one
 # process did not always start from the state a fresh run has.
+#
+# Widths. Signoff runs one bench for each core and takes them in the order
+# of the specification's rows, so the settle bench shares the machine with
+# the short offset samples, and the loop and convert benches come last and
+# share it with each other. With one run at a time the convert bench, whose
+# two runs take about 7 CPU minutes each, took up to 14.6 minutes, and the
+# settle bench, four runs of up to 4.6 CPU minutes, up to 13.9, while the
+# machine had idle cores once the loop bench had ended. The settle bench
+# starts its four runs at once and the convert and loop benches run two at
+# a time, so each of them ends in about half its CPU time where cores are
+# free, and shares them evenly where they are not. The tolerance bench, a
+# make target that runs alone, starts its four runs at once.
 
 namespace eval runs {}
 
@@ -72,26 +78,46 @@ proc runs::deck {root name settings {extra {}}} {
     return [join $lines \n]
 }
 
-# Runs each named deck in its own folder, one after another or with
-# at_once all together, and returns the folders. An exit status other than
-# zero or an ngspice error line fails; the runs after a failed one still
-# run, so every log is there.
-proc runs::run_all {decks {at_once 0}} {
+# Runs each named deck in its own folder, at most width at a time (0 for
+# all at once), and returns the folders in the order given. An exit status
+# other than zero or an ngspice error line fails; the runs after a failed
+# one still run, so every log is there.
+proc runs::run_all {decks {width 1}} {
+    variable finished
     set folder [require SIGNOFF_DIR]
-    set failed {}
-    set pipes {}
+    if {![string is integer -strict $width] || $width < 0} {
+        error "run width must be a count, not '$width'"
+    }
+    set pending {}
     foreach {name text} $decks {
         set run [file join $folder $name]
         file mkdir $run
         set handle [open [file join $run run.sp] w]
         puts $handle $text
         close $handle
-        lappend pipes $name [open "|sh -c {cd '$run' && exec ngspice -b run.sp > run.log 2>&1}" r]
-        if {!$at_once} {
-            wait_all pipes failed
+        lappend pending $name $run
+    }
+    set failed {}
+    set running [dict create]
+    while {[llength $pending] > 0 || [dict size $running] > 0} {
+        while {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)} {
+            set pending [lassign $pending name run]
+            set pipe [open "|sh -c {cd '$run' && exec ngspice -b run.sp 2>&1}" r]
+            set log [open [file join $run run.log] w]
+            fconfigure $pipe -blocking 0 -translation binary
+            fconfigure $log -translation binary
+            fcopy $pipe $log -command [list runs::ended $pipe $log]
+            dict set running $pipe $name
+        }
+        set finished {}
+        vwait runs::finished
+        set name [dict get $running $finished]
+        dict unset running $finished
+        fconfigure $finished -blocking 1
+        if {[catch {close $finished} message]} {
+            lappend failed "$name failed: $message"
         }
     }
-    wait_all pipes failed
     set folders {}
     foreach {name text} $decks {
         set run [file join $folder $name]
@@ -108,15 +134,11 @@ proc runs::run_all {decks {at_once 0}} {
     return $folders
 }
 
-# Waits for every started run and empties the list, noting each failure.
-proc runs::wait_all {pipes_name failed_name} {
-    upvar $pipes_name pipes $failed_name failed
-    foreach {name pipe} $pipes {
-        if {[catch {close $pipe} message]} {
-            lappend failed "$name failed: $message"
-        }
-    }
-    set pipes {}
+# The run's output is copied to its log until ngspice exits and closes it.
+proc runs::ended {pipe log bytes {message {}}} {
+    variable finished
+    close $log
+    set finished $pipe
 }
 
 proc runs::log {run} {

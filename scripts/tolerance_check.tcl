@@ -84,7 +84,7 @@ proc tolerance::main {} {
         lappend decks nominal_$bits [runs::deck $root convert $settings]
         lappend decks tight_$bits [runs::deck $root convert $settings [list $tight [comb $tcyc 30]]]
     }
-    set folders [runs::run_all $decks 1]
+    set folders [runs::run_all $decks 0]
     set worst 0.0
     set mismatches 0
     foreach {nominal tight_run} $folders {

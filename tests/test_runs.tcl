@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# test_runs.tcl    The bench runner: widths, order and failures
+# ----------------------------------------------------------------------------
+
+# The runner starts "ngspice -b run.sp" in each run's folder. A stand-in
+# ngspice on PATH sleeps for the time its deck names, prints the deck's
+# print lines, notes its start and end in a trace file, and exits 1 where
+# the deck asks it to.
+
+source [file join $::root scripts bench_runs.tcl]
+
+namespace eval runs_test {
+    variable work [file join $::root build tests runs]
+}
+
+proc runs_test::setup {} {
+    variable work
+    file delete -force $work
+    file mkdir [file join $work bin] [file join $work out]
+    set fake [file join $work bin ngspice]
+    set handle [open $fake w]
+    puts $handle {#!/bin/sh
+name=$(basename "$PWD")
+echo "start $name $(date +%s.%N)" >> "$RUNS_TRACE"
+wait=$(sed -n 's/^\* sleep //p' "$2")
+sleep "${wait:-0.2}"
+sed -n 's/^\* print //p' "$2"
+echo "end $name $(date +%s.%N)" >> "$RUNS_TRACE"
+if grep -q '^\* fail' "$2"; then exit 1; fi
+exit 0}
+    close $handle
+    file attributes $fake -permissions 0755
+    set ::env(PATH) "[file join $work bin]:$::env(PATH)"
+    set ::env(SIGNOFF_DIR) [file join $work out]
+    set ::env(RUNS_TRACE) [file join $work trace.txt]
+}
+
+# largest number of runs that were going at once, from the trace
+proc runs_test::overlap {} {
+    variable work
+    set handle [open [file join $work trace.txt]]
+    set events {}
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 3} {
+            lappend events [list [lindex $line 2] [expr {[lindex $line 0] eq "start" ? 1 : -1}]]
+        }
+    }
+    close $handle
+    file delete [file join $work trace.txt]
+    set going 0
+    set most 0
+    foreach event [lsort -real -index 0 $events] {
+        incr going [lindex $event 1]
+        set most [expr {max($most, $going)}]
+    }
+    return $most
+}
+
+proc runs_test::names {folders} {
+    return [lmap folder $folders {file tail $folder}]
+}
+
+runs_test::setup
+set decks {r_a "* sleep 0.6" r_b "* sleep 0.2" r_c "* sleep 0.2" r_d "* sleep 0.2"}
+
+check_equal runs_order_kept {runs_test::names [runs::run_all $decks 2]} {r_a r_b r_c r_d}
+check_equal runs_two_at_a_time {runs_test::overlap} 2
+check_equal runs_one_at_a_time {runs::run_all $decks 1; runs_test::overlap} 1
+check_equal runs_all_at_once {runs::run_all $decks 0; runs_test::overlap} 4
+
+# The next run starts when any run ends: with r_a long, r_c starts when
+# r_b ends, before r_a ends, and r_d when r_c ends.
+proc runs_test::order {} {
+    variable work
+    set handle [open [file join $work trace.txt]]
+    set events {}
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 3} {
+            lappend events [list [lindex $line 2] "[lindex $line 0] [lindex $line 1]"]
+        }
+    }
+    close $handle
+    file delete [file join $work trace.txt]
+    return [lmap event [lsort -real -index 0 $events] {lindex $event 1}]
+}
+check_equal runs_next_on_any_end {
+    runs::run_all {r_a "* sleep 1.5" r_b "* sleep 0.2" r_c "* sleep 0.2" r_d "* sleep 0.2"} 2
+    set order [runs_test::order]
+    expr {[lsearch $order "start r_c"] < [lsearch $order "end r_a"]
+          && [lsearch $order "start r_d"] < [lsearch $order "end r_a"]}
+} 1
+
+check_equal runs_log_read {
+    runs::run_all {r_p "* print tone = 3"} 1
+    string trim [runs::log [file join $::env(SIGNOFF_DIR) r_p]]
+} {tone = 3}
+
+# failures: an exit status, an error line; the other runs still run
+check_error runs_exit_status {runs::run_all {r_x "* fail"} 1}
+check_error runs_error_line  {runs::run_all {r_y "* print Error: no such vector"} 1}
+check_equal runs_others_still_run {
+    file delete -force [file join $::env(SIGNOFF_DIR) r_z]
+    catch {runs::run_all {r_x "* fail" r_z "* print done"} 1}
+    string trim [runs::log [file join $::env(SIGNOFF_DIR) r_z]]
+} done
+check_error runs_width_garbled {runs::run_all $decks two}
+check_error runs_width_negative {runs::run_all $decks -1}
+check_error runs_no_folder {
+    set saved $::env(SIGNOFF_DIR)
+    unset ::env(SIGNOFF_DIR)
+    set refused [catch {runs::run_all $decks 1} message]
+    set ::env(SIGNOFF_DIR) $saved
+    if {$refused} {error $message}
+}
+file delete -force $runs_test::work
+set ::env(PATH) [join [lrange [split $::env(PATH) :] 1 end] :]
+unset ::env(SIGNOFF_DIR) ::env(RUNS_TRACE)
