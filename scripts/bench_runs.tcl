@@ -10,16 +10,17 @@
 # process did not always start from the state a fresh run has.
 #
 # Widths. Signoff runs one bench for each core and takes them in the order
-# of the specification's rows, so the settle bench shares the machine with
-# the short offset samples, and the loop and convert benches come last and
-# share it with each other. With one run at a time the convert bench, whose
-# two runs take about 7 CPU minutes each, took up to 14.6 minutes, and the
-# settle bench, four runs of up to 4.6 CPU minutes, up to 13.9, while the
-# machine had idle cores once the loop bench had ended. The settle bench
-# starts its four runs at once and the convert and loop benches run two at
-# a time, so each of them ends in about half its CPU time where cores are
-# free, and shares them evenly where they are not. The tolerance bench, a
-# make target that runs alone, starts its four runs at once.
+# of the specification's rows: the settle bench shares the machine with the
+# short offset samples, then the loop and convert benches share it with
+# each other, and the convert benches at the last corners run on alone.
+# The settle bench starts its four runs at once, so it ends in about the
+# time of its longest run and the offset samples take the slack. The loop
+# and convert benches run one run at a time, and start more only while a
+# core has no ngspice run on it: with every command bench running two at a
+# time the machine held twice as many runs as cores, each ran at half speed
+# or less, and the sign-off took 207 CPU minutes (design failures note).
+# The tolerance bench, a make target that runs alone, starts its four runs
+# at once.
 
 namespace eval runs {}
 
@@ -78,15 +79,18 @@ proc runs::deck {root name settings {extra {}}} {
     return [join $lines \n]
 }
 
-# Runs each named deck in its own folder, at most width at a time (0 for
-# all at once), and returns the folders in the order given. An exit status
-# other than zero or an ngspice error line fails; the runs after a failed
-# one still run, so every log is there.
-proc runs::run_all {decks {width 1}} {
+# Runs each named deck in its own folder and returns the folders in the
+# order given. At most width runs go at a time (0 for all at once), and up
+# to spare more while the machine has idle cores, checked every ten seconds.
+# An exit status other than zero or an ngspice error line fails; the runs
+# after a failed one still run, so every log is there.
+proc runs::run_all {decks {width 1} {spare 0}} {
     variable finished
     set folder [require SIGNOFF_DIR]
-    if {![string is integer -strict $width] || $width < 0} {
-        error "run width must be a count, not '$width'"
+    foreach {what value} [list width $width spare $spare] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "run $what must be a count, not '$value'"
+        }
     }
     set pending {}
     foreach {name text} $decks {
@@ -100,7 +104,7 @@ proc runs::run_all {decks {width 1}} {
     set failed {}
     set running [dict create]
     while {[llength $pending] > 0 || [dict size $running] > 0} {
-        while {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)} {
+        while {[llength $pending] > 0 && [may_start [dict size $running] $width $spare]} {
             set pending [lassign $pending name run]
             set pipe [open "|sh -c {cd '$run' && exec ngspice -b run.sp 2>&1}" r]
             set log [open [file join $run run.log] w]
@@ -110,7 +114,12 @@ proc runs::run_all {decks {width 1}} {
             dict set running $pipe $name
         }
         set finished {}
+        set tick [after 10000 {set runs::finished {}}]
         vwait runs::finished
+        after cancel $tick
+        if {$finished eq ""} {
+            continue
+        }
         set name [dict get $running $finished]
         dict unset running $finished
         fconfigure $finished -blocking 1
@@ -132,6 +141,28 @@ proc runs::run_all {decks {width 1}} {
         error [join $failed "; "]
     }
     return $folders
+}
+
+# Whether one more run may start beside the given number of running ones.
+proc runs::may_start {going width spare} {
+    if {$width == 0 || $going < $width} {
+        return 1
+    }
+    return [expr {$going < $width + $spare && [idle_cores] > 0}]
+}
+
+# Cores with no ngspice run on them, from the core count and the running
+# ngspice processes of every bench; none where either cannot be read.
+proc runs::idle_cores {} {
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
+        return 0
+    }
+    # pgrep prints the count, and exits 1 where it is 0
+    catch {exec pgrep -c -x ngspice} busy
+    if {![regexp {^(\d+)} $busy -> busy]} {
+        return 0
+    }
+    return [expr {max(0, $cores - $busy)}]
 }
 
 # The run's output is copied to its log until ngspice exits and closes it.
