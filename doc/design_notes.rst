@@ -153,15 +153,22 @@ each rising edge. The tolerance bench (`make tolerance`) reruns one frame
 of each mode with tolerances ten times tighter and checks that no residue
 moves by more than 0.2 mV and no decision changes.
 
-The command benches (convert, settle, loop) run their ngspice decks one
-after another. Signoff runs one bench for each core, so a command bench
-holds one core and takes its CPU time, as a deck bench does. In the last CI
-run of the third cut the slowest bench took 14.6 minutes (convert at
-ff_cold) and the whole sign-off 167 CPU minutes; the two runs before, with
-the same figures, 11.8 and 13.5 minutes, 125 and 151 CPU minutes. The convert bench runs each mode's
-seven inputs in one process. The loop bench keeps a step
-limit of 1 ns, which its tones need (design failures note); its
-differential and common-mode tones run at the same time.
+The command benches (convert, settle, loop) run each setting as its own
+ngspice process. Signoff runs one bench for each core and takes them in the
+order of the specification's rows, so the settle bench shares the machine
+with the short offset samples and starts its four runs at once, while the
+loop and convert benches come last together, run one run at a time, and
+start more only while a core has no ngspice run on it. The convert bench
+runs each mode's seven inputs in one process, 6 to 8 CPU minutes a mode.
+Its cost is device evaluation: in one 10-bit clock at tt the solver takes
+1,924 Newton iterations, 730 of them in the 3.5 ns after the rising edge
+(strobe, decision, release), 538 from 10 to 22 ns (the end of the gap) and
+367 in the 4 ns after the falling edge (runs of the convert deck stopped at
+points of one clock, schematic, third cut), and the phases block takes
+about half of each iteration's device evaluation (design failures note).
+[FINAL] The loop bench keeps a step limit of 1 ns, which its tones need
+(design failures note); its differential and common-mode tones run at the
+same time.
 
 Decks rerun by hand outside signoff must read signoff's own start-up file
 (SPICE_USERINIT_DIR set to build/signoff/NAME/spice): without its

@@ -222,17 +222,17 @@ the benches (design notes, section 2).
      - Loop bench prints the output common mode before the tones: 30 to
        52 mV from vcm at the four corners (`signoff sim` of the loop bench,
        schematic, third cut), still above the 10 mV asked; open in the
-       pending list (cm_offset).
+       pending list (cm_offset). With three clocks of the first word in
+       place of six it read 10.9 mV at tt and 9.7 mV at ff_cold, so the
+       common mode is still moving when the tones start.
    * - L8, M2
      - The whole-converter bench took 34 to over 60 minutes.
      - serious
      - About half the transistors (second cut), low-Vt transmission gates
-       in place of the bootstrapped switches (third cut), one run a mode,
-       and one run at a time in each command bench.
-     - Last CI run of the third cut on a clean clone (8 cores, schematic):
-       the slowest bench 14.6 minutes (convert at ff_cold), convert 12.8
-       to 14.6 a corner, the whole sign-off 167 CPU minutes and CI 28.5
-       minutes; the margin to 15 minutes is open in the pending list
+       in place of the bootstrapped switches (third cut), one run a mode;
+       the settle bench's four runs at once, and in the loop and convert
+       benches one run at a time with more only on idle cores.
+     - [FINAL] The margin to 15 minutes is open in the pending list
        (bench_margin).
    * - M4
      - Comparator sigma near 5 mV leaves too little margin.

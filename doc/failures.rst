@@ -251,29 +251,27 @@ they were met, and a later entry can replace the fix of an earlier one.
        finished after 15 minutes, and the sign-off run failed.
      - With one run at a time the convert bench takes the CPU time of its
        two runs, 12.8 to 14.6 minutes a corner in the CI run before, and
-       the machine of this run was slower by enough to pass 15. Signoff
-       takes the benches in the order of the specification's rows, so the
-       loop and convert benches come last and share the machine; in the CI
-       run before, cores stood idle after the loop bench had ended while
-       each convert bench ran its second mode alone. No cheaper setting
-       kept the figures: with bypass on, the tolerance bench's largest
-       added residue difference read 0.41 mV against its 0.2 mV (tt) and
-       settle_10b 0.0532 % against 0.00388 % (ss_hot); trtol 1, 7 and 50
-       gave the same 20,720 iterations in the first 6 us of a 10-bit run
-       at tt, and chgtol 1e-12 gave 9,319, but is looser than the default
-       that design review L0 asks. A copy of the phases block placed beside
-       the real one, driven by the same inputs, made that run 69 to 88 %
-       longer (its load time 74 to 96 %), so the block's 208 transistors
-       take about half of the device evaluation; its cells are near the
-       fewest transistors their functions need.
-     - The settle bench starts its four runs at once, the convert and loop
-       benches run two at a time, and each run starts as soon as any
-       other ends. With up to six runs on the machine, `signoff sim` gave
-       the convert bench 8.5 minutes at tt, the settle bench 8.9 at ss_hot
-       and 4.4 at ss_cold, and the loop bench 5.4 at tt and 4.9 at
-       ff_cold, against 12.8, 13.9, 10.3, 8.3 and 9.0 in the CI run
-       before, with every figure unchanged (schematic). This takes back
-       part of the fix two entries above, where each mode's inputs were
-       split over two runs, each with its own warm-up, and all four of a
-       convert bench's runs started at once; the convert bench now has two
-       runs.
+       the machine of this run was slower by enough to pass 15. No cheaper
+       setting kept the figures: with bypass on, the tolerance bench's
+       largest added residue difference read 0.41 mV against its 0.2 mV
+       (tt) and settle_10b 0.0532 % against 0.00388 % (ss_hot); trtol 1,
+       7 and 50 gave the same 20,720 iterations in the first 6 us of a
+       10-bit run at tt, and chgtol 1e-12 gave 9,319, but is looser than
+       the default that design review L0 asks. Without its comb of
+       breakpoints the convert bench gave the same codes (1, 1 and 2 LSB
+       at tt, ss_cold and ss_hot, no upset) and the tolerance bench
+       0.0097 mV, but its fast-mode run at ff_cold had not ended after
+       9.0 minutes where the same run with the comb, started beside it,
+       took 8.6, so the comb stays. A copy of the phases block
+       placed beside the real one, driven by the same inputs, made a run
+       69 to 88 % longer (its load time 74 to 96 %): the block's 208
+       transistors take about half of the device evaluation.
+     - Settle bench: its four runs at once, so it ends in about the time
+       of its longest run while the short offset samples take the slack.
+       Loop and convert benches: one run at a time, and more only while a
+       core has no ngspice run on it. Two at a time in every command bench
+       (commit 924f41b) was tried first: in its CI run the machine held
+       sixteen runs on eight cores while the loop and convert benches
+       overlapped, the convert bench took 12.4 to 14.6 minutes a corner,
+       the loop bench 12.0 to 12.6 and the settle bench 6.9 and 7.1, and
+       the whole CI 207 CPU minutes (all figures unchanged). [FINAL]

@@ -12,13 +12,15 @@
 # Widths. Signoff runs one bench for each core and takes them in the order
 # of the specification's rows: the settle bench shares the machine with the
 # short offset samples, then the loop and convert benches share it with
-# each other, and the convert benches at the last corners run on alone.
-# The settle bench starts its four runs at once, so it ends in about the
-# time of its longest run and the offset samples take the slack. The loop
-# and convert benches run one run at a time, and start more only while a
-# core has no ngspice run on it: with every command bench running two at a
-# time the machine held twice as many runs as cores, each ran at half speed
-# or less, and the sign-off took 207 CPU minutes (design failures note).
+# each other. The settle bench starts its four runs at once, so it ends in
+# about the time of its longest run and the offset samples take the slack.
+# The convert bench runs its two modes side by side, so each of its runs
+# has two shares of the machine against the loop bench's one. The loop
+# bench runs one run at a time, and more only while a core has no ngspice
+# run on it, as it has once the convert benches end. With one run at a
+# time in both, the convert bench took its two runs' CPU time and passed 15
+# minutes on a slower machine; with two at a time in both, the machine held
+# twice as many runs as cores while they overlapped (design failures note).
 # The tolerance bench, a make target that runs alone, starts its four runs
 # at once.
 

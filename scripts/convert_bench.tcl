@@ -30,7 +30,7 @@ proc convert_bench::main {} {
         }
         lappend decks convert_$bits [runs::deck $root convert $settings]
     }
-    set results [lmap run [runs::run_all $decks 1 1] {results $run}]
+    set results [lmap run [runs::run_all $decks 2] {results $run}]
     puts [convert::report $results]
 }
 

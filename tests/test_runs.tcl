@@ -35,22 +35,28 @@ exit 0}
     set ::env(RUNS_TRACE) [file join $work trace.txt]
 }
 
-# largest number of runs that were going at once, from the trace
-proc runs_test::overlap {} {
+# the trace's events in time order, each "start NAME" or "end NAME"; the
+# trace is emptied for the next case
+proc runs_test::events {} {
     variable work
     set handle [open [file join $work trace.txt]]
     set events {}
     foreach line [split [read $handle] \n] {
         if {[llength $line] == 3} {
-            lappend events [list [lindex $line 2] [expr {[lindex $line 0] eq "start" ? 1 : -1}]]
+            lappend events [list [lindex $line 2] [lrange $line 0 1]]
         }
     }
     close $handle
     file delete [file join $work trace.txt]
+    return [lmap event [lsort -real -index 0 $events] {lindex $event 1}]
+}
+
+# largest number of runs that were going at once
+proc runs_test::overlap {} {
     set going 0
     set most 0
-    foreach event [lsort -real -index 0 $events] {
-        incr going [lindex $event 1]
+    foreach event [events] {
+        incr going [expr {[lindex $event 0] eq "start" ? 1 : -1}]
         set most [expr {max($most, $going)}]
     }
     return $most
@@ -70,22 +76,9 @@ check_equal runs_all_at_once {runs::run_all $decks 0; runs_test::overlap} 4
 
 # The next run starts when any run ends: with r_a long, r_c starts when
 # r_b ends, before r_a ends, and r_d when r_c ends.
-proc runs_test::order {} {
-    variable work
-    set handle [open [file join $work trace.txt]]
-    set events {}
-    foreach line [split [read $handle] \n] {
-        if {[llength $line] == 3} {
-            lappend events [list [lindex $line 2] "[lindex $line 0] [lindex $line 1]"]
-        }
-    }
-    close $handle
-    file delete [file join $work trace.txt]
-    return [lmap event [lsort -real -index 0 $events] {lindex $event 1}]
-}
 check_equal runs_next_on_any_end {
     runs::run_all {r_a "* sleep 1.5" r_b "* sleep 0.2" r_c "* sleep 0.2" r_d "* sleep 0.2"} 2
-    set order [runs_test::order]
+    set order [runs_test::events]
     expr {[lsearch $order "start r_c"] < [lsearch $order "end r_a"]
           && [lsearch $order "start r_d"] < [lsearch $order "end r_a"]}
 } 1
