@@ -14,15 +14,14 @@
 # short offset samples, then the loop and convert benches share it with
 # each other. The settle bench starts its four runs at once, so it ends in
 # about the time of its longest run and the offset samples take the slack.
-# The convert bench runs its two modes side by side, so each of its runs
-# has two shares of the machine against the loop bench's one. The loop
-# bench runs one run at a time, and more only while a core has no ngspice
-# run on it, as it has once the convert benches end. With one run at a
-# time in both, the convert bench took its two runs' CPU time and passed 15
-# minutes on a slower machine; with two at a time in both, the machine held
-# twice as many runs as cores while they overlapped (design failures note).
-# The tolerance bench, a make target that runs alone, starts its four runs
-# at once.
+# The convert and loop benches run two at a time, so that both take about
+# half of their CPU time where the machine has cores to spare, and share it
+# evenly where it has not. One run at a time in both, and two for the
+# convert bench with one for the loop bench, each let one of them pass the
+# 15-minute time-out on a slower machine (design failures note). Spare runs
+# (more than width while a core is idle) are for benches run alone. The
+# tolerance bench, a make target that runs alone, starts its four runs at
+# once.
 
 namespace eval runs {}
 

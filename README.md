@@ -55,7 +55,7 @@ make test         # the project's own tests; the runner ends with 'N passed, N f
 
 ## 3 Tools
 
-The project needs the tools in the table. CI installs Tcl and make from Debian when they are missing; the EDA tools are the machine's own installation.
+The project needs the tools in the table. CI installs Tcl, make and procps from Debian when they are missing; the EDA tools are the machine's own installation.
 
 | Tool | Use |
 |---|---|
@@ -63,6 +63,7 @@ The project needs the tools in the table. CI installs Tcl and make from Debian w
 | ngspice 45 with d_cosim and KLU | every bench; the controller runs in Icarus through d_cosim |
 | Icarus Verilog 13 | controller build and tests |
 | Tcl 8.6 | generators, bench commands, post-processing and the test runner |
+| procps (pgrep) | the bench runner counts the machine's running ngspice processes before it starts a spare run |
 | sky130A | device models and sky130_fd_sc_hd standard cells under `$PDK_ROOT` |
 
 ## 4 Repository
