@@ -157,18 +157,20 @@ The command benches (convert, settle, loop) run each setting as its own
 ngspice process. Signoff runs one bench for each core and takes them in the
 order of the specification's rows, so the settle bench shares the machine
 with the short offset samples and starts its four runs at once, while the
-loop and convert benches come last together, run one run at a time, and
-start more only while a core has no ngspice run on it. The convert bench
-runs each mode's seven inputs in one process, 6 to 8 CPU minutes a mode.
-Its cost is device evaluation: in one 10-bit clock at tt the solver takes
-1,924 Newton iterations, 730 of them in the 3.5 ns after the rising edge
-(strobe, decision, release), 538 from 10 to 22 ns (the end of the gap) and
-367 in the 4 ns after the falling edge (runs of the convert deck stopped at
-points of one clock, schematic, third cut), and the phases block takes
-about half of each iteration's device evaluation (design failures note).
-[FINAL] The loop bench keeps a step limit of 1 ns, which its tones need
-(design failures note); its differential and common-mode tones run at the
-same time.
+loop and convert benches come last together and run two at a time (design
+failures note). The convert bench runs each mode's seven inputs in one
+process, 7 to 10 CPU minutes a mode as the machine's speed varies. Its cost
+is device evaluation: in one 10-bit clock at tt the solver takes 1,924
+Newton iterations, 730 of them in the 3.5 ns after the rising edge (strobe,
+decision, release), 538 from 10 to 22 ns (the end of the gap) and 367 in the
+4 ns after the falling edge (runs of the convert deck stopped at points of
+one clock, schematic, third cut), and the phases block takes about half of
+each iteration's device evaluation (design failures note). In the CI run of
+commit 323c077 the slowest bench took 14.2 minutes (convert at tt) and the
+sign-off run 225 CPU minutes, over the about 200 that CI allows; an hour
+earlier the same scheme took 14.6 minutes and 207 CPU minutes (924f41b). The
+loop bench keeps a step limit of 1 ns, which its tones need (design failures
+note); its differential and common-mode tones run at the same time.
 
 Decks rerun by hand outside signoff must read signoff's own start-up file
 (SPICE_USERINIT_DIR set to build/signoff/NAME/spice): without its

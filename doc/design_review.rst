@@ -230,10 +230,14 @@ the benches (design notes, section 2).
      - serious
      - About half the transistors (second cut), low-Vt transmission gates
        in place of the bootstrapped switches (third cut), one run a mode;
-       the settle bench's four runs at once, and in the loop and convert
-       benches one run at a time with more only on idle cores.
-     - [FINAL] The margin to 15 minutes is open in the pending list
-       (bench_margin).
+       the settle bench's four runs at once, and the loop and convert
+       benches two at a time.
+     - CI run of commit 323c077 on a clean clone (8 cores, schematic):
+       the slowest bench 14.2 minutes (convert at tt), convert 13.4 to
+       14.2 a corner, loop 11.9 to 12.5, settle 8.8 and 9.6, the whole CI
+       225 CPU minutes and 29.5 minutes; two other ways of sharing the
+       cores failed on the time-out that day. The 15-minute limit and the
+       CPU budget are open in the pending list (bench_margin).
    * - M4
      - Comparator sigma near 5 mV leaves too little margin.
      - moderate

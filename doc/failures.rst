@@ -266,12 +266,26 @@ they were met, and a later entry can replace the fix of an earlier one.
        placed beside the real one, driven by the same inputs, made a run
        69 to 88 % longer (its load time 74 to 96 %): the block's 208
        transistors take about half of the device evaluation.
-     - Settle bench: its four runs at once, so it ends in about the time
-       of its longest run while the short offset samples take the slack.
-       Loop and convert benches: one run at a time, and more only while a
-       core has no ngspice run on it. Two at a time in every command bench
-       (commit 924f41b) was tried first: in its CI run the machine held
-       sixteen runs on eight cores while the loop and convert benches
-       overlapped, the convert bench took 12.4 to 14.6 minutes a corner,
-       the loop bench 12.0 to 12.6 and the settle bench 6.9 and 7.1, and
-       the whole CI 207 CPU minutes (all figures unchanged). [FINAL]
+     - The settle bench starts its four runs at once, so it ends in about
+       the time of its longest run while the short offset samples take the
+       slack, and the convert and loop benches run two at a time (commit
+       323c077). Three schemes were run through CI on a clean clone, on
+       the same 8-core machine at different hours. Two at a time in both
+       (924f41b): CI passed in 1,636 s; convert 12.4 to 14.6 minutes a
+       corner, loop 12.0 to 12.6, settle 6.9 and 7.1; 207 CPU minutes. One
+       at a time in both, with more only while a core had no ngspice run
+       (ee95347): CI failed in 1,820 s, the convert bench at every corner
+       past 15 minutes; each loop run took 2.1 minutes against 1.4 to 1.7
+       in the CI run of e01f55f, so the machine was slower that hour; 199
+       CPU minutes. Two for convert and one for loop (9000c08): CI failed
+       in 2,024 s, the loop bench at every corner and the convert bench at
+       three past 15 minutes. The loop and convert benches come last in
+       signoff's order and overlap: about 94 CPU minutes at the speed of
+       the e01f55f run and about 130 at that of the ee95347 run, which 8
+       cores cannot finish in under about 12 and 16 minutes, however they
+       are shared. Two at a time in both again (323c077): CI passed in
+       1,768 s with the slowest bench at 14.2 minutes (convert at tt;
+       convert 13.4 to 14.2, loop 11.9 to 12.5, settle 8.8 and 9.6), every
+       figure unchanged, but 225 CPU minutes against the about 200 that CI
+       allows. Both margins stay open in the pending list (bench_margin);
+       the lever is less device evaluation.

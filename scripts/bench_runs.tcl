@@ -18,8 +18,7 @@
 # half of their CPU time where the machine has cores to spare, and share it
 # evenly where it has not. One run at a time in both, and two for the
 # convert bench with one for the loop bench, each let one of them pass the
-# 15-minute time-out on a slower machine (design failures note). Spare runs
-# (more than width while a core is idle) are for benches run alone. The
+# 15-minute time-out on a slower machine (design failures note). The
 # tolerance bench, a make target that runs alone, starts its four runs at
 # once.
 
@@ -80,18 +79,15 @@ proc runs::deck {root name settings {extra {}}} {
     return [join $lines \n]
 }
 
-# Runs each named deck in its own folder and returns the folders in the
-# order given. At most width runs go at a time (0 for all at once), and up
-# to spare more while the machine has idle cores, checked every ten seconds.
-# An exit status other than zero or an ngspice error line fails; the runs
-# after a failed one still run, so every log is there.
-proc runs::run_all {decks {width 1} {spare 0}} {
+# Runs each named deck in its own folder, at most width at a time (0 for
+# all at once), and returns the folders in the order given. An exit status
+# other than zero or an ngspice error line fails; the runs after a failed
+# one still run, so every log is there.
+proc runs::run_all {decks {width 1}} {
     variable finished
     set folder [require SIGNOFF_DIR]
-    foreach {what value} [list width $width spare $spare] {
-        if {![string is integer -strict $value] || $value < 0} {
-            error "run $what must be a count, not '$value'"
-        }
+    if {![string is integer -strict $width] || $width < 0} {
+        error "run width must be a count, not '$width'"
     }
     set pending {}
     foreach {name text} $decks {
@@ -105,7 +101,7 @@ proc runs::run_all {decks {width 1} {spare 0}} {
     set failed {}
     set running [dict create]
     while {[llength $pending] > 0 || [dict size $running] > 0} {
-        while {[llength $pending] > 0 && [may_start [dict size $running] $width $spare]} {
+        while {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)} {
             set pending [lassign $pending name run]
             set pipe [open "|sh -c {cd '$run' && exec ngspice -b run.sp 2>&1}" r]
             set log [open [file join $run run.log] w]
@@ -115,12 +111,7 @@ proc runs::run_all {decks {width 1} {spare 0}} {
             dict set running $pipe $name
         }
         set finished {}
-        set tick [after 10000 {set runs::finished {}}]
         vwait runs::finished
-        after cancel $tick
-        if {$finished eq ""} {
-            continue
-        }
         set name [dict get $running $finished]
         dict unset running $finished
         fconfigure $finished -blocking 1
@@ -142,28 +133,6 @@ proc runs::run_all {decks {width 1} {spare 0}} {
         error [join $failed "; "]
     }
     return $folders
-}
-
-# Whether one more run may start beside the given number of running ones.
-proc runs::may_start {going width spare} {
-    if {$width == 0 || $going < $width} {
-        return 1
-    }
-    return [expr {$going < $width + $spare && [idle_cores] > 0}]
-}
-
-# Cores with no ngspice run on them, from the core count and the running
-# ngspice processes of every bench; none where either cannot be read.
-proc runs::idle_cores {} {
-    if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
-        return 0
-    }
-    # pgrep prints the count, and exits 1 where it is 0
-    catch {exec pgrep -c -x ngspice} busy
-    if {![regexp {^(\d+)} $busy -> busy]} {
-        return 0
-    }
-    return [expr {max(0, $cores - $busy)}]
 }
 
 # The run's output is copied to its log until ngspice exits and closes it.

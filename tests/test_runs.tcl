@@ -96,18 +96,6 @@ check_equal runs_others_still_run {
     catch {runs::run_all {r_x "* fail" r_z "* print done"} 1}
     string trim [runs::log [file join $::env(SIGNOFF_DIR) r_z]]
 } done
-# spare runs start only while the machine has idle cores
-rename runs::idle_cores runs::idle_cores_machine
-proc runs::idle_cores {} {return $::runs_test_idle}
-set ::runs_test_idle 8
-check_equal runs_spare_idle {runs::run_all $decks 1 2; runs_test::overlap} 3
-set ::runs_test_idle 0
-check_equal runs_spare_busy {runs::run_all $decks 1 2; runs_test::overlap} 1
-check_equal runs_spare_after_width {runs::run_all $decks 2 2; runs_test::overlap} 2
-rename runs::idle_cores {}
-rename runs::idle_cores_machine runs::idle_cores
-check_error runs_spare_garbled {runs::run_all $decks 1 x}
-check_equal runs_idle_count {string is integer -strict [runs::idle_cores]} 1
 check_error runs_width_garbled {runs::run_all $decks two}
 check_error runs_width_negative {runs::run_all $decks -1}
 check_error runs_no_folder {

@@ -17,7 +17,7 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
 
 ## 1 Results
 
-All figures below come from the sign-off run of `.ci/run` on a clean clone of the third cut (commit e01f55f, 2026-12-21, 8 cores), simulated on the schematic: no layout is drawn or extracted yet. Verdict SIGNOFF OPEN: every row not met stands in `signoff/pending`.
+All figures below come from the sign-off run of `.ci/run` on a clean clone of commit 323c077 (2026-12-21, 8 cores), simulated on the schematic: no layout is drawn or extracted yet. Verdict SIGNOFF OPEN: every row not met stands in `signoff/pending`. The commit after it removes an unused option of the bench runner and changes no deck. The CI runs of e01f55f and 924f41b gave the same figures.
 
 | Row | Figure | Limit | Worst at | State |
 |---|---|---|---|---|
@@ -36,9 +36,9 @@ All figures below come from the sign-off run of `.ci/run` on a clean clone of th
 | startup_current: reference current after start-up | 3.4975 to 5.017 uA | at least 1 uA | ss_cold | met |
 | model_agreement, dnl, sndr, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | not built | | | pending |
 
-In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), the loop bench read its crossovers between 6.9 and 37.3 MHz (differential) and 4.7 and 18.0 MHz (common mode), and the tolerance bench (`make tolerance`, tt, schematic, third cut) reran one frame of each mode with ten times tighter tolerances: 0.0032 mV of largest added residue difference and no decision changed.
+In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), and the loop bench read its crossovers between 6.9 and 37.3 MHz (differential) and 4.7 and 18.0 MHz (common mode) and the output common mode 29.6 to 51.9 mV from vcm. The tolerance bench (`make tolerance`, tt, schematic, third cut at e01f55f, whose decks and netlists are the same) reran one frame of each mode with ten times tighter tolerances: 0.0032 mV of largest added residue difference and no decision changed.
 
-CI time on a clean clone with an empty HOME: 1,709 s (28.5 minutes) on 8 cores, 167 CPU minutes in all. The slowest bench took 14.6 minutes (convert at ff_cold; convert 12.8 to 14.6 a corner, settle 10.3 and 13.9, loop 8.3 to 9.0, each offset sample 1.3 to 2.4). The two CI runs before it, with the same figures, took 1,301 s and 1,524 s, their slowest benches 11.8 and 13.5 minutes, so on this machine the 15-minute bench limit holds by 4 to 20 % from run to run; the margin is open in the pending list (bench_margin). Each bench holds one core, so by this run's CPU time a 2-core machine would need about 85 minutes for the sign-off run (an estimate; no 2-core run was made).
+CI time on a clean clone with an empty HOME: 1,768 s (29.5 minutes) on 8 cores, and 225 CPU minutes (user and system time that `.ci/run` prints at its end), over the about 200 CPU minutes that CI allows. The slowest bench took 14.2 minutes (convert at tt; convert 13.4 to 14.2 a corner, loop 11.9 to 12.5, settle 8.8 and 9.6, each offset sample 1.6 to 5.2). The same scheme of runs took 14.6 minutes and 207 CPU minutes an hour earlier (924f41b), and two other ways of sharing the cores failed on the 15-minute time-out in the hour between: the loop and convert benches, which signoff runs last and together, hold about 94 to 130 CPU minutes at the four corners as the machine's speed varies, more than 8 cores can finish in 15 minutes on a slow hour (design failures note). Both margins are open in the pending list (bench_margin). By this run's CPU time a 2-core machine would need about 113 minutes for the sign-off alone (an estimate; no 2-core run was made).
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
@@ -55,7 +55,7 @@ make test         # the project's own tests; the runner ends with 'N passed, N f
 
 ## 3 Tools
 
-The project needs the tools in the table. CI installs Tcl, make and procps from Debian when they are missing; the EDA tools are the machine's own installation.
+The project needs the tools in the table. CI installs Tcl and make from Debian when they are missing; the EDA tools are the machine's own installation.
 
 | Tool | Use |
 |---|---|
@@ -63,7 +63,6 @@ The project needs the tools in the table. CI installs Tcl, make and procps from 
 | ngspice 45 with d_cosim and KLU | every bench; the controller runs in Icarus through d_cosim |
 | Icarus Verilog 13 | controller build and tests |
 | Tcl 8.6 | generators, bench commands, post-processing and the test runner |
-| procps (pgrep) | the bench runner counts the machine's running ngspice processes before it starts a spare run |
 | sky130A | device models and sky130_fd_sc_hd standard cells under `$PDK_ROOT` |
 
 ## 4 Repository
