@@ -275,7 +275,7 @@ they were met, and a later entry can replace the fix of an earlier one.
        corner, loop 12.0 to 12.6, settle 6.9 and 7.1; 207 CPU minutes. One
        at a time in both, with more only while a core had no ngspice run
        (ee95347): CI failed in 1,820 s, the convert bench at every corner
-       past 15 minutes; each loop run took 2.1 minutes against 1.4 to 1.7
+       past 15 minutes; each loop run took 2.1 minutes against 1.3 to 1.7
        in the CI run of e01f55f, so the machine was slower that hour; 199
        CPU minutes. Two for convert and one for loop (9000c08): CI failed
        in 2,024 s, the loop bench at every corner and the convert bench at
