@@ -166,9 +166,10 @@ decision, release), 538 from 10 to 22 ns (the end of the gap) and 367 in the
 4 ns after the falling edge (runs of the convert deck stopped at points of
 one clock, schematic, third cut), and the phases block takes about half of
 each iteration's device evaluation (design failures note). In the CI run of
-commit 323c077 the slowest bench took 14.2 minutes (convert at tt) and the
-sign-off run 225 CPU minutes, over the about 200 that CI allows; an hour
-earlier the same scheme took 14.6 minutes and 207 CPU minutes (924f41b). The
+commit a55223b the slowest bench took 14.7 minutes (convert at tt, ss_cold
+and ff_cold) and the sign-off run 231 CPU minutes, over the about 200 that
+CI allows; earlier that day the same scheme took 14.2 and 14.6 minutes and
+225 and 207 CPU minutes (323c077, 924f41b). The
 loop bench keeps a step limit of 1 ns, which its tones need (design failures
 note); its differential and common-mode tones run at the same time.
 

@@ -232,10 +232,10 @@ the benches (design notes, section 2).
        in place of the bootstrapped switches (third cut), one run a mode;
        the settle bench's four runs at once, and the loop and convert
        benches two at a time.
-     - CI run of commit 323c077 on a clean clone (8 cores, schematic):
-       the slowest bench 14.2 minutes (convert at tt), convert 13.4 to
-       14.2 a corner, loop 11.9 to 12.5, settle 8.8 and 9.6, the whole CI
-       225 CPU minutes and 29.5 minutes; two other ways of sharing the
+     - CI run of commit a55223b on a clean clone (8 cores, schematic):
+       the slowest bench 14.7 minutes (convert at tt, ss_cold and
+       ff_cold), convert 14.0 to 14.7 a corner, loop 12.2 to 12.9, settle
+       8.7 and 8.9, the whole CI 231 CPU minutes and 30.3 minutes; two other ways of sharing the
        cores failed on the time-out that day. The 15-minute limit and the
        CPU budget are open in the pending list (bench_margin).
    * - M4

@@ -287,5 +287,7 @@ they were met, and a later entry can replace the fix of an earlier one.
        1,768 s with the slowest bench at 14.2 minutes (convert at tt;
        convert 13.4 to 14.2, loop 11.9 to 12.5, settle 8.8 and 9.6), every
        figure unchanged, but 225 CPU minutes against the about 200 that CI
-       allows. Both margins stay open in the pending list (bench_margin);
+       allows; at a55223b, with the same decks and runs, 1,818 s, 14.7
+       minutes (convert at tt, ss_cold and ff_cold) and 231 CPU minutes.
+       Both margins stay open in the pending list (bench_margin);
        the lever is less device evaluation.

@@ -38,7 +38,7 @@ All figures below come from the sign-off run of `.ci/run` on a clean clone of co
 
 In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), and the loop bench read its crossovers between 6.9 and 37.3 MHz (differential) and 4.7 and 18.0 MHz (common mode) and the output common mode 29.6 to 51.9 mV from vcm. The tolerance bench (`make tolerance`, tt, schematic, third cut at e01f55f, whose decks and netlists are the same) reran one frame of each mode with ten times tighter tolerances: 0.0032 mV of largest added residue difference and no decision changed.
 
-CI time on a clean clone with an empty HOME: 1,768 s (29.5 minutes) on 8 cores, and 225 CPU minutes (user and system time that `.ci/run` prints at its end), over the about 200 CPU minutes that CI allows. The slowest bench took 14.2 minutes (convert at tt; convert 13.4 to 14.2 a corner, loop 11.9 to 12.5, settle 8.8 and 9.6, each offset sample 1.6 to 5.2). The same scheme of runs took 14.6 minutes and 207 CPU minutes an hour earlier (924f41b), and two other ways of sharing the cores failed on the 15-minute time-out in the hour between: the loop and convert benches, which signoff runs last and together, hold about 94 to 130 CPU minutes at the four corners as the machine's speed varies, more than 8 cores can finish in 15 minutes on a slow hour (design failures note). Both margins are open in the pending list (bench_margin). By this run's CPU time a 2-core machine would need about 113 minutes for the sign-off alone (an estimate; no 2-core run was made).
+CI time on a clean clone with an empty HOME, at commit a55223b (the last; same decks and runs as 323c077, and the same figures): 1,818 s (30.3 minutes) on 8 cores, and 231 CPU minutes (user and system time that `.ci/run` prints at its end), over the about 200 CPU minutes that CI allows. The slowest bench took 14.7 minutes (convert at tt, ss_cold and ff_cold; convert 14.0 to 14.7 a corner, loop 12.2 to 12.9, settle 8.7 and 8.9, each offset sample 2.3 to 4.6). The run of 323c077 took 14.2 minutes and 225 CPU minutes, the same scheme of runs 14.6 minutes and 207 CPU minutes earlier that day (924f41b), and two other ways of sharing the cores failed on the 15-minute time-out in the hour between: the loop and convert benches, which signoff runs last and together, hold about 94 to 130 CPU minutes at the four corners as the machine's speed varies, more than 8 cores can finish in 15 minutes on a slow hour (design failures note). Both margins are open in the pending list (bench_margin). By this run's CPU time a 2-core machine would need about 116 minutes for the sign-off alone (an estimate; no 2-core run was made).
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
