@@ -252,7 +252,9 @@ they were met, and a later entry can replace the fix of an earlier one.
      - With one run at a time the convert bench takes the CPU time of its
        two runs, 12.8 to 14.6 minutes a corner in the CI run before, and
        the machine of this run was slower by enough to pass 15. No cheaper
-       setting kept the figures: with bypass on, the tolerance bench's
+       setting kept the figures (each figure here from `signoff sim` or a
+       deck run by hand, schematic, third cut): with bypass on, the
+       tolerance bench's
        largest added residue difference read 0.41 mV against its 0.2 mV
        (tt) and settle_10b 0.0532 % against 0.00388 % (ss_hot); trtol 1,
        7 and 50 gave the same 20,720 iterations in the first 6 us of a

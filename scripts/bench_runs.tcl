@@ -112,10 +112,14 @@ proc runs::run_all {decks {width 1}} {
         }
         set finished {}
         vwait runs::finished
-        set name [dict get $running $finished]
-        dict unset running $finished
-        fconfigure $finished -blocking 1
-        if {[catch {close $finished} message]} {
+        lassign $finished pipe copy_error
+        set name [dict get $running $pipe]
+        dict unset running $pipe
+        if {$copy_error ne ""} {
+            lappend failed "$name: its log was cut short: $copy_error"
+        }
+        fconfigure $pipe -blocking 1
+        if {[catch {close $pipe} message]} {
             lappend failed "$name failed: $message"
         }
     }
@@ -135,11 +139,12 @@ proc runs::run_all {decks {width 1}} {
     return $folders
 }
 
-# The run's output is copied to its log until ngspice exits and closes it.
+# The run's output is copied to its log until ngspice exits and closes it;
+# an error of the copy is passed on, so a cut log fails the run.
 proc runs::ended {pipe log bytes {message {}}} {
     variable finished
     close $log
-    set finished $pipe
+    set finished [list $pipe $message]
 }
 
 proc runs::log {run} {
