@@ -9,7 +9,7 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/anorad_cosim.vvp
 RTL     := rtl/anorad_ctrl.sv rtl/anorad_weights.svh
 
-.PHONY: all build weights capset test convert tolerance timing settle offset loop startup switch signoff clean
+.PHONY: all build weights capset layout test convert tolerance timing settle offset loop startup switch crossings signoff clean
 
 all: build
 
@@ -23,6 +23,14 @@ weights:
 
 capset:
 	tclsh scripts/gen_capset.tcl cells/capset.spice
+
+# ----------------------------------------------------------------------------
+# Drawn stage
+# ----------------------------------------------------------------------------
+layout:
+	rm -f $(BUILD)/gds/stage.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/stage.tcl < /dev/null
+	test -s $(BUILD)/gds/stage.gds
 
 # ----------------------------------------------------------------------------
 # Controller for d_cosim
@@ -65,6 +73,17 @@ tolerance: build
 # strobe, decision and release times
 timing: build
 	signoff sim $(TARGETS) timing --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, into doc/
+CROSSINGS := ss_cold_rc_low ff_hot_low ff_cold_rc_high
+crossings: build
+	mkdir -p $(BUILD)/signoff/crossings
+	for corner in $(CROSSINGS); do \
+	    signoff sim signoff/targets/crossings.toml startup timing switch settle --corner $$corner \
+	        --out $(BUILD)/signoff/crossings/$$corner > $(BUILD)/signoff/crossings/$$corner.log; \
+	done; true
+	tclsh scripts/crossings_doc.tcl doc/crossings.md $(BUILD)/signoff/crossings \
+	    "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" $(CROSSINGS)
 
 # ----------------------------------------------------------------------------
 # Sign-off, every bench at every corner

@@ -13,15 +13,19 @@ Anorad offset bench: decision-level error of the stage, untrimmed
 * to 4: A transfers the input to about 0.29 V, B takes it to near zero, A
 * samples that and amplifies it twice on the same charge, with D forced to 0
 * and then 1. Cycles 5 to 8: A transfers a zero sample, B samples it and
-* amplifies it twice with D forced to 0 and 1. From cycle 9 set A amplifies
-* its sample of 0.3 V with D forced to 1 in every cycle, and a servo moves
-* vrefp after each strobe by the comparator's own decision, in steps that
-* shrink to 0.6 of the last in every cycle, so 14 cycles cover about
-* +-30 mV and end with steps of about 0.01 mV.
+* amplifies it twice with D forced to 0 and 1. From cycle 9 set A samples
+* 0.3 V and amplifies it with D forced to 1 in turn, so every residue that
+* the servo reads comes from a fresh sample. After each such strobe a servo
+* moves vrefp by the comparator's own decision, in steps that shrink to 0.6
+* of the last, so 12 strobes cover about +-40 mV and end with steps of about
+* 0.06 mV. A residue amplified again from the same charge drifts by about
+* 0.15 of the OTA's offset a cycle, because the summing nodes are reset
+* between phases, and a servo on such residues follows the drift instead of
+* the threshold.
 .param tcyc    = 400n
 .param tw      = 2u
 .param edge    = 0.5n
-.param tservo  = {tw + 10*tcyc}
+.param tservo  = {tw + 11*tcyc - 5n}
 .param vin_dc  = 0.30
 
 * ----------------------------------------------------------------------------
@@ -56,6 +60,8 @@ rcomb    comb 0 1meg
 * ----------------------------------------------------------------------------
 * Word: cycles 0 to 9, then the servo cycles
 * ----------------------------------------------------------------------------
+* In the servo cycles set A amplifies in even cycles and samples in odd
+* ones; amp_alt takes over w_amp from the falling edge before cycle 10.
 * The word of cycle c is on the pins from the falling edge before it.
 .subckt word_seq out v0=0 v1=0 v2=0 v3=0 v4=0 v5=0 v6=0 v7=0 v8=0 v9=0 vrest=0
 + tw=2u tcyc=400n edge=0.5n
@@ -74,8 +80,11 @@ rbit src out 1k
 .ends word_seq
 
 *                            0       1       2       3       4       5       6       7       8       9       servo
-xwamp  w_amp     word_seq v0=0     v1={vdd} v2=0    v3={vdd} v4={vdd} v5=0    v6={vdd} v7=0    v8=0    v9=0    vrest={vdd}
+xwamp  amp_seq   word_seq v0=0     v1={vdd} v2=0    v3={vdd} v4={vdd} v5=0    v6={vdd} v7=0    v8=0    v9=0    vrest=0
 +      tw={tw} tcyc={tcyc} edge={edge}
+vampalt amp_alt  0 pulse(0 {vdd} {tw + 9.5*tcyc} {edge} {edge} {tcyc - edge} {2*tcyc})
+bwamp  amp_src   0 v = v(amp_seq) + v(amp_alt)
+rwamp  amp_src   w_amp 1k
 xwin   w_in      word_seq v0={vdd} v1={vdd} v2=0    v3=0     v4=0     v5=0    v6=0     v7=0    v8=0    v9={vdd} vrest={vdd}
 +      tw={tw} tcyc={tcyc} edge={edge}
 xwzero w_zero    word_seq v0=0     v1=0     v2=0    v3=0     v4=0     v5={vdd} v6={vdd} v7=0   v8=0    v9=0    vrest=0
@@ -95,9 +104,11 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 * ----------------------------------------------------------------------------
 * Servo
 * ----------------------------------------------------------------------------
-* While the comparator's regeneration nodes are apart, a current of the
-* decision's sign charges 1 pF, about 12 mV of vrefp for the first strobe.
-bserv    0 vcorr i = time > tservo ? 12u*exp(-(time - tservo)*0.5108/tcyc)
+* While the comparator's regeneration nodes are apart after a strobe of set
+* A's residue, a current of the decision's sign charges 1 pF, about 16 mV of
+* vrefp for the first strobe.
+vgate    gate 0 pulse(0 1 {tservo} 0.1n 0.1n {tcyc/2} {2*tcyc})
+bserv    0 vcorr i = time > tservo ? 16u*v(gate)*exp(-(time - tservo)*0.5108/(2*tcyc))
 +        * (v(xdut.xstage.xcmp.xn) - v(xdut.xstage.xcmp.xp))/vdd : 0
 cserv    vcorr 0 1p
 
@@ -108,7 +119,7 @@ cserv    vcorr 0 1p
 set num_threads=1
 option klu trtol=1
 save xdut.xstage.outp xdut.xstage.outn vcorr xdut.xstage.xcmp.xn xdut.xstage.xcmp.xp
-tran 0.5n 11.612u 0 5n
+tran 0.5n 16.012u 0 5n
 let diff = v(xdut.xstage.outp) - v(xdut.xstage.outn)
 let tw = 2e-6
 let tc = 400e-9
@@ -131,25 +142,25 @@ echo "offset_segment 1 held $&held_a residue $&res_a1"
 echo "offset_segment 2 held $&held_b residue $&res_b0"
 echo "offset_segment 3 held $&held_b residue $&res_b1"
 
-* threshold: the residue at the last two strobes of the servo
-let t23 = tw + 23*tc
-let t24 = tw + 24*tc
-meas tran before find diff at=$&t23
-meas tran after find diff at=$&t24
+* threshold: set A's residue at the last strobe of the servo and the next
+let t33 = tw + 33*tc
+let t35 = tw + 35*tc
+meas tran before find diff at=$&t33
+meas tran after find diff at=$&t35
 echo "offset_threshold before $&before after $&after"
 
 * the comparator's own decision at each strobe of the servo, from the sign
 * of its regeneration nodes over the 10 ns after the edge; a threshold
 * outside the servo's range gives the same decision at every strobe
 let regen = v(xdut.xstage.xcmp.xn) - v(xdut.xstage.xcmp.xp)
-let k = 10
-while k < 25
+let k = 11
+while k < 35
   let ta = tw + k*tc
   let tb = ta + 10e-9
   meas tran area integ regen from=$&ta to=$&tb
   let dk = area gt 0
   echo "offset_servo edge $&k decision $&dk"
-  let k = k + 1
+  let k = k + 2
 end
 .endc
 

@@ -293,3 +293,48 @@ they were met, and a later entry can replace the fix of an earlier one.
        minutes (convert at tt, ss_cold and ff_cold) and 231 CPU minutes.
        Both margins stay open in the pending list (bench_margin);
        the lever is less device evaluation.
+
+4 Corners and mismatch
+----------------------
+
+.. list-table:: Failures met while closing the corners and the mismatch rows
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The offset bench's comparator threshold followed the OTA's offset:
+       over the 30 samples of the CI run of a55223b (ss_cold, schematic) it
+       correlated with each set's residue offset at 0.89, and a 5 mV source
+       in series with one OTA input moved it by 4.5 mV (nominal sample,
+       ss_cold, deck run by hand). The comparator alone, in a unit deck
+       with a servo on its input, read 2.7 mV sigma over the same seeds
+       against 6.6 mV in the stage.
+     - The servo read set A's residue amplified again and again from one
+       sample. The summing nodes are reset to vcmi between phases, so each
+       new amplify phase shares charge between the top plates, at vcmi plus
+       the OTA's offset, and the OTA's input capacitance, and the residue
+       drifted by about 0.15 of the offset a cycle (0.74 mV a cycle for
+       5 mV). The servo's shrinking steps then fell behind the drift, its
+       last nine decisions were equal, and the reading was the drift, not
+       the threshold. In a conversion every residue is amplified once.
+     - Set A samples 0.3 V afresh before each residue that the servo reads,
+       so the servo acts on every second strobe, with 12 steps from 16 mV
+       that cover about +-40 mV. With the 5 mV source the threshold read
+       -0.02 mV (nominal sample, ss_cold, deck run by hand) and the
+       decisions alternated to the end.
+   * - swing_fast missed at ss_hot, 0.12 V against 0.62 V (third cut,
+       schematic); the OTA's DC gain in fast mode at ss_hot falls from
+       63 dB at zero output to 38 dB at +-0.62 V, against 68 and 64 dB at
+       ss_cold (DC sweep of the OTA with the bias block, schematic).
+     - At +0.62 V the NMOS cascode of the low output is in triode (vds
+       0.09 V against vdsat 0.15 V) while its sink has 0.18 V to spare,
+       because vcasn holds the folding nodes at 0.39 V, and the PMOS stack
+       of the high output has 45 mV of slack in all: the top mirrors run
+       at 0.28 V of overdrive, set by their 3.6/1 diode, and the lvt
+       cascodes at 0.19 V of vdsat.
+     - Not yet mended; the next attempt lowers vcasn by about 0.12 V with
+       a wider triode device in its bias, and gives the top mirrors and
+       their diode three times the width and the cascodes twice. The row
+       stays pending.
