@@ -12,11 +12,12 @@
 xtail  tail  strobe vssa  vssa sky130_fd_pr__nfet_01v8     w=6   l=0.15
 +      ad=1.74  as=1.74  pd=12.58 ps=12.58
 
-* input pair, low Vt for 0.8 V common mode at ss_cold
-xinp   dip   inp    tail  vssa sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5
-+      ad=4.64  as=4.64  pd=32.58 ps=32.58
-xinn   din   inn    tail  vssa sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5
-+      ad=4.64  as=4.64  pd=32.58 ps=32.58
+* input pair, low Vt for 0.8 V common mode at ss_cold; its area sets the
+* offset, about 2.0 mV sigma at ss_cold (the latch pairs add little)
+xinp   dip   inp    tail  vssa sky130_fd_pr__nfet_01v8_lvt w=24  l=0.6
++      ad=6.96  as=6.96  pd=48.58 ps=48.58
+xinn   din   inn    tail  vssa sky130_fd_pr__nfet_01v8_lvt w=24  l=0.6
++      ad=6.96  as=6.96  pd=48.58 ps=48.58
 
 * regeneration pairs; xp falls when inp is above inn
 xlnp   xp    xn     dip   vssa sky130_fd_pr__nfet_01v8     w=4   l=0.3

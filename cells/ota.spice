@@ -12,10 +12,12 @@
 xmbp   ibp   ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=3.6   l=1          ad=1.044   as=1.044   pd=7.78   ps=7.78
 xmbn   ibn   ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=4     l=2          ad=1.16    as=1.16    pd=8.58   ps=8.58
 
-* vcasn self-cascode, I_ref/2, sets the folding nodes near 0.25 V
+* vcasn self-cascode, I_ref/2, sets the folding nodes near 0.25 V; at
+* 0.42/2 the bottom device held them at 0.41 V in fast mode at ss_hot and
+* left the low output's cascode in triode at -0.62 V
 xmbcn  vcasn ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=2          ad=1.16    as=1.16    pd=8.58   ps=8.58
 xmcn1  vcasn vcasn   ncs   vssa sky130_fd_pr__nfet_01v8     w=1.5   l=1          ad=0.435   as=0.435   pd=3.58   ps=3.58
-xmcn2  ncs   vcasn   vssa  vssa sky130_fd_pr__nfet_01v8     w=0.42  l=2          ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xmcn2  ncs   vcasn   vssa  vssa sky130_fd_pr__nfet_01v8     w=0.84  l=2          ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 
 * The bottom device of the vcasp stack is regular Vt on purpose, because a
 * low-Vt one lets the PMOS cascodes drop into triode at ss_hot.

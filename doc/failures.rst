@@ -334,7 +334,12 @@ they were met, and a later entry can replace the fix of an earlier one.
        of the high output has 45 mV of slack in all: the top mirrors run
        at 0.28 V of overdrive, set by their 3.6/1 diode, and the lvt
        cascodes at 0.19 V of vdsat.
-     - Not yet mended; the next attempt lowers vcasn by about 0.12 V with
-       a wider triode device in its bias, and gives the top mirrors and
-       their diode three times the width and the cascodes twice. The row
-       stays pending.
+     - The bottom device of the vcasn bias is twice as wide (0.84/2), which
+       lowers the folding nodes to 0.26 V at ss_hot and 0.17 V at ss_cold
+       in fast mode. The OTA's gain at +-0.62 V then keeps 0.33 of its
+       value at zero at ss_hot (DC sweep, schematic), at 62 dB at zero
+       against 63, and the settle bench at ss_hot read swing_fast 0.656 V,
+       settle_fast 0.113 % and settle_10b 0.0107 % (`signoff sim`, settle,
+       ss_hot, schematic). Wider top mirrors and cascodes gave 0.43 of the
+       value at zero in the same sweep but load the top nodes, and were
+       not taken.
