@@ -9,7 +9,7 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/anorad_cosim.vvp
 RTL     := rtl/anorad_ctrl.sv rtl/anorad_weights.svh
 
-.PHONY: all build weights capset layout test convert tolerance timing settle offset loop startup switch crossings signoff clean
+.PHONY: all build weights capset layout layout-png test convert tolerance timing settle offset loop startup switch crossings signoff clean
 
 all: build
 
@@ -31,6 +31,11 @@ layout:
 	rm -f $(BUILD)/gds/stage.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/stage.tcl < /dev/null
 	test -s $(BUILD)/gds/stage.gds
+
+# datasheet picture of the drawn stage (committed)
+layout-png: layout
+	xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/plot.tcl < /dev/null
+	test -s doc/stage_layout.png
 
 # ----------------------------------------------------------------------------
 # Controller for d_cosim

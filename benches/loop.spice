@@ -154,7 +154,9 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 * differential set runs 6 periods of 6 MHz ratio^k from tk, tone k of the
 * common-mode set 4 periods of 4 MHz ratio^k from ck (the last 96 MHz), and
 * each current grows with frequency so that the output stays near 10 mV
-* around crossover.
+* around crossover. The charge step is a PWL source, whose corners are
+* breakpoints: a behavioural pulse lost 7 % of its charge between the time
+* points of a 20 ns step limit and moved the differential margin 4.7 degrees.
 .func win(t, a, b) {(t >= a) * (t < b)}
 .func tone(t, a, f) {ia*f/6meg*sin(6.283185307*f*(t - a))}
 .param t0  = {tdiff + 6/6meg*(1 - ratio**(-0))/(1 - 1/ratio)}
@@ -228,7 +230,7 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 .param g15 = {4meg*ratio**15}
 .param g16 = {4meg*ratio**16}
 .param g17 = 96meg
-bstep    xdut.xstage.sum_n xdut.xstage.sum_p i = qstep/20n*win(time, tset, tset + 20n)
+istep    xdut.xstage.sum_n xdut.xstage.sum_p pwl(0 0 {tset} 0 {tset + 0.1n} {qstep/20n} {tset + 20n} {qstep/20n} {tset + 20.1n} 0)
 bd0      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t0, t1)*tone(time, t0, f0)
 bd1      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t1, t2)*tone(time, t1, f1)
 bd2      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t2, t3)*tone(time, t2, f2)
@@ -283,6 +285,51 @@ bcn16    0 xdut.xstage.outn i = 4*win(time, c16, c17)*tone(time, c16, g16)
 bcp17    0 xdut.xstage.outp i = 4*win(time, c17, tcmend)*tone(time, c17, g17)
 bcn17    0 xdut.xstage.outn i = 4*win(time, c17, tcmend)*tone(time, c17, g17)
 
+
+* Step control for the tones: a 1 V copy of each tone set at twice its
+* frequency across 1 pF, so that the truncation-error control takes about
+* 50 points a period of the tone that is on, while the clocked part keeps
+* the convert deck's 20 ns limit. Against a run with a 0.1 ns limit this
+* read the margins of configuration 0 within 0.4 degrees, where a fixed
+* 1 ns limit read the common-mode margin 3.3 degrees low (third cut, tt).
+bpaced   paced 0 v = win(time, t0, t1)*sin(12.56637061*f0*(time - t0)) +
++        win(time, t1, t2)*sin(12.56637061*f1*(time - t1)) +
++        win(time, t2, t3)*sin(12.56637061*f2*(time - t2)) +
++        win(time, t3, t4)*sin(12.56637061*f3*(time - t3)) +
++        win(time, t4, t5)*sin(12.56637061*f4*(time - t4)) +
++        win(time, t5, t6)*sin(12.56637061*f5*(time - t5)) +
++        win(time, t6, t7)*sin(12.56637061*f6*(time - t6)) +
++        win(time, t7, t8)*sin(12.56637061*f7*(time - t7)) +
++        win(time, t8, t9)*sin(12.56637061*f8*(time - t8)) +
++        win(time, t9, t10)*sin(12.56637061*f9*(time - t9)) +
++        win(time, t10, t11)*sin(12.56637061*f10*(time - t10)) +
++        win(time, t11, t12)*sin(12.56637061*f11*(time - t11)) +
++        win(time, t12, t13)*sin(12.56637061*f12*(time - t12)) +
++        win(time, t13, t14)*sin(12.56637061*f13*(time - t13)) +
++        win(time, t14, t15)*sin(12.56637061*f14*(time - t14)) +
++        win(time, t15, t16)*sin(12.56637061*f15*(time - t15)) +
++        win(time, t16, t17)*sin(12.56637061*f16*(time - t16))
+cpaced   paced 0 1p
+bpacec   pacec 0 v = win(time, c0, c1)*sin(12.56637061*g0*(time - c0)) +
++        win(time, c1, c2)*sin(12.56637061*g1*(time - c1)) +
++        win(time, c2, c3)*sin(12.56637061*g2*(time - c2)) +
++        win(time, c3, c4)*sin(12.56637061*g3*(time - c3)) +
++        win(time, c4, c5)*sin(12.56637061*g4*(time - c4)) +
++        win(time, c5, c6)*sin(12.56637061*g5*(time - c5)) +
++        win(time, c6, c7)*sin(12.56637061*g6*(time - c6)) +
++        win(time, c7, c8)*sin(12.56637061*g7*(time - c7)) +
++        win(time, c8, c9)*sin(12.56637061*g8*(time - c8)) +
++        win(time, c9, c10)*sin(12.56637061*g9*(time - c9)) +
++        win(time, c10, c11)*sin(12.56637061*g10*(time - c10)) +
++        win(time, c11, c12)*sin(12.56637061*g11*(time - c11)) +
++        win(time, c12, c13)*sin(12.56637061*g12*(time - c12)) +
++        win(time, c13, c14)*sin(12.56637061*g13*(time - c13)) +
++        win(time, c14, c15)*sin(12.56637061*g14*(time - c14)) +
++        win(time, c15, c16)*sin(12.56637061*g15*(time - c15)) +
++        win(time, c16, c17)*sin(12.56637061*g16*(time - c16)) +
++        win(time, c17, tcmend)*sin(12.56637061*g17*(time - c17))
+cpacec   pacec 0 1p
+
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
@@ -298,13 +345,7 @@ let tdiff = @vpar_tdiff[dc]
 let tcm = @vpar_tcm[dc]
 let stop = @vpar_tend[dc]
 let ratio = 1.189207115
-* Step limit 1 ns: the tones are about 10 mV on a 0.8 V operating point, so
-* the truncation-error control alone let the step grow to a few points a
-* period (at 5 ns the common-mode margin of configuration 0 read 39 degrees
-* against 83). Against a run with a ten times smaller limit (0.1 ns) the
-* differential margins read 0.7 to 1.1 degrees high and the common-mode
-* margins 3.1 to 3.3 degrees low (third cut, tt, schematic).
-tran 0.05n $&stop 0 1n
+tran 0.05n $&stop 0 20n
 linearize
 let vd = v(xdut.xstage.outp) - v(xdut.xstage.outn)
 let vc = (v(xdut.xstage.outp) + v(xdut.xstage.outn))/2

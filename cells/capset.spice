@@ -50,7 +50,6 @@ xc1p_40  tp   b1p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1p_41  tp   b1p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1p_42  tp   b1p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1p_43  tp   b1p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_b1p   b1p  vssa 12.9f
 
 * c2p, 43 units
 xc2p_01  tp   b2p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -96,13 +95,11 @@ xc2p_40  tp   b2p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2p_41  tp   b2p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2p_42  tp   b2p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2p_43  tp   b2p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_b2p   b2p  vssa 12.9f
 
 * c3p, 3 units
 xc3p_01  tp   b3p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3p_02  tp   b3p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3p_03  tp   b3p  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_b3p   b3p  vssa 0.9f
 
 * c1n, 43 units
 xc1n_01  tn   b1n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -148,7 +145,6 @@ xc1n_40  tn   b1n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1n_41  tn   b1n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1n_42  tn   b1n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1n_43  tn   b1n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_b1n   b1n  vssa 12.9f
 
 * c2n, 43 units
 xc2n_01  tn   b2n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -194,16 +190,10 @@ xc2n_40  tn   b2n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2n_41  tn   b2n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2n_42  tn   b2n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2n_43  tn   b2n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_b2n   b2n  vssa 12.9f
 
 * c3n, 3 units
 xc3n_01  tn   b3n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3n_02  tn   b3n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3n_03  tn   b3n  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_b3n   b3n  vssa 0.9f
-
-* top-plate wiring
-cw_tp    tp   vssa 17.8f
-cw_tn    tn   vssa 17.8f
 
 .ends capset

@@ -158,10 +158,4 @@ xqb3   qb    resetb qbm   vssa sky130_fd_pr__nfet_01v8     w=1   l=0.15
 xqb4   qbm   q      vssa  vssa sky130_fd_pr__nfet_01v8     w=1   l=0.15
 +      ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* wiring
-cw_xp  xp    vssa  3f
-cw_xn  xn    vssa  3f
-cw_q   q     vssa  5f
-cw_qb  qb    vssa  5f
-
 .ends comparator

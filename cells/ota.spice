@@ -72,10 +72,6 @@ xmcmn  topn  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=14.4  l=1    nf=4 
 * Output load
 * ----------------------------------------------------------------------------
 
-* 0.3 pF per side for the phase margin in clock 0, where only the
-* amplifying set loads the outputs; settling has margin to spare for it
-xclp   outp vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcln   outn vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB

@@ -23,12 +23,6 @@ xsrp     sum_p sum_rst vcmi  vssa sky130_fd_pr__nfet_01v8     w=1   l=0.15
 xsrn     sum_n sum_rst vcmi  vssa sky130_fd_pr__nfet_01v8     w=1   l=0.15
 +        ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* output and summing-node wiring
-cw_outp  outp  vssa 50f
-cw_outn  outn  vssa 50f
-cw_sump  sum_p vssa 20f
-cw_sumn  sum_n vssa 20f
-
 * ----------------------------------------------------------------------------
 * Local drivers
 * ----------------------------------------------------------------------------

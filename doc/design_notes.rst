@@ -170,8 +170,14 @@ commit a55223b the slowest bench took 14.7 minutes (convert at tt, ss_cold
 and ff_cold) and the sign-off run 231 CPU minutes, over the about 200 that
 CI allows; earlier that day the same scheme took 14.2 and 14.6 minutes and
 225 and 207 CPU minutes (323c077, 924f41b). The
-loop bench keeps a step limit of 1 ns, which its tones need (design failures
-note); its differential and common-mode tones run at the same time.
+loop bench's clocked part has the convert deck's 20 ns step limit. Its
+tones get their time points from two 1 V copies of the tone sets at twice
+the tone frequency across 1 pF, about 50 points a period of the tone that is
+on, and its charge step is a PWL source whose corners are breakpoints. One
+run of configuration 0 at tt then took 30,131 Newton iterations against
+41,115 with a fixed 1 ns limit, and read the margins within 0.4 degrees of
+a run with a 0.1 ns limit, where the 1 ns limit read the common-mode margin
+3.3 degrees low (decks run by hand, schematic of the third cut).
 
 Decks rerun by hand outside signoff must read signoff's own start-up file
 (SPICE_USERINIT_DIR set to build/signoff/NAME/spice): without its

@@ -343,3 +343,19 @@ they were met, and a later entry can replace the fix of an earlier one.
        ss_hot, schematic). Wider top mirrors and cascodes gave 0.43 of the
        value at zero in the same sweep but load the top nodes, and were
        not taken.
+   * - The loop bench's fixed 1 ns step limit read the common-mode margin
+       of configuration 0 3.3 degrees low and the differential margin 0.7
+       degrees high against a run with a 0.1 ns limit, and cost about 200
+       of the 564 time points of each clock (tt, schematic of the third
+       cut, decks run by hand).
+     - The limit was set for the tones, but it held in the clocked part and
+       the idle hold as well, and the charge step that gives the feedback
+       capacitance was a behavioural pulse, which loses charge when time
+       points straddle its edges; with a 20 ns limit it lost 7 % of its
+       charge and the differential margin moved 4.7 degrees.
+     - The charge step is a PWL source, the tones take their time points
+       from a 1 V copy of each tone set at twice the tone frequency across
+       1 pF, and the rest of the run has the convert deck's 20 ns limit.
+       Against the 0.1 ns run the margins read 84.97 and 84.64 degrees
+       against 84.60 and 84.92, at 30,131 Newton iterations against 41,115
+       with the 1 ns limit.

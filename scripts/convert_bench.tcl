@@ -13,24 +13,30 @@ proc convert_bench::results {run} {
     return [list [runs::log $run] [convert::read_table [file join $run convert.dat]]]
 }
 
-# the seven inputs, all converted in one run of each mode, so the reset
-# and the first frame's warm-up are simulated once a mode
+# the seven inputs of each mode, in two runs of four and three frames, so
+# that a corner's runs pack onto free cores while the loop bench ends
 namespace eval convert_bench {
     variable inputs {-0.59 -0.35 -0.12 0.0004 0.12 0.35 0.59}
+    variable chunks {{0 1 2 3} {4 5 6}}
 }
 
 proc convert_bench::main {} {
     variable inputs
+    variable chunks
     set root [pwd]
     set decks {}
     foreach {bits fast} {8 1 10 0} {
-        set settings [dict create fastmode $fast nframes [llength $inputs]]
-        for {set k 0} {$k < [llength $inputs]} {incr k} {
-            dict set settings vin$k [lindex $inputs $k]
+        foreach chunk $chunks {
+            set settings [dict create fastmode $fast nframes [llength $chunk]]
+            set k 0
+            foreach index $chunk {
+                dict set settings vin$k [lindex $inputs $index]
+                incr k
+            }
+            lappend decks convert_${bits}_[lindex $chunk 0] [runs::deck $root convert $settings]
         }
-        lappend decks convert_$bits [runs::deck $root convert $settings]
     }
-    set results [lmap run [runs::run_all $decks 2] {results $run}]
+    set results [lmap run [runs::run_all $decks 4] {results $run}]
     puts [convert::report $results]
 }
 

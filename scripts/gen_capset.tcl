@@ -12,10 +12,6 @@ set groups {
     c3n b3n tn 3
 }
 
-# estimated wiring per unit: 0.3 fF on a bottom plate, 0.2 fF on the top
-set bottom_wire_ff 0.3
-set top_wire_ff    0.2
-
 proc unit_line {name top bottom} {
     return [format "x%-7s %-4s %-4s sky130_fd_pr__cap_mim_m3_1 w=2 l=2" $name $top $bottom]
 }
@@ -28,20 +24,12 @@ lappend lines "* Written by scripts/gen_capset.tcl; every unit is its own instan
 lappend lines "* mismatch is drawn per unit. The capm plate (c0) is the top plate."
 lappend lines ""
 lappend lines ".subckt capset tp tn b1p b2p b3p b1n b2n b3n vssa"
-set top_units [dict create tp 0 tn 0]
 foreach {group bottom top count} $groups {
     lappend lines ""
     lappend lines "* $group, $count units"
     for {set i 1} {$i <= $count} {incr i} {
         lappend lines [unit_line [format "%s_%02d" $group $i] $top $bottom]
     }
-    dict incr top_units $top $count
-    lappend lines [format "cw_%-5s %-4s vssa %.1ff" $bottom $bottom [expr {$count * $bottom_wire_ff}]]
-}
-lappend lines ""
-lappend lines "* top-plate wiring"
-foreach top {tp tn} {
-    lappend lines [format "cw_%-5s %-4s vssa %.1ff" $top $top [expr {[dict get $top_units $top] * $top_wire_ff}]]
 }
 lappend lines ""
 lappend lines ".ends capset"
