@@ -183,3 +183,41 @@ Decks rerun by hand outside signoff must read signoff's own start-up file
 (SPICE_USERINIT_DIR set to build/signoff/NAME/spice): without its
 ngbehavior=hsa the loop deck's output common mode read 0.754 V against
 0.795 V in the sign-off run of the same deck (second cut, tt).
+
+5 Drawn stage
+-------------
+
+The stage without its bias is drawn by the Magic Tcl scripts in layout/.
+Every device comes from the kit's generators, placed and wired by explicit
+coordinates. The capacitor array holds both sets, 356 units of 2 x 2 um, as
+36 columns of 11 rows inside a ring of dummy units tied to vssa. Each column
+holds one group of one set, so it shares one bottom-plate net on met5 and
+one top-plate net on met4, and the columns are ordered so that the centroids
+of the C1 and C2 groups of both sets lie within 0.9 um of each other. The
+OTA's matched devices are interdigitated (input pair ABBAABBA, folding sinks
+about a common centroid), and the comparator's pairs are drawn ABBA, then
+mirrored. The summing nodes, top plates and outputs are routed as mirror
+pairs about the stage's axis.
+
+The table gives the drawn stage's figures from `signoff run
+signoff/stage.toml` and `signoff extract` (extracted, commit 4c64a2b); the
+wiring figures sum every extracted capacitor on the net.
+
+.. list-table:: Drawn stage
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Figure
+     - Value
+   * - Area
+     - 56,703 um2
+   * - DRC (KLayout kit deck, Magic full rules)
+     - no error
+   * - LVS (netgen)
+     - match
+   * - Extracted wiring on each output, top plate, summing node
+     - 322 fF, 158 fF, 52 fF
+
+The drawn wiring is several times the schematic's former estimates, and the
+long runs between the upright OTA, the switch row and the array dominate it
+(design failures note).

@@ -241,8 +241,12 @@ the benches (design notes, section 2).
    * - M4
      - Comparator sigma near 5 mV leaves too little margin.
      - moderate
-     - Input pair 16/0.5 um and regeneration pairs 4/0.3 um.
-     - decision_error row in 30 samples: comparator sigma 6.6 mV and
-       decision-level error -17.8 to +24.6 mV at ss_cold (sign-off run of
-       the third cut, offset bench, schematic); missed, open in the pending
-       list.
+     - Input pair 24/0.6 um, which sets the offset (the regeneration pairs
+       at 4/0.3 um add little), about 2.0 mV sigma in a unit deck of the
+       comparator alone at ss_cold.
+     - decision_error row in 30 samples: comparator sigma 2.25 mV and
+       decision-level error -10.0 to +12.9 mV at ss_cold, one sample
+       outside (local sign-off run of a261446, offset bench, schematic); the
+       OTA's residue offset now dominates; missed, open in the pending
+       list. The earlier reading of 6.6 mV held a drift of the offset
+       bench's own servo (design failures note).

@@ -359,3 +359,59 @@ they were met, and a later entry can replace the fix of an earlier one.
        Against the 0.1 ns run the margins read 84.97 and 84.64 degrees
        against 84.60 and 84.92, at 30,131 Newton iterations against 41,115
        with the 1 ns limit.
+   * - On the extracted stage the settle bench read settle_fast 1.23 % and
+       settle_10b 0.073 % at ss_cold, against 0.17 % and 0.0058 % on the
+       schematic (`signoff sim`, settle, ss_cold and ss_hot, extracted, first
+       drawn stage).
+     - The drawn wiring is far above the schematic's estimates: 345 fF on
+       each output against 50 fF, 169 fF on each top plate against 18 fF
+       (first drawn stage, with the OTA's load capacitors),
+       and 52 fF on each summing node against 20 fF. The OTA stands upright
+       above the control channel, and every net between it, the switch row
+       and the array runs the length of both channels. The schematic with
+       lumped capacitors of that size read settle_fast 0.72 %.
+     - The OTA's two 0.3 pF load capacitors, which held the phase margin in
+       clock 0, go: the output wiring now does their work. The extracted
+       stage then read settle_10b 0.0379 % (ss_cold) and 0.0119 % (ss_hot),
+       within the stage's own row, and settle_fast 0.93 % and 0.50 %, still
+       missed; the schematic loop bench read the least margins 67.4 degrees
+       (10-bit) and 68.8 degrees (fast) at ff_cold. A shorter floorplan,
+       with the OTA beside the array, is the next attempt.
+   * - The drawn comparator took 5.7 ns from strobe to output for a 10 mV
+       input at ss_cold against 1.0 ns on the schematic, and its threshold
+       moved by -0.85 mV (ss_cold) and -1.65 mV (tt) (decks of the
+       comparator alone, extracted and schematic).
+     - About 50 fF of wiring on each regeneration node and 40 fF on each
+       output of the latch, driven by 1 um devices, and wiring that differs
+       between the two halves of the track channel.
+     - Not yet mended: a compact core wired by hand. The convert bench on the
+       extracted stage will show whether the time-out takes decisions.
+   * - The extracted stage cannot yet stand in the converter's benches. Its
+       clocked part took 48.5 s against 34.3 s on the schematic (the loop
+       deck's first 3.2 us at tt, both runs side by side), and the offset
+       deck stopped on a net that the flat extracted netlist names
+       differently; the loop deck reads another such net.
+     - Magic extracts every finger as its own transistor (296 in the stage
+       against 160), with 1,777 wiring capacitors, and names the
+       comparator's xn as xcmp_xn. The offset deck's servo probes xcmp.xn,
+       and the loop deck reads the OTA's tail.
+     - The converter's configuration keeps the schematic until the benches
+       read only the stage's own nets and the convert bench fits its time
+       limit on the extracted netlist; the pending list holds both.
+   * - decision_error missed in one of 30 samples at ss_cold, 12.9 mV
+       against 12 mV (sample 18), after the offset bench was mended
+       (local sign-off run of a261446, schematic; -10.5 to +15.3 mV with the
+       comparator's earlier 16/0.5 um pair, `signoff sim`, offset, ss_cold).
+     - The comparator's sigma is 2.25 mV, within its 2.5 mV share, and each
+       set's residue offset is 7.5 mV sigma, nearly all from the OTA's
+       low-Vt PMOS input pair (40/0.5 um, 10.9 mV um of Vt mismatch), which
+       reaches the decision level divided by G. Sample 18 has 5.9 mV in the
+       comparator and 13.1 mV in set B's residue.
+     - Three attempts are recorded: the servo on fresh samples (7 samples
+       outside before); the comparator's input pair at 24/0.6 um (2.0 mV
+       sigma in a unit deck of the comparator alone); and input pairs of 1.5
+       times the area in the OTA (60/0.5 um) or in the comparator (36/0.6
+       um), which took settle_fast at ss_cold from 0.170 % to 0.182 % and
+       0.184 % (`signoff sim`, settle, schematic) against a 0.2 % limit that
+       the extracted stage already misses, so neither was kept. The row
+       stays pending.

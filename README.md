@@ -51,7 +51,7 @@ make convert      # the whole converter at typical: 7 DC inputs per mode, bit-cy
 make test         # the project's own tests; the runner ends with 'N passed, N failed'
 ```
 
-`make settle`, `make offset`, `make loop` and `make startup` run one sign-off bench at one corner (`CORNER=ss_cold`, and so on). `make timing`, `make switch` and `make tolerance` run benches that no row judges: decision and release times, switch on-resistance, and one frame of each mode against a run with ten times tighter tolerances. `make weights` and `make capset` regenerate the two generated sources.
+`make settle`, `make offset`, `make loop` and `make startup` run one sign-off bench at one corner (`CORNER=ss_cold`, and so on). `make timing`, `make switch` and `make tolerance` run benches that no row judges: decision and release times, switch on-resistance, and one frame of each mode against a run with ten times tighter tolerances. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make layout` draws the stage into `build/gds/stage.gds`, and `make layout-png` redraws its picture in `doc/`. `make weights` and `make capset` regenerate the two generated sources.
 
 ## 3 Tools
 
@@ -62,6 +62,8 @@ The project needs the tools in the table. CI installs Tcl and make from Debian w
 | signoff | the project's sign-off command; judges every bench against `signoff/anorad.limits.toml` |
 | ngspice 45 with d_cosim and KLU | every bench; the controller runs in Icarus through d_cosim |
 | Icarus Verilog 13 | controller build and tests |
+| Magic 8.3 | the drawn stage (`layout/`), written to GDS; signoff runs its DRC, extraction and netgen LVS |
+| Xvfb and ImageMagick | the layout picture only (`make layout-png`), from Debian |
 | Tcl 8.6 | generators, bench commands, post-processing and the test runner |
 | sky130A | device models and sky130_fd_sc_hd standard cells under `$PDK_ROOT` |
 
@@ -72,10 +74,11 @@ The folders hold these parts.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit per block: ota, capset, tgate, comparator, bias, phases, stage, anorad |
+| layout | Magic Tcl scripts of the drawn stage: capacitor array, OTA, comparator, and the stage that places and wires them |
 | rtl | controller and its generated weight table |
 | model | real-number model of the stage and phases, used by the controller tests |
 | benches | one ngspice deck per bench; blocks/ holds unit benches used while sizing single blocks |
 | scripts | generators, bench commands and the Tcl post-processing of the benches |
 | tests | test runner, its cases and fixtures |
 | signoff | configuration, locked limits, the pending list, and the make-target benches |
-| doc | design notes, design review, failures |
+| doc | design notes, design review, failures, crossings, layout picture |
