@@ -42,6 +42,26 @@ proc runs::top {path} {
     return $top
 }
 
+# Includes for the blocks around the stage that the netlist does not hold.
+# The drawn stage's own configuration lists the stage alone, so its benches
+# take the bias and phases blocks, and the kit's standard cells that the
+# phases block uses, from their schematics.
+proc runs::fixtures {root netlist} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach cell {bias phases} {
+        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
+            lappend lines ".include [file join $root cells $cell.spice]"
+            if {$cell eq "phases"} {
+                lappend lines ".include [file join [require PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
+            }
+        }
+    }
+    return $lines
+}
+
 # The deck with its include of anorad.spice replaced by the corner's header,
 # the netlist and the analog top, the given parameters set, extra lines
 # placed before its .control section, and the project root filled in.
@@ -57,7 +77,7 @@ proc runs::deck {root name settings {extra {}}} {
     set found [dict create]
     foreach line [split $template \n] {
         if {[string match ".include*anorad.spice" $line]} {
-            lappend lines ".include $header" ".include $netlist" $top
+            lappend lines ".include $header" ".include $netlist" {*}[fixtures $root $netlist] $top
             incr included
         } elseif {[regexp {^\.param (\w+)\s*=} $line -> parameter] && [dict exists $settings $parameter]} {
             lappend lines ".param $parameter = [dict get $settings $parameter]"

@@ -108,3 +108,25 @@ check_error runs_no_folder {
 file delete -force $runs_test::work
 set ::env(PATH) [join [lrange [split $::env(PATH) :] 1 end] :]
 unset ::env(SIGNOFF_DIR) ::env(RUNS_TRACE)
+
+# ----------------------------------------------------------------------------
+# Fixtures around a netlist that holds only some blocks
+# ----------------------------------------------------------------------------
+set fixture_folder [file join $::root build tests fixtures]
+file mkdir $fixture_folder
+set saved_pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+set ::env(PDK_ROOT) /kits
+set whole [file join $fixture_folder whole.spice]
+set handle [open $whole w]
+puts $handle ".subckt stage a b\n.ends\n.SUBCKT bias a b\n.ends\n.subckt phases a b\n.ends"
+close $handle
+set alone [file join $fixture_folder alone.spice]
+set handle [open $alone w]
+puts $handle ".subckt stage a b\n.ends\n* .subckt bias a b\n.subckt biasx a b\n.ends"
+close $handle
+check_equal fixtures_none {runs::fixtures /project $whole} {}
+check_equal fixtures_both {runs::fixtures /project $alone} [list \
+    ".include /project/cells/bias.spice" ".include /project/cells/phases.spice" \
+    ".include /kits/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+check_error fixtures_missing {runs::fixtures /project [file join $fixture_folder none.spice]}
+if {$saved_pdk eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $saved_pdk }
