@@ -157,9 +157,10 @@ The command benches (convert, settle, loop) run each setting as its own
 ngspice process. Signoff runs one bench for each core and takes them in the
 order of the specification's rows, so the settle bench shares the machine
 with the short offset samples and starts its four runs at once, while the
-loop and convert benches come last together and run two at a time (design
-failures note). The convert bench runs each mode's seven inputs in one
-process, 7 to 10 CPU minutes a mode as the machine's speed varies. Its cost
+loop and convert benches come last together (design failures note). The
+loop bench runs two processes at a time, and the convert bench runs each
+mode's seven inputs in two processes of four and three frames, four
+processes at a time. Its cost
 is device evaluation: in one 10-bit clock at tt the solver takes 1,924
 Newton iterations, 730 of them in the 3.5 ns after the rising edge (strobe,
 decision, release), 538 from 10 to 22 ns (the end of the gap) and 367 in the
@@ -169,7 +170,10 @@ each iteration's device evaluation (design failures note). In the CI run of
 commit a55223b the slowest bench took 14.7 minutes (convert at tt, ss_cold
 and ff_cold) and the sign-off run 231 CPU minutes, over the about 200 that
 CI allows; earlier that day the same scheme took 14.2 and 14.6 minutes and
-225 and 207 CPU minutes (323c077, 924f41b). The
+225 and 207 CPU minutes (323c077, 924f41b). In the CI run of eba1e3d,
+with the loop bench's steps taken from its tones and the convert bench in
+four runs, the slowest bench took 7.5 minutes and the run 140.6 CPU
+minutes. The
 loop bench's clocked part has the convert deck's 20 ns step limit. Its
 tones get their time points from two 1 V copies of the tone sets at twice
 the tone frequency across 1 pF, about 50 points a period of the tone that is

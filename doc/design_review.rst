@@ -244,9 +244,10 @@ the benches (design notes, section 2).
      - Input pair 24/0.6 um, which sets the offset (the regeneration pairs
        at 4/0.3 um add little), about 2.0 mV sigma in a unit deck of the
        comparator alone at ss_cold.
-     - decision_error row in 30 samples: comparator sigma 2.25 mV and
-       decision-level error -10.0 to +12.9 mV at ss_cold, one sample
-       outside (local sign-off run of a261446, offset bench, schematic); the
-       OTA's residue offset now dominates; missed, open in the pending
-       list. The earlier reading of 6.6 mV held a drift of the offset
-       bench's own servo (design failures note).
+     - decision_error row in 30 samples: comparator sigma 2.33 mV and
+       decision-level error -6.6 to +4.9 mV at ss_cold (CI run of eba1e3d,
+       offset bench, schematic); met. The OTA's residue offset (7.1 mV
+       sigma) now dominates, and the local run of a261446, with other
+       mismatch draws, had one sample of 30 at 12.9 mV. The earlier reading
+       of 6.6 mV held a drift of the offset bench's own servo (design
+       failures note).

@@ -413,5 +413,10 @@ they were met, and a later entry can replace the fix of an earlier one.
        times the area in the OTA (60/0.5 um) or in the comparator (36/0.6
        um), which took settle_fast at ss_cold from 0.170 % to 0.182 % and
        0.184 % (`signoff sim`, settle, schematic) against a 0.2 % limit that
-       the extracted stage already misses, so neither was kept. The row
-       stays pending.
+       the extracted stage already misses, so neither was kept. In the CI
+       run of eba1e3d the row was met, -6.6 to +4.9 mV (schematic). With
+       the OTA's load capacitors and the wire-load capacitors taken out,
+       the same seeds gave other draws (sample 18's comparator read -4.2 mV
+       against +5.9 mV with unchanged comparator devices), while the sigmas
+       did not move (comparator 2.33 mV, residues 7.1 mV), so the margin is
+       small and another draw can miss the row.

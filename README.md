@@ -17,28 +17,41 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
 
 ## 1 Results
 
-All figures below come from the sign-off run of `.ci/run` on a clean clone of commit 323c077 (2026-12-21, 8 cores), simulated on the schematic: no layout is drawn or extracted yet. Verdict SIGNOFF OPEN: every row not met stands in `signoff/pending`. The commit after it removes an unused option of the bench runner and changes no deck. The CI runs of e01f55f and 924f41b gave the same figures.
+All figures below come from the sign-off run of `.ci/run` on a clean clone of commit eba1e3d (2026-12-21, 8 cores). The converter's configuration, `signoff/anorad.toml`, still simulates the stage from its schematic, which has had no wire-load estimates since the stage was drawn; the drawn stage's own configuration, `signoff/stage.toml`, simulates its extraction. Verdicts: SIGNOFF PASS for the drawn stage, and for the converter every failing item stands in `signoff/pending` (parts not built yet: the model, the controller's bench and flow). The commit after it changes only the pending list and documents.
+
+The first table gives the converter's rows, simulated on the schematic.
 
 | Row | Figure | Limit | Worst at | State |
 |---|---|---|---|---|
-| settle_10b: residue settling at 250 ns, 10-bit | 0.00484 % (0.00388 at ss_hot) | at most 0.05 % | ss_cold | met |
-| settle_fast: residue settling at 100 ns, fast | 0.1157 % (0.09269 at ss_cold) | at most 0.2 % | ss_hot | met |
-| swing_fast: OTA output swing, fast | 0.1167 V (0.6993 at ss_cold) | at least 0.62 V | ss_hot | missed |
-| decision_error: decision level, untrimmed, 30 samples | -17.8 to +24.6 mV, 7 outside | within ±12 mV | ss_cold sample 18 | missed |
-| decision_error_stretch | -17.8 to +24.6 mV, 11 outside | within ±8 mV | ss_cold sample 18 | missed (stretch) |
-| pm_10b: OTA phase margin, 10-bit bias, 3 configurations | 73.13 to 74.68 deg | at least 55 deg | ff_cold | met |
-| pm_fast: OTA phase margin, fast bias, 3 configurations | 74.42 to 77.36 deg | at least 55 deg | ff_cold | met |
-| cm_stability: common-mode loop phase margin | 80.04 to 81.8 deg | at least 45 deg | ss_cold | met |
-| supply_current: analog supply, 10-bit | 89.13 uA | at most 130 uA | tt | met |
+| settle_10b: residue settling at 250 ns, 10-bit | 0.01 % (0.00724 at ss_hot) | at most 0.05 % | ss_cold | met |
+| settle_fast: residue settling at 100 ns, fast | 0.01994 % (0.01165 at ss_cold) | at most 0.2 % | ss_hot | met |
+| swing_fast: OTA output swing, fast | 0.6815 V (0.6989 at ss_cold) | at least 0.62 V | ss_hot | met |
+| decision_error: decision level, untrimmed, 30 samples | -6.6 to +4.9 mV | within ±12 mV | ss_cold sample 11 | met |
+| decision_error_stretch | -6.6 to +4.9 mV | within ±8 mV | ss_cold sample 11 | met (stretch) |
+| pm_10b: OTA phase margin, 10-bit bias, 3 configurations | 67.36 to 70.16 deg | at least 55 deg | ff_cold | met |
+| pm_fast: OTA phase margin, fast bias, 3 configurations | 68.79 to 73.62 deg | at least 55 deg | ff_cold | met |
+| cm_stability: common-mode loop phase margin | 81.38 to 82.48 deg | at least 45 deg | ff_cold | met |
+| supply_current: analog supply, 10-bit | 86.97 uA | at most 130 uA | tt | met |
 | convert_typical: DC code error, 7 inputs a mode | 1 LSB | at most 3 LSB | tt | met |
-| convert_corners: DC code error, every corner | 1 to 2 LSB | at most 4 LSB | ss_hot | met |
+| convert_corners: DC code error, every corner | 1 LSB at each corner | at most 4 LSB | every corner | met |
 | startup_time: bias start-up | 1.1506 to 1.947 us | at most 10 us | ff_cold | met |
 | startup_current: reference current after start-up | 3.4975 to 5.017 uA | at least 1 uA | ss_cold | met |
 | model_agreement, dnl, sndr, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | not built | | | pending |
 
-In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), and the loop bench read its crossovers between 6.9 and 37.3 MHz (differential) and 4.7 and 18.0 MHz (common mode) and the output common mode 29.6 to 51.9 mV from vcm. The tolerance bench (`make tolerance`, tt, schematic, third cut at e01f55f, whose decks and netlists are the same) reran one frame of each mode with ten times tighter tolerances: 0.0032 mV of largest added residue difference and no decision changed.
+The second table gives the drawn stage's figures from the same run, on its extracted netlist.
 
-CI time on a clean clone with an empty HOME, at commit a55223b (the last; same decks and runs as 323c077, and the same figures): 1,818 s (30.3 minutes) on 8 cores, and 231 CPU minutes (user and system time that `.ci/run` prints at its end), over the about 200 CPU minutes that CI allows. The slowest bench took 14.7 minutes (convert at tt, ss_cold and ff_cold; convert 14.0 to 14.7 a corner, loop 12.2 to 12.9, settle 8.7 and 8.9, each offset sample 2.3 to 4.6). The run of 323c077 took 14.2 minutes and 225 CPU minutes, the same scheme of runs 14.6 minutes and 207 CPU minutes earlier that day (924f41b), and two other ways of sharing the cores failed on the 15-minute time-out in the hour between: the loop and convert benches, which signoff runs last and together, hold about 94 to 130 CPU minutes at the four corners as the machine's speed varies, more than 8 cores can finish in 15 minutes on a slow hour (design failures note). Both margins are open in the pending list (bench_margin). By this run's CPU time a 2-core machine would need about 116 minutes for the sign-off alone (an estimate; no 2-core run was made).
+| Figure | Value | Limit | State |
+|---|---|---|---|
+| settle_10b on the extracted stage | 0.0379 % at ss_cold (0.01192 at ss_hot) | at most 0.05 % | met |
+| DRC, KLayout kit deck and Magic full rules | no error | none | met |
+| LVS, netgen | match | match | met |
+| Area | 56,703 um2 | | |
+
+The schematic figures are optimistic where the drawn wiring matters. On the extracted stage the settle bench read settle_fast 0.93 % at ss_cold and 0.50 % at ss_hot against 0.2 % (`signoff sim` of the settle bench on the extraction of 4c64a2b, whose netlists eba1e3d keeps), because the drawn wiring puts about 320 fF on each output and 160 fF on each top plate; the converter's benches move to the extracted stage once the floorplan is shorter (pending list, extracted_converter). The decision_error row holds with little margin: a local run of a261446, whose netlist drew other mismatch samples from the same seeds, had one sample of 30 at 12.9 mV (design failures note). Both planted faults were caught in the same run: a start-up device left out (startup_current) and one capacitor unit left unconnected (LVS). `make crossings` (commit 4c64a2b, schematic) met every row of the startup and settle benches at the three crossings of the ranges (doc/crossings.md).
+
+In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset). The loop bench read its differential crossovers between 8.2 and 59.6 MHz and its common-mode ones between 6.1 and 31.4 MHz, and the output common mode 16.8 to 38.9 mV from vcm (pending list, cm_offset). Its time points follow the tones, which against a run with a 0.1 ns step limit read the margins within 0.4 degrees (design notes, section 4).
+
+CI time on a clean clone with an empty HOME, at commit eba1e3d: 1,208 s (20.1 minutes) on 8 cores, and 140.6 CPU minutes (user and system time that `.ci/run` prints at its end). The slowest bench took 7.5 minutes (convert at tt; convert 6.1 to 7.5 a corner, loop 6.8 to 7.3, settle 3.9, each offset sample 1.3 to 3.1, the drawn stage's settle bench 3.7). The machine ran up to 1.6 times slower at other hours this day, so the CPU budget stays open in the pending list (bench_margin).
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
@@ -59,7 +72,7 @@ The project needs the tools in the table. CI installs Tcl and make from Debian w
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off command; judges every bench against `signoff/anorad.limits.toml` |
+| signoff | the project's sign-off command; judges every bench against `signoff/anorad.limits.toml`, and the drawn stage against `signoff/stage.limits.toml`; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim and KLU | every bench; the controller runs in Icarus through d_cosim |
 | Icarus Verilog 13 | controller build and tests |
 | Magic 8.3 | the drawn stage (`layout/`), written to GDS; signoff runs its DRC, extraction and netgen LVS |
@@ -82,3 +95,9 @@ The folders hold these parts.
 | tests | test runner, its cases and fixtures |
 | signoff | configuration, locked limits, the pending list, and the make-target benches |
 | doc | design notes, design review, failures, crossings, layout picture |
+
+## 5 Layout
+
+The stage without its bias is drawn by the Magic Tcl scripts in `layout/` (`make layout`, about 5 s), from the kit's device generators, placed and wired by explicit coordinates. Its own sign-off configuration, `signoff/stage.toml`, checks DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, and the settling row on the extracted netlist. The picture below is drawn from the GDS by `make layout-png`: the comparator at the upper left, the OTA upright at the top, the switch row with its drivers across the middle, and the common-centroid capacitor array with its dummy ring at the bottom.
+
+![Drawn stage](doc/stage_layout.png)
