@@ -51,7 +51,7 @@ The schematic figures are optimistic where the drawn wiring matters. On the extr
 
 In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset). The loop bench read its differential crossovers between 8.2 and 59.6 MHz and its common-mode ones between 6.1 and 31.4 MHz, and the output common mode 16.8 to 38.9 mV from vcm (pending list, cm_offset). Its time points follow the tones, which against a run with a 0.1 ns step limit read the margins within 0.4 degrees (design notes, section 4).
 
-CI time on a clean clone with an empty HOME, at commit eba1e3d: 1,208 s (20.1 minutes) on 8 cores, and 140.6 CPU minutes (user and system time that `.ci/run` prints at its end). The slowest bench took 7.5 minutes (convert at tt; convert 6.1 to 7.5 a corner, loop 6.8 to 7.3, settle 3.9, each offset sample 1.3 to 3.1, the drawn stage's settle bench 3.7). The machine ran up to 1.6 times slower at other hours this day, so the CPU budget stays open in the pending list (bench_margin).
+CI time on a clean clone with an empty HOME, at commit eba1e3d: 1,208 s (20.1 minutes) on 8 cores, and 140.6 CPU minutes (user and system time that `.ci/run` prints at its end). The slowest bench took 7.5 minutes (convert at tt; convert 6.1 to 7.5 a corner, loop 6.8 to 7.3, settle 3.9, each offset sample 1.3 to 3.1, the drawn stage's settle bench 3.7). The machine ran up to 1.6 times slower at other hours this day, so the CPU budget stays open in the pending list (bench_margin). That run ended with a failure only because the pending list still held the decision_error row that it met; the CI run of 7254389, which changes only the pending list and documents, passed on a clean clone in 1,197 s and 140.1 CPU minutes with the same figures.
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
