@@ -420,3 +420,13 @@ they were met, and a later entry can replace the fix of an earlier one.
        against +5.9 mV with unchanged comparator devices), while the sigmas
        did not move (comparator 2.33 mV, residues 7.1 mV), so the margin is
        small and another draw can miss the row.
+   * - The drawn stage's own configuration failed its settle_10b row with
+       the bias and phases blocks listed beside the stage: a row on the
+       extracted stage is not met while any block of its bench has no
+       layout (local `signoff run signoff/stage.toml` of ab0577b).
+     - The settle bench's command listed the bias and phases blocks, which
+       are not part of the drawn core and will not be drawn with it.
+     - The configuration lists the stage alone, and the bench commands
+       take the bias and phases blocks, with the kit's standard cells, from
+       their schematics where the netlist lacks them. The row then read
+       0.0379 % on the extracted stage (CI run of eba1e3d).

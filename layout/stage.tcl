@@ -561,20 +561,13 @@ namespace eval stage {
     # The OTA and the comparator sit above the control channel, the OTA
     # with its inputs either side of the axis so that the summing nodes drop
     # to mirror-image tracks, and the comparator to its left.
-    set ota_left [expr {-$subcell_gap}]
-    if {"ota" in $::parts} {
-        lassign [place_subcell ota bottom 0 $above_control {inp sum_p inn sum_n} {inp inn}] ota_left
-    }
-    if {"comparator" in $::parts} {
-        lassign [subcell_ports comparator] bbox
-        lassign $bbox x1 y1 x2 y2
-        set size [expr {max($x2 - $x1, $y2 - $y1)}]
-        place_subcell comparator bottom [expr {$ota_left - $subcell_gap - $size / 2}] \
-            $above_control {inp outp inn outn}
-    }
-    if {"capsets" in $::parts} {
-        place_subcell capsets top 0 $below_signal {}
-    }
+    lassign [place_subcell ota bottom 0 $above_control {inp sum_p inn sum_n} {inp inn}] ota_left
+    lassign [subcell_ports comparator] bbox
+    lassign $bbox x1 y1 x2 y2
+    set size [expr {max($x2 - $x1, $y2 - $y1)}]
+    place_subcell comparator bottom [expr {$ota_left - $subcell_gap - $size / 2}] \
+        $above_control {inp outp inn outn}
+    place_subcell capsets top 0 $below_signal {}
 
     # ------------------------------------------------------------------------
     # Tracks
@@ -615,7 +608,7 @@ namespace eval stage {
         set ports [set ${channel}_ports]
         foreach net [set ${channel}_tracks] {
             if {![info exists columns($channel,$net)]} {
-                if {$net in $ports && [llength $::parts] == 3} { error "port $net has no connection" }
+                if {$net in $ports} { error "port $net has no connection" }
                 continue
             }
             set xs [lsort -integer $columns($channel,$net)]
