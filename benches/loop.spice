@@ -336,7 +336,7 @@ cpacec   pacec 0 1p
 .control
 set num_threads=1
 option klu trtol=1
-save xdut.xstage.outp xdut.xstage.outn xdut.xstage.sum_p xdut.xstage.sum_n xdut.xstage.xota.tail vdda
+save xdut.xstage.outp xdut.xstage.outn xdut.xstage.sum_p xdut.xstage.sum_n
 let run = floor(@vpar_run[dc] + 0.5)
 let cf = floor(@vpar_config[dc] + 0.5)
 let fb = floor(@vpar_fast[dc] + 0.5)
@@ -355,10 +355,7 @@ let tb = tset - 10e-9
 meas tran out_cm find vc at=$&tb
 meas tran out_diff find vd at=$&tb
 meas tran sum_cm find v(xdut.xstage.sum_p) at=$&tb
-meas tran tail find v(xdut.xstage.xota.tail) at=$&tb
-meas tran supply find v(vdda) at=$&tb
-let tail_vsd = supply - tail
-echo "loop_bias run $&run config $&cf fast $&fb out_cm $&out_cm out_diff $&out_diff sum_cm $&sum_cm tail_vsd $&tail_vsd"
+echo "loop_bias run $&run config $&cf fast $&fb out_cm $&out_cm out_diff $&out_diff sum_cm $&sum_cm"
 
 * charge step: settled difference across the 20 ns pulse
 let tq = tset + 400e-9

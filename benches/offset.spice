@@ -15,9 +15,10 @@ Anorad offset bench: decision-level error of the stage, untrimmed
 * and then 1. Cycles 5 to 8: A transfers a zero sample, B samples it and
 * amplifies it twice with D forced to 0 and 1. From cycle 9 set A samples
 * 0.3 V and amplifies it with D forced to 1 in turn, so every residue that
-* the servo reads comes from a fresh sample. After each such strobe a servo
-* moves vrefp by the comparator's own decision, in steps that shrink to 0.6
-* of the last, so 12 strobes cover about +-40 mV and end with steps of about
+* the servo reads comes from a fresh sample; the strobes of set A's residues
+* are left free and the others forced. After each free strobe a servo moves
+* vrefp by the comparator's own decision, in steps that shrink to 0.6 of the
+* last, so 12 strobes cover about +-40 mV and end with steps of about
 * 0.06 mV. A residue amplified again from the same charge drifts by about
 * 0.15 of the OTA's offset a cycle, because the summing nodes are reset
 * between phases, and a servo on such residues follows the drift instead of
@@ -25,7 +26,7 @@ Anorad offset bench: decision-level error of the stage, untrimmed
 .param tcyc    = 400n
 .param tw      = 2u
 .param edge    = 0.5n
-.param tservo  = {tw + 11*tcyc - 5n}
+.param tservo  = {tw + 11*tcyc + 30n}
 .param vin_dc  = 0.30
 
 * ----------------------------------------------------------------------------
@@ -61,7 +62,9 @@ rcomb    comb 0 1meg
 * Word: cycles 0 to 9, then the servo cycles
 * ----------------------------------------------------------------------------
 * In the servo cycles set A amplifies in even cycles and samples in odd
-* ones; amp_alt takes over w_amp from the falling edge before cycle 10.
+* ones; amp_alt takes over w_amp from the falling edge before cycle 10. It
+* also forces the decision that set A's amplification takes (the strobes of
+* even cycles) and leaves free those that end it (odd cycles).
 * The word of cycle c is on the pins from the falling edge before it.
 .subckt word_seq out v0=0 v1=0 v2=0 v3=0 v4=0 v5=0 v6=0 v7=0 v8=0 v9=0 vrest=0
 + tw=2u tcyc=400n edge=0.5n
@@ -91,8 +94,10 @@ xwzero w_zero    word_seq v0=0     v1=0     v2=0    v3=0     v4=0     v5={vdd} v
 +      tw={tw} tcyc={tcyc} edge={edge}
 xwxfer w_xfer    word_seq v0=0     v1={vdd} v2={vdd} v3=0    v4=0     v5=0    v6={vdd} v7={vdd} v8=0   v9=0    vrest=0
 +      tw={tw} tcyc={tcyc} edge={edge}
-xwfen  force_en  word_seq v0={vdd} v1=0     v2={vdd} v3={vdd} v4={vdd} v5={vdd} v6=0    v7={vdd} v8={vdd} v9={vdd} vrest={vdd}
+xwfen  fen_seq   word_seq v0={vdd} v1=0     v2={vdd} v3={vdd} v4={vdd} v5={vdd} v6=0    v7={vdd} v8={vdd} v9={vdd} vrest=0
 +      tw={tw} tcyc={tcyc} edge={edge}
+bwfen  fen_src   0 v = v(fen_seq) + v(amp_alt)
+rwfen  fen_src   force_en 1k
 xwfval force_val word_seq v0={vdd} v1=0     v2={vdd} v3=0    v4={vdd} v5={vdd} v6=0     v7=0    v8={vdd} v9={vdd} vrest={vdd}
 +      tw={tw} tcyc={tcyc} edge={edge}
 vfast    fast_src 0 0
@@ -104,12 +109,12 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 * ----------------------------------------------------------------------------
 * Servo
 * ----------------------------------------------------------------------------
-* While the comparator's regeneration nodes are apart after a strobe of set
-* A's residue, a current of the decision's sign charges 1 pF, about 16 mV of
-* vrefp for the first strobe.
-vgate    gate 0 pulse(0 1 {tservo} 0.1n 0.1n {tcyc/2} {2*tcyc})
-bserv    0 vcorr i = time > tservo ? 16u*v(gate)*exp(-(time - tservo)*0.5108/(2*tcyc))
-+        * (v(xdut.xstage.xcmp.xn) - v(xdut.xstage.xcmp.xp))/vdd : 0
+* From 30 to 40 ns after each free strobe, when the comparator's decision
+* latch (q against qb, nets of the stage itself) has long settled, a current
+* of the decision's sign charges 1 pF, 16 mV of vrefp for the first strobe.
+vgate    gate 0 pulse(0 1 {tservo} 0.1n 0.1n 10n {2*tcyc})
+bserv    0 vcorr i = time > tservo ? 1.6u*v(gate)*exp(-(time - tservo)*0.5108/(2*tcyc))
++        * (v(xdut.xstage.q) - v(xdut.xstage.qb))/vdd : 0
 cserv    vcorr 0 1p
 
 * ----------------------------------------------------------------------------
@@ -118,7 +123,7 @@ cserv    vcorr 0 1p
 .control
 set num_threads=1
 option klu trtol=1
-save xdut.xstage.outp xdut.xstage.outn vcorr xdut.xstage.xcmp.xn xdut.xstage.xcmp.xp
+save xdut.xstage.outp xdut.xstage.outn vcorr xdut.xstage.q xdut.xstage.qb
 tran 0.5n 16.012u 0 5n
 let diff = v(xdut.xstage.outp) - v(xdut.xstage.outn)
 let tw = 2e-6
@@ -149,16 +154,15 @@ meas tran before find diff at=$&t33
 meas tran after find diff at=$&t35
 echo "offset_threshold before $&before after $&after"
 
-* the comparator's own decision at each strobe of the servo, from the sign
-* of its regeneration nodes over the 10 ns after the edge; a threshold
-* outside the servo's range gives the same decision at every strobe
-let regen = v(xdut.xstage.xcmp.xn) - v(xdut.xstage.xcmp.xp)
+* the comparator's own decision at each strobe of the servo, from its
+* decision latch 35 ns after the edge; a threshold outside the servo's range
+* gives the same decision at every strobe
+let latch = v(xdut.xstage.q) - v(xdut.xstage.qb)
 let k = 11
 while k < 35
-  let ta = tw + k*tc
-  let tb = ta + 10e-9
-  meas tran area integ regen from=$&ta to=$&tb
-  let dk = area gt 0
+  let ta = tw + k*tc + 35e-9
+  meas tran qk find latch at=$&ta
+  let dk = qk gt 0
   echo "offset_servo edge $&k decision $&dk"
   let k = k + 2
 end

@@ -19,11 +19,11 @@ proc loop::parse {text} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match "loop_bias*" $line]} {
-            if {[scan $line "loop_bias run %d config %d fast %d out_cm %g out_diff %g sum_cm %g tail_vsd %g%s" \
-                     run config fast out_cm out_diff sum_cm tail_vsd rest] != 7} {
+            if {[scan $line "loop_bias run %d config %d fast %d out_cm %g out_diff %g sum_cm %g%s" \
+                     run config fast out_cm out_diff sum_cm rest] != 6} {
                 error "unparsed line: $line"
             }
-            dict set bias $run [list $out_cm $sum_cm $tail_vsd]
+            dict set bias $run [list $out_cm $sum_cm]
         } elseif {[string match "loop_step*" $line]} {
             if {[scan $line "loop_step run %d config %d fast %d before %g after %g%s" \
                      run config fast before after rest] != 5} {
@@ -161,17 +161,13 @@ proc loop::report {text} {
         dict lappend worst $fast $pm
         lappend common $cm
     }
-    # common-mode error of the output and least voltage across the tail,
-    # before the tones
+    # common-mode error of the output before the tones
     set cm_error 0.0
-    set tail {}
     dict for {run values} $bias {
-        lassign $values out_cm sum_cm tail_vsd
+        lassign $values out_cm sum_cm
         set cm_error [expr {max($cm_error, abs($out_cm - $vcm))}]
-        lappend tail $tail_vsd
     }
     lappend lines [format "out_cm_error_mv = %.1f" [expr {1000.0*$cm_error}]]
-    lappend lines [format "tail_vsd_min_v = %.3f" [tcl::mathfunc::min {*}$tail]]
     lappend lines [format "pm_10b_deg = %.2f" [tcl::mathfunc::min {*}[dict get $worst 0]]]
     lappend lines [format "pm_fast_deg = %.2f" [tcl::mathfunc::min {*}[dict get $worst 1]]]
     lappend lines [format "cm_pm_deg = %.2f" [tcl::mathfunc::min {*}$common]]

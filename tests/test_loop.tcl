@@ -24,10 +24,10 @@ proc cmul {a b} {
 }
 
 # one run's lines: differential loop with C = 0.42 pF, common-mode load 1 pF
-proc loop_lines {run config fast fc fp cm_fc cm_fp {out_cm 0.805} {tail_vsd 0.6}} {
+proc loop_lines {run config fast fc fp cm_fc cm_fp {out_cm 0.805}} {
     set capacitance 0.42e-12
     set k [expr {-2.0/$capacitance}]
-    set lines [list "loop_bias run $run config $config fast $fast out_cm $out_cm out_diff 0.01 sum_cm 0.40 tail_vsd $tail_vsd"]
+    set lines [list "loop_bias run $run config $config fast $fast out_cm $out_cm out_diff 0.01 sum_cm 0.40"]
     lappend lines "loop_step run $run config $config fast $fast before 0.02 after [expr {0.02 + $k*10e-15}]"
     foreach freq {6e6 12e6 24e6 48e6 96e6 400e6} {
         set w [expr {2*3.14159265358979*$freq}]
@@ -83,21 +83,20 @@ for {set run 0} {$run < 6} {incr run} {
 regexp {pm_fast_deg = ([-0-9.]+)} [loop::report [join $lines \n]] -> pmfast2
 check_near loop_pm_worst_other_order {set pmfast2} $pm_b 1.5
 
-# common-mode error and tail voltage: the worst of unequal runs, either
+# common-mode error: the worst of unequal runs, either
 # side of vcm and in both orders
 set biased {}
-foreach {run out_cm tail} {0 0.812 0.55 1 0.797 0.62 2 0.790 0.48 3 0.803 0.60 4 0.800 0.61 5 0.801 0.70} {
-    lappend biased {*}[loop_lines $run [expr {$run % 3}] [expr {$run / 3}] 10e6 20e6 4e6 8e6 $out_cm $tail]
+foreach {run out_cm} {0 0.812 1 0.797 2 0.790 3 0.803 4 0.800 5 0.801} {
+    lappend biased {*}[loop_lines $run [expr {$run % 3}] [expr {$run / 3}] 10e6 20e6 4e6 8e6 $out_cm]
 }
 set report_biased [loop::report [join $biased \n]]
 check_equal loop_cm_error_low  {regexp -inline {out_cm_error_mv = \S+} $report_biased} {{out_cm_error_mv = 12.0}}
-check_equal loop_tail_least    {regexp -inline {tail_vsd_min_v = \S+} $report_biased} {{tail_vsd_min_v = 0.480}}
 set reversed {}
-foreach {run out_cm tail} {0 0.790 0.48 1 0.797 0.62 2 0.812 0.55 3 0.803 0.60 4 0.800 0.61 5 0.801 0.70} {
-    lappend reversed {*}[loop_lines $run [expr {$run % 3}] [expr {$run / 3}] 10e6 20e6 4e6 8e6 $out_cm $tail]
+foreach {run out_cm} {0 0.790 1 0.797 2 0.812 3 0.803 4 0.800 5 0.801} {
+    lappend reversed {*}[loop_lines $run [expr {$run % 3}] [expr {$run / 3}] 10e6 20e6 4e6 8e6 $out_cm]
 }
 check_equal loop_cm_error_reversed {regexp -inline {out_cm_error_mv = \S+} [loop::report [join $reversed \n]]} {{out_cm_error_mv = 12.0}}
-check_error loop_bias_garbled {loop::parse "loop_bias run 0 config 0 fast 0 out_cm x out_diff 0 sum_cm 0.4 tail_vsd 0.5"}
+check_error loop_bias_garbled {loop::parse "loop_bias run 0 config 0 fast 0 out_cm x out_diff 0 sum_cm x"}
 
 # a charge step of the wrong sign, a missing run and a garbled tone fail
 set bad [lreplace $lines 1 1 "loop_step run 0 config 0 fast 0 before 0.02 after 0.05"]
