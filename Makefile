@@ -27,10 +27,16 @@ capset:
 # ----------------------------------------------------------------------------
 # Drawn stage
 # ----------------------------------------------------------------------------
+GDS := $(BUILD)/gds/stage.gds
+
 layout:
-	rm -f $(BUILD)/gds/stage.gds
+	rm -f $(GDS)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/stage.tcl < /dev/null
-	test -s $(BUILD)/gds/stage.gds
+	test -s $(GDS)
+
+# the benches of the stage's rows simulate the drawn stage
+$(GDS): $(wildcard layout/*.tcl)
+	$(MAKE) layout
 
 # datasheet picture of the drawn stage (committed)
 layout-png: layout
@@ -53,16 +59,16 @@ test: build
 # ----------------------------------------------------------------------------
 # Benches, one corner at a time (CORNER=tt ss_cold ss_hot ff_cold)
 # ----------------------------------------------------------------------------
-convert: build
+convert: build $(GDS)
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
-settle: build
+settle: build $(GDS)
 	signoff sim $(CONFIG) settle --corner $(if $(filter tt,$(CORNER)),ss_cold,$(CORNER))
 
-offset: build
+offset: build $(GDS)
 	signoff sim $(CONFIG) offset --corner $(if $(filter tt,$(CORNER)),ss_cold,$(CORNER)) --samples 0
 
-loop: build
+loop: build $(GDS)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 startup: build
@@ -93,7 +99,7 @@ crossings: build
 # ----------------------------------------------------------------------------
 # Sign-off, every bench at every corner
 # ----------------------------------------------------------------------------
-signoff: build
+signoff: build $(GDS)
 	signoff run $(CONFIG)
 
 clean:

@@ -15,7 +15,7 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 * controller drives it.
 .param tcyc    = 250n
 .param fastbit = 1
-.param nframes = 14
+.param nframes = 19
 .param run     = 0
 .param frame   = {4*tcyc}
 * at least 4 us and two frames of warm-up: with 5 us phases the first frame
@@ -23,22 +23,31 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 .param t0      = {frame*max(2, ceil(4u/frame))}
 .param edge    = 0.5n
 
-* settle frames (k = 0..3), then swing frames (k = 4..13) in fast mode:
-* residues of 0, +-0.62 and +-0.70 V in cycle 2, each also 20 mV higher
+* settle frames (k = 0..3), then swing frames (k = 4..18) in fast mode:
+* residues of 0, +-0.62 and +-0.70 V in cycle 2, each as three frames, a
+* lead-in and the measured pair at the level and 20 mV higher. Both frames
+* of a pair then follow a frame of the same input and decisions, so a
+* residue that leaks into the next sample (the stage's memory) is the same
+* for both and drops out of their difference.
 .param vin0  =  0.59
 .param vin1  = -0.59
 .param vin2  =  0.02
 .param vin3  = -0.02
 .param vin4  =  0.3106
-.param vin5  =  0.3306
-.param vin6  =  0.6540
-.param vin7  =  0.6740
-.param vin8  = -0.6540
-.param vin9  = -0.6340
-.param vin10 =  0.6982
-.param vin11 =  0.7182
-.param vin12 = -0.6982
-.param vin13 = -0.6782
+.param vin5  =  0.3106
+.param vin6  =  0.3306
+.param vin7  =  0.6540
+.param vin8  =  0.6540
+.param vin9  =  0.6740
+.param vin10 = -0.6540
+.param vin11 = -0.6540
+.param vin12 = -0.6340
+.param vin13 =  0.6982
+.param vin14 =  0.6982
+.param vin15 =  0.7182
+.param vin16 = -0.6982
+.param vin17 = -0.6982
+.param vin18 = -0.6782
 
 * One run has one clock period and bias. The settle bench's command runs
 * four: fast mode (run 0), fast mode with 5 us phases (run 1), 10-bit mode
@@ -100,15 +109,20 @@ xfv2     fv2  fv1  forced_frame k=2  d2=1 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_leve
 xfv3     fv3  fv2  forced_frame k=3  d2=0 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
 xfv4     fv4  fv3  forced_frame k=4  d2=1 d3=1 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
 xfv5     fv5  fv4  forced_frame k=5  d2=1 d3=1 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv6     fv6  fv5  forced_frame k=6  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv6     fv6  fv5  forced_frame k=6  d2=1 d3=1 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
 xfv7     fv7  fv6  forced_frame k=7  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv8     fv8  fv7  forced_frame k=8  d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv9     fv9  fv8  forced_frame k=9  d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv10    fv10 fv9  forced_frame k=10 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv11    fv11 fv10 forced_frame k=11 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv8     fv8  fv7  forced_frame k=8  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv9     fv9  fv8  forced_frame k=9  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv10    fv10 fv9  forced_frame k=10 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv11    fv11 fv10 forced_frame k=11 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
 xfv12    fv12 fv11 forced_frame k=12 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv13    fv13 fv12 forced_frame k=13 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-rwfv     fv13 force_val 1k
+xfv13    fv13 fv12 forced_frame k=13 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv14    fv14 fv13 forced_frame k=14 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv15    fv15 fv14 forced_frame k=15 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv16    fv16 fv15 forced_frame k=16 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv17    fv17 fv16 forced_frame k=17 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv18    fv18 fv17 forced_frame k=18 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+rwfv     fv18 force_val 1k
 
 * Breakpoints every 0.25 ns over the first 3 ns after each clock edge, where
 * the strobe, the decision and the word change, and every nanosecond from 6
@@ -127,33 +141,43 @@ rcomb    comb 0 1meg
 * ----------------------------------------------------------------------------
 .param ti = {t0 - tcyc}
 vinp  vinp_src 0 pwl(0 {0.8 + vin0/2}
-+ {ti + 1*frame} {0.8 + vin0/2}   {ti + 1*frame + 5n} {0.8 + vin1/2}
-+ {ti + 2*frame} {0.8 + vin1/2}   {ti + 2*frame + 5n} {0.8 + vin2/2}
-+ {ti + 3*frame} {0.8 + vin2/2}   {ti + 3*frame + 5n} {0.8 + vin3/2}
-+ {ti + 4*frame} {0.8 + vin3/2}   {ti + 4*frame + 5n} {0.8 + vin4/2}
-+ {ti + 5*frame} {0.8 + vin4/2}   {ti + 5*frame + 5n} {0.8 + vin5/2}
-+ {ti + 6*frame} {0.8 + vin5/2}   {ti + 6*frame + 5n} {0.8 + vin6/2}
-+ {ti + 7*frame} {0.8 + vin6/2}   {ti + 7*frame + 5n} {0.8 + vin7/2}
-+ {ti + 8*frame} {0.8 + vin7/2}   {ti + 8*frame + 5n} {0.8 + vin8/2}
-+ {ti + 9*frame} {0.8 + vin8/2}   {ti + 9*frame + 5n} {0.8 + vin9/2}
-+ {ti + 10*frame} {0.8 + vin9/2}  {ti + 10*frame + 5n} {0.8 + vin10/2}
-+ {ti + 11*frame} {0.8 + vin10/2} {ti + 11*frame + 5n} {0.8 + vin11/2}
-+ {ti + 12*frame} {0.8 + vin11/2} {ti + 12*frame + 5n} {0.8 + vin12/2}
-+ {ti + 13*frame} {0.8 + vin12/2} {ti + 13*frame + 5n} {0.8 + vin13/2})
++ {ti + 1*frame}   {0.8 + vin0/2} {ti + 1*frame + 5n}  {0.8 + vin1/2}
++ {ti + 2*frame}   {0.8 + vin1/2} {ti + 2*frame + 5n}  {0.8 + vin2/2}
++ {ti + 3*frame}   {0.8 + vin2/2} {ti + 3*frame + 5n}  {0.8 + vin3/2}
++ {ti + 4*frame}   {0.8 + vin3/2} {ti + 4*frame + 5n}  {0.8 + vin4/2}
++ {ti + 5*frame}   {0.8 + vin4/2} {ti + 5*frame + 5n}  {0.8 + vin5/2}
++ {ti + 6*frame}   {0.8 + vin5/2} {ti + 6*frame + 5n}  {0.8 + vin6/2}
++ {ti + 7*frame}   {0.8 + vin6/2} {ti + 7*frame + 5n}  {0.8 + vin7/2}
++ {ti + 8*frame}   {0.8 + vin7/2} {ti + 8*frame + 5n}  {0.8 + vin8/2}
++ {ti + 9*frame}   {0.8 + vin8/2} {ti + 9*frame + 5n}  {0.8 + vin9/2}
++ {ti + 10*frame}  {0.8 + vin9/2} {ti + 10*frame + 5n} {0.8 + vin10/2}
++ {ti + 11*frame}  {0.8 + vin10/2} {ti + 11*frame + 5n} {0.8 + vin11/2}
++ {ti + 12*frame}  {0.8 + vin11/2} {ti + 12*frame + 5n} {0.8 + vin12/2}
++ {ti + 13*frame}  {0.8 + vin12/2} {ti + 13*frame + 5n} {0.8 + vin13/2}
++ {ti + 14*frame}  {0.8 + vin13/2} {ti + 14*frame + 5n} {0.8 + vin14/2}
++ {ti + 15*frame}  {0.8 + vin14/2} {ti + 15*frame + 5n} {0.8 + vin15/2}
++ {ti + 16*frame}  {0.8 + vin15/2} {ti + 16*frame + 5n} {0.8 + vin16/2}
++ {ti + 17*frame}  {0.8 + vin16/2} {ti + 17*frame + 5n} {0.8 + vin17/2}
++ {ti + 18*frame}  {0.8 + vin17/2} {ti + 18*frame + 5n} {0.8 + vin18/2})
 vinn  vinn_src 0 pwl(0 {0.8 - vin0/2}
-+ {ti + 1*frame} {0.8 - vin0/2}   {ti + 1*frame + 5n} {0.8 - vin1/2}
-+ {ti + 2*frame} {0.8 - vin1/2}   {ti + 2*frame + 5n} {0.8 - vin2/2}
-+ {ti + 3*frame} {0.8 - vin2/2}   {ti + 3*frame + 5n} {0.8 - vin3/2}
-+ {ti + 4*frame} {0.8 - vin3/2}   {ti + 4*frame + 5n} {0.8 - vin4/2}
-+ {ti + 5*frame} {0.8 - vin4/2}   {ti + 5*frame + 5n} {0.8 - vin5/2}
-+ {ti + 6*frame} {0.8 - vin5/2}   {ti + 6*frame + 5n} {0.8 - vin6/2}
-+ {ti + 7*frame} {0.8 - vin6/2}   {ti + 7*frame + 5n} {0.8 - vin7/2}
-+ {ti + 8*frame} {0.8 - vin7/2}   {ti + 8*frame + 5n} {0.8 - vin8/2}
-+ {ti + 9*frame} {0.8 - vin8/2}   {ti + 9*frame + 5n} {0.8 - vin9/2}
-+ {ti + 10*frame} {0.8 - vin9/2}  {ti + 10*frame + 5n} {0.8 - vin10/2}
-+ {ti + 11*frame} {0.8 - vin10/2} {ti + 11*frame + 5n} {0.8 - vin11/2}
-+ {ti + 12*frame} {0.8 - vin11/2} {ti + 12*frame + 5n} {0.8 - vin12/2}
-+ {ti + 13*frame} {0.8 - vin12/2} {ti + 13*frame + 5n} {0.8 - vin13/2})
++ {ti + 1*frame}   {0.8 - vin0/2} {ti + 1*frame + 5n}  {0.8 - vin1/2}
++ {ti + 2*frame}   {0.8 - vin1/2} {ti + 2*frame + 5n}  {0.8 - vin2/2}
++ {ti + 3*frame}   {0.8 - vin2/2} {ti + 3*frame + 5n}  {0.8 - vin3/2}
++ {ti + 4*frame}   {0.8 - vin3/2} {ti + 4*frame + 5n}  {0.8 - vin4/2}
++ {ti + 5*frame}   {0.8 - vin4/2} {ti + 5*frame + 5n}  {0.8 - vin5/2}
++ {ti + 6*frame}   {0.8 - vin5/2} {ti + 6*frame + 5n}  {0.8 - vin6/2}
++ {ti + 7*frame}   {0.8 - vin6/2} {ti + 7*frame + 5n}  {0.8 - vin7/2}
++ {ti + 8*frame}   {0.8 - vin7/2} {ti + 8*frame + 5n}  {0.8 - vin8/2}
++ {ti + 9*frame}   {0.8 - vin8/2} {ti + 9*frame + 5n}  {0.8 - vin9/2}
++ {ti + 10*frame}  {0.8 - vin9/2} {ti + 10*frame + 5n} {0.8 - vin10/2}
++ {ti + 11*frame}  {0.8 - vin10/2} {ti + 11*frame + 5n} {0.8 - vin11/2}
++ {ti + 12*frame}  {0.8 - vin11/2} {ti + 12*frame + 5n} {0.8 - vin12/2}
++ {ti + 13*frame}  {0.8 - vin12/2} {ti + 13*frame + 5n} {0.8 - vin13/2}
++ {ti + 14*frame}  {0.8 - vin13/2} {ti + 14*frame + 5n} {0.8 - vin14/2}
++ {ti + 15*frame}  {0.8 - vin14/2} {ti + 15*frame + 5n} {0.8 - vin15/2}
++ {ti + 16*frame}  {0.8 - vin15/2} {ti + 16*frame + 5n} {0.8 - vin16/2}
++ {ti + 17*frame}  {0.8 - vin16/2} {ti + 17*frame + 5n} {0.8 - vin17/2}
++ {ti + 18*frame}  {0.8 - vin17/2} {ti + 18*frame + 5n} {0.8 - vin18/2})
 rinp  vinp_src vinp 1k
 rinn  vinn_src vinn 1k
 

@@ -49,29 +49,37 @@ xcstart  ystart  vssa                   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmpinv   fastb   fast    vdda    vdda   sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xmninv   fastb   fast    vssa    vssa   sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ibn legs, core pmos units
+* ibn legs, core pmos units: two for 10-bit mode, four more switched in for
+* fast mode, which triples the OTA's currents; with only doubled currents the
+* drawn stage's wiring left fast mode at 0.93 % of settling error against
+* 0.2 % (design failures note)
 xmpo1    pleg    pgate   vdda    vdda   sky130_fd_pr__pfet_01v8 w=32 l=4   ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmpo2    pleg    pgate   vdda    vdda   sky130_fd_pr__pfet_01v8 w=32 l=4   ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmpo3    pfleg   pgate   vdda    vdda   sky130_fd_pr__pfet_01v8 w=32 l=4   ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmpo4    pfleg   pgate   vdda    vdda   sky130_fd_pr__pfet_01v8 w=32 l=4   ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmpo5    pfleg   pgate   vdda    vdda   sky130_fd_pr__pfet_01v8 w=32 l=4   ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmpo6    pfleg   pgate   vdda    vdda   sky130_fd_pr__pfet_01v8 w=32 l=4   ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* ibn switches, a few mV at 10 uA, the 10-bit pair tied on to match
+* ibn switches, a few mV at 10 uA, the 10-bit one tied on to match at
+* the same current density
 xmpsw1   ibn     vssa    pleg    vdda   sky130_fd_pr__pfet_01v8 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmpsw2   ibn     fastb   pfleg   vdda   sky130_fd_pr__pfet_01v8 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmpsw2   ibn     fastb   pfleg   vdda   sky130_fd_pr__pfet_01v8 w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ibp legs, core nmos units
 xmno1    nleg    ngate   vssa    vssa   sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmno2    nleg    ngate   vssa    vssa   sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmno3    nfleg   ngate   vssa    vssa   sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmno4    nfleg   ngate   vssa    vssa   sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmno5    nfleg   ngate   vssa    vssa   sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmno6    nfleg   ngate   vssa    vssa   sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
-* ibp cascodes, current density of xmnc2
+* ibp cascodes, current density of xmnc2, the fast one twice as wide
 xmnco1   nsw     ncas    nleg    vssa   sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmnco2   nfsw    ncas    nfleg   vssa   sky130_fd_pr__nfet_01v8 w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnco2   nfsw    ncas    nfleg   vssa   sky130_fd_pr__nfet_01v8 w=32 l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* ibp switches, the 10-bit pair tied on to match
+* ibp switches, the 10-bit one tied on to match at the same density
 xmnsw1   ibp     vdda    nsw     vssa   sky130_fd_pr__nfet_01v8 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmnsw2   ibp     fast    nfsw    vssa   sky130_fd_pr__nfet_01v8 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmnsw2   ibp     fast    nfsw    vssa   sky130_fd_pr__nfet_01v8 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ============================================================================
 * vcm and vcmi

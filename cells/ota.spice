@@ -8,65 +8,71 @@
 * Bias
 * ----------------------------------------------------------------------------
 
+* Every device but the input pair is 1.5 times the width that set its
+* current density with doubled currents in fast mode, so tripled currents
+* keep those densities and the fast-mode swing, and 10-bit mode runs at two
+* thirds of them.
+
 * reference diodes, every mirror uses the same finger width
-xmbp   ibp   ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=3.6   l=1          ad=1.044   as=1.044   pd=7.78   ps=7.78
-xmbn   ibn   ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=4     l=2          ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmbp   ibp   ibp     vdda  vdda sky130_fd_pr__pfet_01v8      w=5.4    l=1          ad=1.566   as=1.566   pd=11.38  ps=11.38
+xmbn   ibn   ibn     vssa  vssa sky130_fd_pr__nfet_01v8      w=6      l=2          ad=1.74    as=1.74    pd=12.58  ps=12.58
 
 * vcasn self-cascode, I_ref/2, sets the folding nodes near 0.25 V; at
 * 0.42/2 the bottom device held them at 0.41 V in fast mode at ss_hot and
 * left the low output's cascode in triode at -0.62 V
-xmbcn  vcasn ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=2          ad=1.16    as=1.16    pd=8.58   ps=8.58
-xmcn1  vcasn vcasn   ncs   vssa sky130_fd_pr__nfet_01v8     w=1.5   l=1          ad=0.435   as=0.435   pd=3.58   ps=3.58
-xmcn2  ncs   vcasn   vssa  vssa sky130_fd_pr__nfet_01v8     w=0.84  l=2          ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xmbcn  vcasn ibp     vdda  vdda sky130_fd_pr__pfet_01v8      w=6      l=2          ad=1.74    as=1.74    pd=12.58  ps=12.58
+xmcn1  vcasn vcasn   ncs   vssa sky130_fd_pr__nfet_01v8      w=2.25   l=1          ad=0.6525  as=0.6525  pd=5.08   ps=5.08
+xmcn2  ncs   vcasn   vssa  vssa sky130_fd_pr__nfet_01v8      w=1.26   l=2          ad=0.3654  as=0.3654  pd=3.1    ps=3.1
 
 * The bottom device of the vcasp stack is regular Vt on purpose, because a
 * low-Vt one lets the PMOS cascodes drop into triode at ss_hot.
-xmbcp  vcasp ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=1     l=2          ad=0.29    as=0.29    pd=2.58   ps=2.58
-xmcp1  vcasp vcasp   pcs   vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=1          ad=0.29    as=0.29    pd=2.58   ps=2.58
-xmcp2  pcs   vcasp   vdda  vdda sky130_fd_pr__pfet_01v8     w=3     l=1          ad=0.87    as=0.87    pd=6.58   ps=6.58
+xmbcp  vcasp ibn     vssa  vssa sky130_fd_pr__nfet_01v8      w=1.5    l=2          ad=0.435   as=0.435   pd=3.58   ps=3.58
+xmcp1  vcasp vcasp   pcs   vdda sky130_fd_pr__pfet_01v8_lvt  w=1.5    l=1          ad=0.435   as=0.435   pd=3.58   ps=3.58
+xmcp2  pcs   vcasp   vdda  vdda sky130_fd_pr__pfet_01v8      w=4.5    l=1          ad=1.305   as=1.305   pd=9.58   ps=9.58
 
 * vbref replica, I_ref/2 at the density of the CMFB sources at balance.
 * The switched-capacitor loop holds cmctl - vcm at vbref - vcm, so any
 * difference between the two densities moves the output common mode.
-xmbr   vbref ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=2     l=2          ad=0.58    as=0.58    pd=4.58   ps=4.58
-xmref  vbref vbref   vdda  vdda sky130_fd_pr__pfet_01v8     w=3.6   l=1          ad=1.044   as=1.044   pd=7.78   ps=7.78
+xmbr   vbref ibn     vssa  vssa sky130_fd_pr__nfet_01v8      w=3      l=2          ad=0.87    as=0.87    pd=6.58   ps=6.58
+xmref  vbref vbref   vdda  vdda sky130_fd_pr__pfet_01v8      w=5.4    l=1          ad=1.566   as=1.566   pd=11.38  ps=11.38
 
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
 
-* tail 8 I_ref, 0.5 V across it at ss_cold
-xmtail tail  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=28.8  l=1    nf=8  ad=8.35    as=8.35    pd=58.18  ps=58.18
+* tail 8 I_ref, 0.5 V across it at ss_cold (40 uA at tt, 120 uA in fast
+* mode)
+xmtail tail  ibp     vdda  vdda sky130_fd_pr__pfet_01v8      w=43.2   l=1    nf=8  ad=12.525  as=12.525  pd=86.98  ps=86.98
 
 * low-Vt pair at vcmi, gm/Id about 17 at ss_cold, Cgs 0.1 pF
-xminp  foldp inp     tail  tail sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5        ad=11.6    as=11.6    pd=80.58  ps=80.58
-xminn  foldn inn     tail  tail sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5        ad=11.6    as=11.6    pd=80.58  ps=80.58
+xminp  foldp inp     tail  tail sky130_fd_pr__pfet_01v8_lvt  w=40     l=0.5        ad=11.6    as=11.6    pd=80.58  ps=80.58
+xminn  foldn inn     tail  tail sky130_fd_pr__pfet_01v8_lvt  w=40     l=0.5        ad=11.6    as=11.6    pd=80.58  ps=80.58
 
 * ----------------------------------------------------------------------------
 * Folding branches
 * ----------------------------------------------------------------------------
 
 * sinks 7 I_ref, L = 2 for output resistance
-xmsnkp foldp ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=28    l=2    nf=7  ad=8.12    as=8.12    pd=56.58  ps=56.58
-xmsnkn foldn ibn     vssa  vssa sky130_fd_pr__nfet_01v8     w=28    l=2    nf=7  ad=8.12    as=8.12    pd=56.58  ps=56.58
+xmsnkp foldp ibn     vssa  vssa sky130_fd_pr__nfet_01v8      w=42     l=2    nf=7  ad=12.18   as=12.18   pd=84.58  ps=84.58
+xmsnkn foldn ibn     vssa  vssa sky130_fd_pr__nfet_01v8      w=42     l=2    nf=7  ad=12.18   as=12.18   pd=84.58  ps=84.58
 
 * NMOS cascodes, folding pole above 10 fc
-xmncp  outp  vcasn   foldp vssa sky130_fd_pr__nfet_01v8     w=20    l=1          ad=5.8     as=5.8     pd=40.58  ps=40.58
-xmncn  outn  vcasn   foldn vssa sky130_fd_pr__nfet_01v8     w=20    l=1          ad=5.8     as=5.8     pd=40.58  ps=40.58
+xmncp  outp  vcasn   foldp vssa sky130_fd_pr__nfet_01v8      w=30     l=1          ad=8.7     as=8.7     pd=60.58  ps=60.58
+xmncn  outn  vcasn   foldn vssa sky130_fd_pr__nfet_01v8      w=30     l=1          ad=8.7     as=8.7     pd=60.58  ps=60.58
 
 * PMOS cascodes, wide and low Vt for 1.11 V output at ss_hot
-xmpcp  outp  vcasp   topp  vdda sky130_fd_pr__pfet_01v8_lvt w=36    l=1          ad=10.44   as=10.44   pd=72.58  ps=72.58
-xmpcn  outn  vcasp   topn  vdda sky130_fd_pr__pfet_01v8_lvt w=36    l=1          ad=10.44   as=10.44   pd=72.58  ps=72.58
+xmpcp  outp  vcasp   topp  vdda sky130_fd_pr__pfet_01v8_lvt  w=54     l=1          ad=15.66   as=15.66   pd=108.58 ps=108.58
+xmpcn  outn  vcasp   topn  vdda sky130_fd_pr__pfet_01v8_lvt  w=54     l=1          ad=15.66   as=15.66   pd=108.58 ps=108.58
 
 * fixed sources 1 I_ref
-xmtopp topp  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=3.6   l=1          ad=1.044   as=1.044   pd=7.78   ps=7.78
-xmtopn topn  ibp     vdda  vdda sky130_fd_pr__pfet_01v8     w=3.6   l=1          ad=1.044   as=1.044   pd=7.78   ps=7.78
+xmtopp topp  ibp     vdda  vdda sky130_fd_pr__pfet_01v8      w=5.4    l=1          ad=1.566   as=1.566   pd=11.38  ps=11.38
+xmtopn topn  ibp     vdda  vdda sky130_fd_pr__pfet_01v8      w=5.4    l=1          ad=1.566   as=1.566   pd=11.38  ps=11.38
 
 * CMFB-controlled sources, 2 I_ref at balance (sink 7, half tail 4, fixed
 * 1). They carry most of the top current, so a few percent of error in the
 * sinks moves their gate, and so the output common mode, only a little.
-xmcmp  topp  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=14.4  l=1    nf=4  ad=4.18    as=4.18    pd=29.38  ps=29.38
-xmcmn  topn  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8     w=14.4  l=1    nf=4  ad=4.18    as=4.18    pd=29.38  ps=29.38
+xmcmp  topp  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8      w=21.6   l=1    nf=4  ad=6.27    as=6.27    pd=43.78  ps=43.78
+xmcmn  topn  cmctl   vdda  vdda sky130_fd_pr__pfet_01v8      w=21.6   l=1    nf=4  ad=6.27    as=6.27    pd=43.78  ps=43.78
 
 * ----------------------------------------------------------------------------
 * Output load

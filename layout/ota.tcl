@@ -22,29 +22,29 @@
 namespace eval ota {
     variable devices {
         name    model          drain  gate     source bulk  w     l     nf units
-        xmbp    pfet_01v8      ibp    ibp      vdda   vdda  3.6   1     1  1
-        xmbn    nfet_01v8      ibn    ibn      vssa   vssa  4     2     1  1
-        xmbcn   pfet_01v8      vcasn  ibp      vdda   vdda  4     2     1  1
-        xmcn1   nfet_01v8      vcasn  vcasn    ncs    vssa  1.5   1     1  1
-        xmcn2   nfet_01v8      ncs    vcasn    vssa   vssa  0.84  2     1  1
-        xmbcp   nfet_01v8      vcasp  ibn      vssa   vssa  1     2     1  1
-        xmcp1   pfet_01v8_lvt  vcasp  vcasp    pcs    vdda  1     1     1  1
-        xmcp2   pfet_01v8      pcs    vcasp    vdda   vdda  3     1     1  1
-        xmbr    nfet_01v8      vbref  ibn      vssa   vssa  2     2     1  1
-        xmref   pfet_01v8      vbref  vbref    vdda   vdda  3.6   1     1  1
-        xmtail  pfet_01v8      tail   ibp      vdda   vdda  3.6   1     8  1
+        xmbp    pfet_01v8      ibp    ibp      vdda   vdda  5.4   1     1  1
+        xmbn    nfet_01v8      ibn    ibn      vssa   vssa  6     2     1  1
+        xmbcn   pfet_01v8      vcasn  ibp      vdda   vdda  6     2     1  1
+        xmcn1   nfet_01v8      vcasn  vcasn    ncs    vssa  2.25  1     1  1
+        xmcn2   nfet_01v8      ncs    vcasn    vssa   vssa  1.26  2     1  1
+        xmbcp   nfet_01v8      vcasp  ibn      vssa   vssa  1.5   2     1  1
+        xmcp1   pfet_01v8_lvt  vcasp  vcasp    pcs    vdda  1.5   1     1  1
+        xmcp2   pfet_01v8      pcs    vcasp    vdda   vdda  4.5   1     1  1
+        xmbr    nfet_01v8      vbref  ibn      vssa   vssa  3     2     1  1
+        xmref   pfet_01v8      vbref  vbref    vdda   vdda  5.4   1     1  1
+        xmtail  pfet_01v8      tail   ibp      vdda   vdda  5.4   1     8  1
         xminp   pfet_01v8_lvt  foldp  inp      tail   tail  5     0.5   2  4
         xminn   pfet_01v8_lvt  foldn  inn      tail   tail  5     0.5   2  4
-        xmsnkp  nfet_01v8      foldp  ibn      vssa   vssa  4     2     1  7
-        xmsnkn  nfet_01v8      foldn  ibn      vssa   vssa  4     2     1  7
-        xmncp   nfet_01v8      outp   vcasn    foldp  vssa  5     1     2  2
-        xmncn   nfet_01v8      outn   vcasn    foldn  vssa  5     1     2  2
-        xmpcp   pfet_01v8_lvt  outp   vcasp    topp   vdda  4.5   1     2  4
-        xmpcn   pfet_01v8_lvt  outn   vcasp    topn   vdda  4.5   1     2  4
-        xmtopp  pfet_01v8      topp   ibp      vdda   vdda  3.6   1     1  1
-        xmtopn  pfet_01v8      topn   ibp      vdda   vdda  3.6   1     1  1
-        xmcmp   pfet_01v8      topp   cmctl    vdda   vdda  3.6   1     2  2
-        xmcmn   pfet_01v8      topn   cmctl    vdda   vdda  3.6   1     2  2
+        xmsnkp  nfet_01v8      foldp  ibn      vssa   vssa  6     2     1  7
+        xmsnkn  nfet_01v8      foldn  ibn      vssa   vssa  6     2     1  7
+        xmncp   nfet_01v8      outp   vcasn    foldp  vssa  7.5   1     2  2
+        xmncn   nfet_01v8      outn   vcasn    foldn  vssa  7.5   1     2  2
+        xmpcp   pfet_01v8_lvt  outp   vcasp    topp   vdda  6.75  1     2  4
+        xmpcn   pfet_01v8_lvt  outn   vcasp    topn   vdda  6.75  1     2  4
+        xmtopp  pfet_01v8      topp   ibp      vdda   vdda  5.4   1     1  1
+        xmtopn  pfet_01v8      topn   ibp      vdda   vdda  5.4   1     1  1
+        xmcmp   pfet_01v8      topp   cmctl    vdda   vdda  5.4   1     2  2
+        xmcmn   pfet_01v8      topn   cmctl    vdda   vdda  5.4   1     2  2
         xsop_n  nfet_01v8_lvt  outp   cmout    csp    vssa  1     0.15  1  1
         xsrp_n  nfet_01v8_lvt  vcm    cmref    csp    vssa  1     0.15  1  1
         xson_n  nfet_01v8_lvt  outn   cmout    csn    vssa  1     0.15  1  1
@@ -103,14 +103,17 @@ namespace eval ota {
     variable nmos_caps  {PNNPPNNPPNNPPNNPPNNP  xccp xccn}
     variable pmos_caps  {PNNPN.PPNPN           xcsp xcsn}
 
-    # tracks, from the row outwards
+    # tracks, from the row outwards; a dash keeps a track free, so that the
+    # outputs and the inputs have no neighbour that moves with the other
+    # side (the input beside the far fold node read 9.3 fF against 1.1 fF
+    # on the extracted stage, and the swing missed; design failures note)
     variable nmos_tracks {
-        outp foldp foldn outn vcasn ncs ibn vcasp vbref cmout cmref vcm
+        outp foldp - foldn outn - vcasn ncs ibn vcasp vbref cmout cmref vcm
         csp csn crp crn cmctl
     }
     variable pmos_tracks {
-        outn outp topp topn foldp foldn inp inn tail vbref pcs vcasp vcasn
-        ibp cmout_b cmref_b vcm csn csp crn crp cmctl
+        outn - - outp topp topn foldp foldn - inp tail inn - vbref pcs vcasp
+        vcasn ibp cmout_b cmref_b vcm csn csp crn crp cmctl
     }
 
     # signal ports: net, channel half and edge

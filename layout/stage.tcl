@@ -355,7 +355,9 @@ namespace eval stage {
     # ------------------------------------------------------------------------
     # Tracks are listed from the switch row outward. In the signal channel
     # the nets reached from above come first and those reached from below
-    # last, so that risers from above and below never share a span.
+    # last, so that risers from above and below never share a span. Each
+    # output runs between quiet reference tracks rather than beside the
+    # other output or a clock, and a dash leaves a track free.
     set control_tracks {
         sum_rst a_top_s b_top_s a_amp a_amp_b b_amp b_amp_b
         a_c1o a_c1o_b a_c2o a_c2o_b a_in a_in_b
@@ -365,9 +367,9 @@ namespace eval stage {
     }
 
     set signal_tracks {
-        sum_p vcm sum_n ibp ibn cmref cmref_b cmout cmout_b outp outn
-        tp_a tn_a tp_b tn_b b1p_a b1n_a b2p_a b2n_a b3p_a b3n_a
-        b1p_b b1n_b b3p_b b3n_b vinp vinn vcmi vrefp vrefn vssa vdda
+        sum_p vcm sum_n - ibp ibn cmref cmref_b cmout cmout_b vcmi outp
+        vrefn outn vrefp tp_a tn_a - tp_b tn_b b1p_a b1n_a b2p_a b2n_a
+        b3p_a b3n_a b1p_b b1n_b b3p_b b3n_b vinp vinn vssa vdda
     }
 
     # stage ports, labelled where their tracks meet the left edge

@@ -43,9 +43,9 @@ proc runs::top {path} {
 }
 
 # Includes for the blocks around the stage that the netlist does not hold.
-# The drawn stage's own configuration lists the stage alone, so its benches
-# take the bias and phases blocks, and the kit's standard cells that the
-# phases block uses, from their schematics.
+# The stage's benches list the stage alone, which is drawn, so they take the
+# bias and phases blocks, and the kit's standard cells that the phases block
+# uses, from their schematics.
 proc runs::fixtures {root netlist} {
     set handle [open $netlist]
     set text [read $handle]

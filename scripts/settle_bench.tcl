@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] settle_post.tcl]
 namespace eval settle_bench {
     # run, clock period, fast bias, frames
     variable settings {
-        0 250n 1 14
+        0 250n 1 19
         1 5u   1 4
         2 625n 0 4
         3 5u   0 4

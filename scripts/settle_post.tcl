@@ -73,16 +73,11 @@ proc settle::error_pct {raw run reference} {
 proc settle::swing {swing} {
     variable swing_step
     variable swing_limit
-    foreach frame {4 5 6 7 8 9 10 11 12 13} {
-        if {![dict exists $swing $frame]} {
-            error "missing swing frame $frame"
-        }
-    }
     set gain [dict create]
-    foreach {name low} {zero 4 plus62 6 minus62 8 plus70 10 minus70 12} {
-        set high [expr {$low + 1}]
-        set start [dict get $swing $low]
-        dict set gain $name [expr {([dict get $swing $high] - $start) / $swing_step}]
+    foreach {name low} {zero 5 plus62 8 minus62 11 plus70 14 minus70 17} {
+        set high  [expr {$low + 1}]
+        set start [fetch_swing $swing $low]
+        dict set gain $name [expr {([fetch_swing $swing $high] - $start) / $swing_step}]
         dict set level $name $start
     }
     set reference [dict get $gain zero]
@@ -114,12 +109,33 @@ proc settle::swing {swing} {
     return [tcl::mathfunc::min {*}$result]
 }
 
+proc settle::fetch_swing {swing frame} {
+    if {![dict exists $swing $frame]} {
+        error "missing swing frame $frame"
+    }
+    return [dict get $swing $frame]
+}
+
+# Largest change of the cycle-2 residue between a lead-in frame and the
+# measured frame after it, which have the same input and decisions and
+# differ only in the frame before them: the stage's memory of the previous
+# residue, in mV.
+proc settle::history_mv {swing} {
+    set worst 0.0
+    foreach lead {4 7 10 13 16} {
+        set change [expr {abs([fetch_swing $swing [expr {$lead + 1}]] - [fetch_swing $swing $lead])}]
+        set worst [expr {max($worst, $change)}]
+    }
+    return [expr {1000.0 * $worst}]
+}
+
 proc settle::report {text} {
     lassign [parse $text] raw swing
     set lines {}
     lappend lines [format "err_fast_pct = %.5f" [error_pct $raw 0 1]]
     lappend lines [format "err_10b_pct = %.5f" [error_pct $raw 2 3]]
     lappend lines [format "swing_fast_v = %.4f" [swing $swing]]
+    lappend lines [format "history_mv = %.3f" [history_mv $swing]]
     return [join $lines \n]
 }
 
