@@ -36,7 +36,7 @@ Anorad loop bench: differential and common-mode loop gain of the stage
 * amplifies it to 0.3 V for B to amplify to zero (config 2)
 .param vin_dc  = {config = 2 ? 0.4605 : 0.3106}
 
-* Differential tones, a quarter octave apart from 6 to 96 MHz: 3 settling
+* Differential tones, a quarter octave apart from 4.2 to 96 MHz: 3 settling
 * and 3 measured periods each. Common-mode tones, a quarter octave apart
 * from 4 to 64 MHz, then one at 96 MHz that gives the load capacitance: 2
 * settling and 2 measured periods each. The bench prints each crossover,
@@ -45,8 +45,9 @@ Anorad loop bench: differential and common-mode loop gain of the stage
 * mode into the outputs, and each is read from its own output component.
 .param ratio = 1.189207115
 .param tdiff = {tset + 0.5u}
-.param ndiff = 17
-.param tdiffend = {tdiff + 6/6meg*(1 - ratio**(-ndiff))/(1 - 1/ratio)}
+.param ndiff = 19
+.param fd0 = {6meg/ratio**2}
+.param tdiffend = {tdiff + 6/fd0*(1 - ratio**(-ndiff))/(1 - 1/ratio)}
 .param tcm = {tdiff}
 .param ncm = 17
 .param tcm96 = {tcm + 4/4meg*(1 - ratio**(-ncm))/(1 - 1/ratio)}
@@ -151,7 +152,7 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 * ----------------------------------------------------------------------------
 * A charge step, then one windowed tone source each, differential into the
 * summing nodes and common mode into both outputs. Tone k of the
-* differential set runs 6 periods of 6 MHz ratio^k from tk, tone k of the
+* differential set runs 6 periods of 4.2 MHz ratio^k from tk, tone k of the
 * common-mode set 4 periods of 4 MHz ratio^k from ck (the last 96 MHz), and
 * each current grows with frequency so that the output stays near 10 mV
 * around crossover. The charge step is a PWL source, whose corners are
@@ -159,41 +160,45 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 * points of a 20 ns step limit and moved the differential margin 4.7 degrees.
 .func win(t, a, b) {(t >= a) * (t < b)}
 .func tone(t, a, f) {ia*f/6meg*sin(6.283185307*f*(t - a))}
-.param t0  = {tdiff + 6/6meg*(1 - ratio**(-0))/(1 - 1/ratio)}
-.param t1  = {tdiff + 6/6meg*(1 - ratio**(-1))/(1 - 1/ratio)}
-.param t2  = {tdiff + 6/6meg*(1 - ratio**(-2))/(1 - 1/ratio)}
-.param t3  = {tdiff + 6/6meg*(1 - ratio**(-3))/(1 - 1/ratio)}
-.param t4  = {tdiff + 6/6meg*(1 - ratio**(-4))/(1 - 1/ratio)}
-.param t5  = {tdiff + 6/6meg*(1 - ratio**(-5))/(1 - 1/ratio)}
-.param t6  = {tdiff + 6/6meg*(1 - ratio**(-6))/(1 - 1/ratio)}
-.param t7  = {tdiff + 6/6meg*(1 - ratio**(-7))/(1 - 1/ratio)}
-.param t8  = {tdiff + 6/6meg*(1 - ratio**(-8))/(1 - 1/ratio)}
-.param t9  = {tdiff + 6/6meg*(1 - ratio**(-9))/(1 - 1/ratio)}
-.param t10 = {tdiff + 6/6meg*(1 - ratio**(-10))/(1 - 1/ratio)}
-.param t11 = {tdiff + 6/6meg*(1 - ratio**(-11))/(1 - 1/ratio)}
-.param t12 = {tdiff + 6/6meg*(1 - ratio**(-12))/(1 - 1/ratio)}
-.param t13 = {tdiff + 6/6meg*(1 - ratio**(-13))/(1 - 1/ratio)}
-.param t14 = {tdiff + 6/6meg*(1 - ratio**(-14))/(1 - 1/ratio)}
-.param t15 = {tdiff + 6/6meg*(1 - ratio**(-15))/(1 - 1/ratio)}
-.param t16 = {tdiff + 6/6meg*(1 - ratio**(-16))/(1 - 1/ratio)}
-.param t17 = {tdiff + 6/6meg*(1 - ratio**(-17))/(1 - 1/ratio)}
-.param f0  = {6meg*ratio**0}
-.param f1  = {6meg*ratio**1}
-.param f2  = {6meg*ratio**2}
-.param f3  = {6meg*ratio**3}
-.param f4  = {6meg*ratio**4}
-.param f5  = {6meg*ratio**5}
-.param f6  = {6meg*ratio**6}
-.param f7  = {6meg*ratio**7}
-.param f8  = {6meg*ratio**8}
-.param f9  = {6meg*ratio**9}
-.param f10 = {6meg*ratio**10}
-.param f11 = {6meg*ratio**11}
-.param f12 = {6meg*ratio**12}
-.param f13 = {6meg*ratio**13}
-.param f14 = {6meg*ratio**14}
-.param f15 = {6meg*ratio**15}
-.param f16 = {6meg*ratio**16}
+.param t0  = {tdiff + 6/fd0*(1 - ratio**(-0))/(1 - 1/ratio)}
+.param t1  = {tdiff + 6/fd0*(1 - ratio**(-1))/(1 - 1/ratio)}
+.param t2  = {tdiff + 6/fd0*(1 - ratio**(-2))/(1 - 1/ratio)}
+.param t3  = {tdiff + 6/fd0*(1 - ratio**(-3))/(1 - 1/ratio)}
+.param t4  = {tdiff + 6/fd0*(1 - ratio**(-4))/(1 - 1/ratio)}
+.param t5  = {tdiff + 6/fd0*(1 - ratio**(-5))/(1 - 1/ratio)}
+.param t6  = {tdiff + 6/fd0*(1 - ratio**(-6))/(1 - 1/ratio)}
+.param t7  = {tdiff + 6/fd0*(1 - ratio**(-7))/(1 - 1/ratio)}
+.param t8  = {tdiff + 6/fd0*(1 - ratio**(-8))/(1 - 1/ratio)}
+.param t9  = {tdiff + 6/fd0*(1 - ratio**(-9))/(1 - 1/ratio)}
+.param t10 = {tdiff + 6/fd0*(1 - ratio**(-10))/(1 - 1/ratio)}
+.param t11 = {tdiff + 6/fd0*(1 - ratio**(-11))/(1 - 1/ratio)}
+.param t12 = {tdiff + 6/fd0*(1 - ratio**(-12))/(1 - 1/ratio)}
+.param t13 = {tdiff + 6/fd0*(1 - ratio**(-13))/(1 - 1/ratio)}
+.param t14 = {tdiff + 6/fd0*(1 - ratio**(-14))/(1 - 1/ratio)}
+.param t15 = {tdiff + 6/fd0*(1 - ratio**(-15))/(1 - 1/ratio)}
+.param t16 = {tdiff + 6/fd0*(1 - ratio**(-16))/(1 - 1/ratio)}
+.param t17 = {tdiff + 6/fd0*(1 - ratio**(-17))/(1 - 1/ratio)}
+.param t18 = {tdiff + 6/fd0*(1 - ratio**(-18))/(1 - 1/ratio)}
+.param t19 = {tdiff + 6/fd0*(1 - ratio**(-19))/(1 - 1/ratio)}
+.param f0  = {fd0*ratio**0}
+.param f1  = {fd0*ratio**1}
+.param f2  = {fd0*ratio**2}
+.param f3  = {fd0*ratio**3}
+.param f4  = {fd0*ratio**4}
+.param f5  = {fd0*ratio**5}
+.param f6  = {fd0*ratio**6}
+.param f7  = {fd0*ratio**7}
+.param f8  = {fd0*ratio**8}
+.param f9  = {fd0*ratio**9}
+.param f10 = {fd0*ratio**10}
+.param f11 = {fd0*ratio**11}
+.param f12 = {fd0*ratio**12}
+.param f13 = {fd0*ratio**13}
+.param f14 = {fd0*ratio**14}
+.param f15 = {fd0*ratio**15}
+.param f16 = {fd0*ratio**16}
+.param f17 = {fd0*ratio**17}
+.param f18 = {fd0*ratio**18}
 .param c0  = {tcm + 4/4meg*(1 - ratio**(-0))/(1 - 1/ratio)}
 .param c1  = {tcm + 4/4meg*(1 - ratio**(-1))/(1 - 1/ratio)}
 .param c2  = {tcm + 4/4meg*(1 - ratio**(-2))/(1 - 1/ratio)}
@@ -248,6 +253,8 @@ bd13     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t13, t14)*tone(time, 
 bd14     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t14, t15)*tone(time, t14, f14)
 bd15     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t15, t16)*tone(time, t15, f15)
 bd16     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t16, t17)*tone(time, t16, f16)
+bd17     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t17, t18)*tone(time, t17, f17)
+bd18     xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t18, t19)*tone(time, t18, f18)
 bcp0     0 xdut.xstage.outp i = 4*win(time, c0, c1)*tone(time, c0, g0)
 bcn0     0 xdut.xstage.outn i = 4*win(time, c0, c1)*tone(time, c0, g0)
 bcp1     0 xdut.xstage.outp i = 4*win(time, c1, c2)*tone(time, c1, g1)
@@ -308,7 +315,9 @@ bpaced   paced 0 v = win(time, t0, t1)*sin(12.56637061*f0*(time - t0)) +
 +        win(time, t13, t14)*sin(12.56637061*f13*(time - t13)) +
 +        win(time, t14, t15)*sin(12.56637061*f14*(time - t14)) +
 +        win(time, t15, t16)*sin(12.56637061*f15*(time - t15)) +
-+        win(time, t16, t17)*sin(12.56637061*f16*(time - t16))
++        win(time, t16, t17)*sin(12.56637061*f16*(time - t16)) +
++        win(time, t17, t18)*sin(12.56637061*f17*(time - t17)) +
++        win(time, t18, t19)*sin(12.56637061*f18*(time - t18))
 cpaced   paced 0 1p
 bpacec   pacec 0 v = win(time, c0, c1)*sin(12.56637061*g0*(time - c0)) +
 +        win(time, c1, c2)*sin(12.56637061*g1*(time - c1)) +
@@ -366,8 +375,8 @@ echo "loop_step run $&run config $&cf fast $&fb before $&before after $&after"
 * differential tones, three periods measured after three settling periods
 let start = tdiff
 let k = 0
-while k < 17
-  let f = 6e6*ratio^k
+while k < 19
+  let f = 6e6*ratio^(k - 2)
   let wa = start + 3/f
   let wb = start + 6/f
   let ps = vd*sin(2*pi*f*(time - start))

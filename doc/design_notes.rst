@@ -86,10 +86,17 @@ Each change to the planned architecture is given below with its reason.
      - After power-up or an overload the output common mode recovers by
        about a sixth in every clock, and a few percent of error in the other
        branch currents moves the common mode by only a few millivolts.
-   * - The fast pin doubles the two reference currents in the bias block,
-       and the OTA has no fast pin.
-     - Every OTA current, its cascode bias branches included, then scales
-       with I_ref.
+   * - The fast pin triples the two reference currents in the bias block
+       (the plan doubles them), and the OTA has no fast pin. Every OTA
+       device but the input pair is 1.5 times the width that the doubled
+       currents were sized for.
+     - Every OTA current, its cascode bias branches included, scales with
+       I_ref. On the drawn stage doubled currents left fast mode at 0.93 %
+       of settling error at ss_cold against 0.2 %, because the wiring
+       added about 320 fF to each output (design failures note, section 5).
+       The wider devices keep the fast-mode current densities, and so the
+       swing, of the doubled design, and 10-bit mode runs at two thirds of
+       them.
    * - vcmi is four fifths of vrefn, from a res_high_po divider with 4.2 pF.
      - No device voltage holds 0.35 to 0.45 V over the corners.
    * - The signal switches (input, capacitor-to-output and C3) are low-Vt
@@ -194,14 +201,22 @@ ngbehavior=hsa the loop deck's output common mode read 0.754 V against
 The stage without its bias is drawn by the Magic Tcl scripts in layout/.
 Every device comes from the kit's generators, placed and wired by explicit
 coordinates. The capacitor array holds both sets, 356 units of 2 x 2 um, as
-36 columns of 11 rows inside a ring of dummy units tied to vssa. Each column
-holds one group of one set, so it shares one bottom-plate net on met5 and
-one top-plate net on met4, and the columns are ordered so that the centroids
-of the C1 and C2 groups of both sets lie within 0.9 um of each other. The
-OTA's matched devices are interdigitated (input pair ABBAABBA, folding sinks
-about a common centroid), and the comparator's pairs are drawn ABBA, then
+36 columns of 11 rows and three dummy columns inside a ring of dummy units
+tied to vssa. Each column holds one group of one set, so it shares one
+bottom-plate net on met5 and one top-plate net on met4. Each top plate has a
+block of nine columns, C1 and C2 interleaved about one centroid and C3 last,
+so that every bottom-plate track couples to its own top plate in the column
+on its right and C1 and C2 gain alike; the n blocks repeat the p blocks
+twenty columns to the right, so that every coupling of a p plate has its n
+image. The buses below the array span its width with a vssa line between
+every two, and the four top plates leave from their buses beside the stage's
+axis. A first array ordered only for centroids gave the extracted stage a
+residue offset of 4 mV a clock (design failures note, section 5). The OTA's
+matched devices are interdigitated (input pair ABBAABBA, folding sinks about
+a common centroid), and the comparator's pairs are drawn ABBA, then
 mirrored. The summing nodes, top plates and outputs are routed as mirror
-pairs about the stage's axis.
+pairs about the stage's axis, each output between quiet reference tracks,
+and the OTA's inputs and outputs keep free tracks beside them.
 
 The table gives the drawn stage's figures from `signoff run
 signoff/stage.toml` and `signoff extract` (extracted, commit 4c64a2b); the

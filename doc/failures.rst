@@ -430,3 +430,106 @@ they were met, and a later entry can replace the fix of an earlier one.
        take the bias and phases blocks, with the kit's standard cells, from
        their schematics where the netlist lacks them. The row then read
        0.0379 % on the extracted stage (CI run of eba1e3d).
+
+5 The drawn stage in the converter
+----------------------------------
+
+.. list-table:: Failures met while moving the converter's benches to the extracted stage
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - settle_fast stayed at 0.934 % at ss_cold on the extracted stage
+       after the outputs and the OTA's inputs were routed between quiet
+       tracks (`signoff sim` of the stage's settle bench, extracted, working
+       tree after e1c54ce).
+     - Fast mode had only doubled currents, 80 uA in the tail at tt, for an
+       output load that the drawn wiring raised by about 320 fF a side; the
+       first two attempts are in section 4 (1.23 % on the first drawn
+       stage, 0.93 % without the OTA's load capacitors).
+     - Fourth attempt: the fast pin triples the reference currents, and
+       every OTA device but the input pair is 1.5 times wider, so fast mode
+       keeps the current densities and headroom of the doubled design. The
+       extracted stage read settle_fast 0.1035 % (ss_cold) and 0.0683 %
+       (ss_hot), settle_10b 0.034 % and 0.019 % (`signoff sim`, settle,
+       extracted, working tree of 8544244); tripled currents on the old
+       widths had read swing_fast 0.209 V at ss_hot on the schematic.
+   * - swing_fast read 0.069 V on the extracted stage with either fast bias
+       (ss_cold), against 0.699 V on the schematic of the same commit.
+     - The stage's memory, not the OTA: the per-cycle trace of the swing
+       frames showed the transfer of each sample off by -1.15 mV for each
+       volt of the residue that the output held when the sample was taken,
+       and the two frames of each swing pair followed different frames, so
+       their difference carried up to 1.4 mV of memory on a 37 mV step.
+       With the extracted capacitors at the top plates and summing nodes
+       left out the same deck read 0.698 V; with those at the outputs alone
+       left out, 0.58 V; with every p and n pair of them averaged, 0.18 V
+       (decks of the settle bench run by hand on edited extractions of
+       e1c54ce), so the memory comes from their size, not from a p and n
+       difference.
+     - Each swing level runs a lead-in frame before its pair, so that both
+       frames follow a frame of the same input and decisions, and the bench
+       prints the memory it sees (history_mv, 1.8 mV between a lead-in and
+       the frame after it). Tracks routed away from the outputs took the
+       old frames from 0.069 to 0.166 V. With the lead-in frames the row
+       read 0.6914 V at ss_cold and 0.5751 V at ss_hot (working tree of
+       8544244), where the gain fell 1.08 % at +0.62 V against 0.63 % on
+       the schematic, with the output common mode 50 mV below vcm.
+   * - The converter's codes were 2 to 8 LSB off in 10-bit mode at every
+       corner on the extracted stage (local sign-off run of 8544244),
+       against 1 LSB on the schematic; the trace flagged no wrong decision.
+     - A fit of each clock's residue to the one before it (the trace of
+       the convert bench at tt) gave a gain of 1.8593 against 1.8664 on the
+       schematic and a residue offset of +4.0 mV a clock, where the
+       schematic has none; the offset alone moves the codes by 4 LSB. With
+       the top plates' and summing nodes' extracted capacitors left out the
+       fit was exact (gain 1.8653, offset 0.01 mV); with every p and n pair
+       of the extracted capacitors averaged the offset went (-0.12 mV) and
+       the gain stayed low (decks of the convert bench's first 10-bit run,
+       by hand). The capacitor array and its buses coupled a top plate to a
+       signal net by up to 2.8 fF more than its image on the other side
+       (3.5 fF to vssa): neighbouring columns, bus beside bus, and top-plate
+       ports taken out at different places.
+     - The array is drawn again: one block of nine columns for each top
+       plate, C1 and C2 interleaved about one centroid and C3 last, dummy
+       columns between the blocks, the n blocks a copy of the p blocks
+       twenty columns to the right, a vssa line between every two buses,
+       and the four top-plate ports taken from their buses in the middle
+       dummy column beside the stage's axis. The largest difference between
+       a top plate's coupling to a signal net and its image's fell from
+       2.8 fF to 1.3 fF, and to vssa from 3.5 fF to 2.2 fF.
+       An intermediate order (the right half a copy of the left with p and
+       n exchanged, neighbours not sorted by set) removed the offset's cause
+       only in part and gave the two sets gains of 1.8125 and 1.9079, 3 to
+       5 LSB of code error (same deck by hand).
+   * - The loop bench found no crossover for configuration 0 at 10-bit
+       bias at ss_cold and ss_hot (local sign-off run of 8544244).
+     - The crossover fell below the lowest tone, 6 MHz, once 10-bit mode
+       ran the wider OTA at two thirds of its density (6.46 MHz at tt).
+     - Two more differential tones, a quarter octave apart, start the set
+       at 4.2 MHz.
+   * - Every offset sample failed at once in the first sign-off run with
+       the extracted stage (local run of 8544244).
+     - The new offset command defined its procedure before its namespace,
+       a Tcl error before any simulation.
+     - The namespace comes first, and a test runs the command end to end
+       with a stand-in ngspice that prints a known log, and with one that
+       prints nothing, which must fail.
+   * - The offset deck's servo read comparator nodes that the flat
+       extracted netlist names differently (xcmp_xn), and the loop deck the
+       OTA's tail.
+     - Both probed nets inside the stage's sub-cells.
+     - The servo reads the comparator's decision latch (q against qb, nets
+       of the stage) 30 to 40 ns after each strobe, whose decision is left
+       free by forcing only the strobes that feed set A's DAC; the loop
+       deck no longer reads the tail.
+   * - A deck whose blocks signoff supplies (the offset deck with the bias,
+       phases and kit cells) ran on the extracted stage but was judged "met
+       on the schematic" (`signoff sim`, offset, ss_cold, 2 samples).
+     - signoff names a row extracted only where every block that it feeds
+       the bench has a layout.
+     - The offset bench is a command like the others: its netlist holds the
+       extracted stage alone and the command adds the bias and phases
+       blocks from their schematics.

@@ -18,16 +18,21 @@ namespace eval capsets {
     # ------------------------------------------------------------------------
     # Arrangement
     # ------------------------------------------------------------------------
-    # One letter a column, left to right. A lower-case letter is a column of
-    # 10 units whose top slot is a dummy, so that each C1 and C2 group has
-    # three columns of 11 and one of 10. The x centroids of the eight C1 and
-    # C2 groups lie within 0.9 um of each other, and the y centroids agree.
+    # One letter a column, left to right, and a dot for a column of dummies.
+    # A lower-case letter is a column of 10 units whose top slot is a dummy,
+    # so that each C1 and C2 group has three columns of 11 and one of 10.
     #
-    # A bottom-plate track couples to the top-plate track of the column on
-    # its right. The order gives every C1 and C2 group one right neighbour of
-    # each top plate (the last column has the ring instead), so that this
-    # coupling adds the same to C1 and C2.
-    variable columns "AHGKEDJBABGDEKJHCFILjkbdgheaEHJDBKGA"
+    # Each top plate has a block of its own nine columns, C1 and C2
+    # interleaved about one centroid and C3 last, and dummy columns part the
+    # blocks. A bottom-plate track couples to the top-plate track of the
+    # column on its right, which is then always its own set's top plate of
+    # its own side, so C1 and C2 gain alike; only C3 meets a dummy. The n
+    # blocks repeat the p blocks twenty columns to the right, so that every
+    # coupling of a p plate has its n image. The first array, ordered only
+    # for centroids, coupled a top plate to a signal net by up to 2.8 fF
+    # more than its image, with a residue offset of 4 mV a clock on the
+    # extracted stage (design failures note).
+    variable columns "aBbAABBAC.gHhGGHHGI.dEeDDEEDF.jKkJJKKJL"
     variable rows    11
 
     # letter      bottom   top    set
@@ -54,11 +59,14 @@ namespace eval capsets {
         tp_b tn_b b1p_b outp  b3p_b b1n_b outn  b3n_b vssa
     }
 
-    # buses from the bottom edge up
+    # buses from the bottom edge up, each p net just below its n image, so
+    # that a track running down to its bus crosses the image of every bus
+    # that its image crosses; every bus runs the full width of the array
+    # with a vssa line between it and the next, so that no two buses couple
     variable bottom_buses {
-        b1p_a b2p_a b3p_a b1n_a b2n_a b3n_a b1p_b outp b3p_b b1n_b outn b3n_b
+        b1p_a b1n_a b2p_a b2n_a b3p_a b3n_a b1p_b b1n_b outp outn b3p_b b3n_b
     }
-    variable top_buses {tp_a tp_b tn_b tn_a}
+    variable top_buses {tp_a tn_a tp_b tn_b}
 
     # ------------------------------------------------------------------------
     # Geometry, um
@@ -85,8 +93,8 @@ namespace eval capsets {
     variable top_pitch      1.6
 
     variable first_bottom_bus  1.0
-    variable first_top_bus     14.6
-    variable ring_row_y        23.8
+    variable first_top_bus     25.6
+    variable ring_row_y        39.6
     variable left_column_x     1.2
 
     # ------------------------------------------------------------------------
@@ -136,10 +144,13 @@ namespace eval capsets {
         }
     }
 
-    # active rows of a column
+    # active rows of a column; none in a dummy column
     proc span {letter} {
         variable rows
         variable small_groups
+        if {$letter eq "."} {
+            return [list [expr {$rows + 2}] -1]
+        }
         if {[string toupper $letter] in $small_groups} {
             set middle [expr {($rows + 1) / 2}]
             return [list [expr {$middle - 1}] [expr {$middle + 1}]]
@@ -150,7 +161,23 @@ namespace eval capsets {
         return [list 1 $rows]
     }
 
-    # the column that carries a net's port down to the edge
+    # Top plates leave from their buses through the middle dummy column, in
+    # mirror order, so that their ports sit beside the stage's axis; offsets
+    # in um from that column's slot, 0.4 um wide, centred 1.7 um from the
+    # nearest metal of the columns either side.
+    variable top_ports {tp_a -0.1 tp_b 0.7 tn_b 1.5 tn_a 2.3}
+    variable top_port_width 0.4
+
+    proc middle_column {} {
+        variable columns
+        set middle [expr {([string length $columns] - 1) / 2}]
+        if {[string index $columns $middle] ne "."} {
+            error "the middle column of the capacitor array is not a dummy column"
+        }
+        return $middle
+    }
+
+    # the column that carries a bottom plate's port down to the edge
     proc port_column {net} {
         variable columns
         variable groups
@@ -164,14 +191,9 @@ namespace eval capsets {
                 if {$set eq "a" && $k < $middle} { set found $k }
                 if {$set eq "b" && $k >= $middle && $found eq ""} { set found $k }
             }
+            # a C3 group has one column, in either half
+            if {$found eq ""} { set found [string first $letter [string toupper $columns]] }
             return $found
-        }
-        # a top plate leaves through its C3 column
-        variable small_groups
-        foreach letter $small_groups {
-            if {[lindex [dict get $groups $letter] 1] eq $net} {
-                return [string first $letter $columns]
-            }
         }
         error "no column for $net"
     }
@@ -183,7 +205,7 @@ namespace eval capsets {
 proc draw_capsets {} {
     foreach name {
         columns rows groups ports bottom_buses top_buses top_track bottom_track
-        stub_x pad top_metal bridge plate stub_width bus_width bus_pitch top_pitch cut
+        stub_x pad top_metal bridge plate stub_width bus_width bus_pitch top_pitch cut top_ports top_port_width
         first_bottom_bus first_top_bus cells
     } {
         namespace upvar capsets $name $name
@@ -264,12 +286,12 @@ proc draw_capsets {} {
     set bus_y {}
     set position 0
     foreach net $bottom_buses {
-        dict set bus_y $net [expr {$first_bottom_bus + $position * $bus_pitch}]
+        dict set bus_y $net [expr {$first_bottom_bus + 2 * $position * $bus_pitch}]
         incr position
     }
     set position 0
     foreach net $top_buses {
-        dict set bus_y $net [expr {$first_top_bus + $position * $top_pitch}]
+        dict set bus_y $net [expr {$first_top_bus + 2 * $position * $top_pitch}]
         incr position
     }
 
@@ -277,15 +299,17 @@ proc draw_capsets {} {
     array unset reach
     for {set k 0} {$k < $count} {incr k} {
         set letter [string index $columns $k]
+        if {$letter eq "."} continue
         lassign [dict get $groups [string toupper $letter]] bottom_net top_net
         set x [capsets::slot_x [expr {$k + 1}]]
         lappend reach($bottom_net) [expr {$x + $stub_x}]
         lappend reach($top_net)    [expr {$x + $top_x}]
     }
-    # top-plate buses share one length, so that tp and tn load alike
-    set all_tops {}
-    foreach net $top_buses { lappend all_tops {*}$reach($net) }
-    foreach net $top_buses { set reach($net) $all_tops }
+    # every bus spans the array, so that tp and tn load alike and every
+    # track that runs down past a bus crosses it
+    set all_columns {}
+    foreach net [concat $bottom_buses $top_buses] { lappend all_columns {*}$reach($net) }
+    foreach net [concat $bottom_buses $top_buses] { set reach($net) $all_columns }
 
     set bus_right 0
     dict for {net y} $bus_y {
@@ -295,13 +319,17 @@ proc draw_capsets {} {
             [expr {[lindex $xs end] + 0.5}] [expr {$y + $bus_width / 2}]
     }
 
-    # vssa lines above and below the top-plate buses, tied to the vssa port
-    # stub at the left. The lower one keeps the highest long bottom-plate bus
-    # off the lowest top-plate bus (4 fF without it), and the pair gives tp
-    # and tn of a set the same neighbours.
+    # vssa lines between the buses, and above and below the top-plate
+    # buses, tied to the vssa port stub at the left
     set vssa_x [expr {[capsets::slot_x 0] + $stub_x}]
-    foreach y [list [expr {$first_top_bus - $top_pitch}] \
-                   [expr {$first_top_bus + [llength $top_buses] * $top_pitch}]] {
+    set shields {}
+    for {set k 1} {$k < [llength $bottom_buses]} {incr k} {
+        lappend shields [expr {$first_bottom_bus + (2 * $k - 1) * $bus_pitch}]
+    }
+    for {set k 0} {$k <= [llength $top_buses]} {incr k} {
+        lappend shields [expr {$first_top_bus + (2 * $k - 1) * $top_pitch}]
+    }
+    foreach y $shields {
         capsets::rect metal3 [expr {$vssa_x - 0.3}] [expr {$y - $bus_width / 2}] \
             $bus_right [expr {$y + $bus_width / 2}]
         capsets::centred via3 $vssa_x $y $cut $cut
@@ -312,12 +340,14 @@ proc draw_capsets {} {
     # ------------------------------------------------------------------------
     set port_columns {}
     foreach net [lrange $ports 0 end-1] {
+        if {$net in $top_buses} continue
         dict lappend port_columns [capsets::port_column $net] $net
     }
 
     set half_pad [expr {$pad / 2}]
     for {set k 0} {$k < $count} {incr k} {
         set letter [string index $columns $k]
+        if {$letter eq "."} continue
         lassign [dict get $groups [string toupper $letter]] bottom_net top_net
         lassign [capsets::span $letter] low high
         set x [capsets::slot_x [expr {$k + 1}]]
@@ -325,7 +355,7 @@ proc draw_capsets {} {
 
         # top plates
         set top_y [dict get $bus_y $top_net]
-        set foot  [expr {$top_net in $leaving ? 0.0 : $top_y - $bus_width / 2}]
+        set foot  [expr {$top_y - $bus_width / 2}]
         capsets::rect metal4 [expr {$x + [lindex $top_track 0]}] $foot \
             [expr {$x + [lindex $top_track 1]}] [expr {[capsets::slot_y $high] + $top_metal}]
         capsets::centred via3 [expr {$x + $top_x}] $top_y $cut $cut
@@ -352,6 +382,17 @@ proc draw_capsets {} {
     # the stub to avoid a notch against the dummy's bridge
     capsets::rect metal4 [expr {$vssa_x - 0.24}] 0 [expr {$vssa_x + 0.24}] [capsets::slot_y 0]
 
+    # top-plate ports: met4 from each bus down to the edge in the middle
+    # dummy column, where no other track runs below the array
+    set middle_x [capsets::slot_x [expr {[capsets::middle_column] + 1}]]
+    dict for {net offset} $top_ports {
+        set x [expr {$middle_x + $offset}]
+        set y [dict get $bus_y $net]
+        capsets::rect metal4 [expr {$x - $top_port_width / 2}] 0 [expr {$x + $top_port_width / 2}] \
+            [expr {$y + $bus_width / 2}]
+        capsets::centred via3 $x $y $cut $cut
+    }
+
     # ------------------------------------------------------------------------
     # Ports
     # ------------------------------------------------------------------------
@@ -360,15 +401,14 @@ proc draw_capsets {} {
         if {$net eq "vssa"} {
             set x1 [expr {$vssa_x - 0.24}]
             set x2 [expr {$vssa_x + 0.24}]
+        } elseif {$net in $top_buses} {
+            set x  [expr {$middle_x + [dict get $top_ports $net]}]
+            set x1 [expr {$x - $top_port_width / 2}]
+            set x2 [expr {$x + $top_port_width / 2}]
         } else {
             set x [capsets::slot_x [expr {[capsets::port_column $net] + 1}]]
-            if {$net in $top_buses} {
-                set x1 [expr {$x + [lindex $top_track 0]}]
-                set x2 [expr {$x + [lindex $top_track 1]}]
-            } else {
-                set x1 [expr {$x + $stub_x - $stub_width / 2}]
-                set x2 [expr {$x + $stub_x + $stub_width / 2}]
-            }
+            set x1 [expr {$x + $stub_x - $stub_width / 2}]
+            set x2 [expr {$x + $stub_x + $stub_width / 2}]
         }
         capsets::rect metal4 $x1 0 $x2 0.5
         label $net center metal4

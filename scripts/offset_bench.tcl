@@ -11,14 +11,14 @@
 source [file join [file dirname [info script]] bench_runs.tcl]
 source [file join [file dirname [info script]] offset_post.tcl]
 
+namespace eval offset_bench {}
+
 proc offset_bench::main {} {
     set root [pwd]
     set decks [list offset [runs::deck $root offset [dict create]]]
     set folder [lindex [runs::run_all $decks 1] 0]
     puts [offset::report [runs::log $folder]]
 }
-
-namespace eval offset_bench {}
 
 if {[info script] eq $::argv0} {
     if {[catch offset_bench::main message]} {

@@ -49,3 +49,48 @@ check_error offset_servo_missing {offset::report [offset_log 0.002 -0.004 0.0031
 
 # the command line fails on a missing log, as a sign-off run must
 check_error offset_missing_log {exec tclsh [file join $::root scripts offset_post.tcl] [file join $::root tests cases no_such.log]}
+
+# The bench command end to end: a stand-in ngspice on PATH prints a known
+# log, or nothing, and the command prints the report of that log or fails.
+proc offset_bench_run {log} {
+    set work [file join $::root build tests offset_bench]
+    file delete -force $work
+    file mkdir [file join $work bin] [file join $work out]
+    set handle [open [file join $work known.log] w]
+    puts $handle $log
+    close $handle
+    set fake [file join $work bin ngspice]
+    set handle [open $fake w]
+    puts $handle "#!/bin/sh\ncat '[file join $work known.log]'\nexit 0"
+    close $handle
+    file attributes $fake -permissions 0755
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set handle [open [file join $work $name.spice] w]
+        puts $handle "* stand-in"
+        close $handle
+    }
+    set names {PATH SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
+    set saved {}
+    foreach name $names {
+        if {[info exists ::env($name)]} { dict set saved $name $::env($name) }
+    }
+    set ::env(PATH) "[file join $work bin]:$::env(PATH)"
+    set ::env(SIGNOFF_DIR) [file join $work out]
+    set ::env(SIGNOFF_HEADER) [file join $work SIGNOFF_HEADER.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $work SIGNOFF_NETLIST.spice]
+    try {
+        return [exec tclsh [file join $::root scripts offset_bench.tcl] 2>@1]
+    } finally {
+        foreach name $names {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            } else {
+                unset -nocomplain ::env($name)
+            }
+        }
+    }
+}
+
+set known [offset_log 0.002 -0.004 0.0031 0.0029]
+check_equal offset_bench_end_to_end {offset_bench_run $known} [offset::report $known]
+check_error offset_bench_empty_log {offset_bench_run ""}
