@@ -525,6 +525,7 @@ namespace eval stage {
         identify x$cell
 
         set outlets {left 0 right 0}
+        set gapped {}
         dict for {name port} $placed {
             lassign $port x y layer
             set x [expr {$x + $left}]
@@ -538,8 +539,18 @@ namespace eval stage {
             if {$side in {left right}} {
                 foreach via [lrange [dict get $via_stack $layer] 0 end-1] { $via $x $y }
                 if {$layer eq "metal4"} { via3 $x $y }
+                # two free columns either side of the outputs keep their
+                # risers off the other risers of the flank (4.1 fF from the
+                # strobe to outn alone on the first drawn stage)
+                if {$net in {outp outn}} {
+                    if {![dict exists $gapped $side]} { dict incr outlets $side 2 }
+                    dict incr gapped $side
+                }
                 set step [expr {[um 1.00] + [dict get $outlets $side] * [um 0.80]}]
                 dict incr outlets $side
+                if {$net in {outp outn} && [dict get $gapped $side] == 2} {
+                    dict incr outlets $side 2
+                }
                 set column [expr {$side eq "left" ? $left - $step : $right + $step}]
                 rect metal3 $x [expr {$y - 50}] $column [expr {$y + 50}]
                 via3 $column $y
