@@ -38,7 +38,7 @@ Anorad loop bench: differential and common-mode loop gain of the stage
 
 * Differential tones, a quarter octave apart from 4.2 to 96 MHz: 3 settling
 * and 3 measured periods each. Common-mode tones, a quarter octave apart
-* from 4 to 64 MHz, then one at 96 MHz that gives the load capacitance: 2
+* from 2.8 to 64 MHz, then one at 96 MHz that gives the load capacitance: 2
 * settling and 2 measured periods each. The bench prints each crossover,
 * which must lie inside its set's range. The two sets run at
 * the same time, the differential into the summing nodes and the common
@@ -49,8 +49,9 @@ Anorad loop bench: differential and common-mode loop gain of the stage
 .param fd0 = {6meg/ratio**2}
 .param tdiffend = {tdiff + 6/fd0*(1 - ratio**(-ndiff))/(1 - 1/ratio)}
 .param tcm = {tdiff}
-.param ncm = 17
-.param tcm96 = {tcm + 4/4meg*(1 - ratio**(-ncm))/(1 - 1/ratio)}
+.param ncm = 19
+.param gd0 = {4meg/ratio**2}
+.param tcm96 = {tcm + 4/gd0*(1 - ratio**(-ncm))/(1 - 1/ratio)}
 .param tcmend = {tcm96 + 4/96meg}
 .param tend = {max(tdiffend, tcmend)}
 * current amplitude per side, about 10 mV at the output near crossover
@@ -153,7 +154,7 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 * A charge step, then one windowed tone source each, differential into the
 * summing nodes and common mode into both outputs. Tone k of the
 * differential set runs 6 periods of 4.2 MHz ratio^k from tk, tone k of the
-* common-mode set 4 periods of 4 MHz ratio^k from ck (the last 96 MHz), and
+* common-mode set 4 periods of 2.8 MHz ratio^k from ck (the last 96 MHz), and
 * each current grows with frequency so that the output stays near 10 mV
 * around crossover. The charge step is a PWL source, whose corners are
 * breakpoints: a behavioural pulse lost 7 % of its charge between the time
@@ -199,42 +200,46 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 .param f16 = {fd0*ratio**16}
 .param f17 = {fd0*ratio**17}
 .param f18 = {fd0*ratio**18}
-.param c0  = {tcm + 4/4meg*(1 - ratio**(-0))/(1 - 1/ratio)}
-.param c1  = {tcm + 4/4meg*(1 - ratio**(-1))/(1 - 1/ratio)}
-.param c2  = {tcm + 4/4meg*(1 - ratio**(-2))/(1 - 1/ratio)}
-.param c3  = {tcm + 4/4meg*(1 - ratio**(-3))/(1 - 1/ratio)}
-.param c4  = {tcm + 4/4meg*(1 - ratio**(-4))/(1 - 1/ratio)}
-.param c5  = {tcm + 4/4meg*(1 - ratio**(-5))/(1 - 1/ratio)}
-.param c6  = {tcm + 4/4meg*(1 - ratio**(-6))/(1 - 1/ratio)}
-.param c7  = {tcm + 4/4meg*(1 - ratio**(-7))/(1 - 1/ratio)}
-.param c8  = {tcm + 4/4meg*(1 - ratio**(-8))/(1 - 1/ratio)}
-.param c9  = {tcm + 4/4meg*(1 - ratio**(-9))/(1 - 1/ratio)}
-.param c10 = {tcm + 4/4meg*(1 - ratio**(-10))/(1 - 1/ratio)}
-.param c11 = {tcm + 4/4meg*(1 - ratio**(-11))/(1 - 1/ratio)}
-.param c12 = {tcm + 4/4meg*(1 - ratio**(-12))/(1 - 1/ratio)}
-.param c13 = {tcm + 4/4meg*(1 - ratio**(-13))/(1 - 1/ratio)}
-.param c14 = {tcm + 4/4meg*(1 - ratio**(-14))/(1 - 1/ratio)}
-.param c15 = {tcm + 4/4meg*(1 - ratio**(-15))/(1 - 1/ratio)}
-.param c16 = {tcm + 4/4meg*(1 - ratio**(-16))/(1 - 1/ratio)}
-.param c17 = {tcm + 4/4meg*(1 - ratio**(-17))/(1 - 1/ratio)}
-.param g0  = {4meg*ratio**0}
-.param g1  = {4meg*ratio**1}
-.param g2  = {4meg*ratio**2}
-.param g3  = {4meg*ratio**3}
-.param g4  = {4meg*ratio**4}
-.param g5  = {4meg*ratio**5}
-.param g6  = {4meg*ratio**6}
-.param g7  = {4meg*ratio**7}
-.param g8  = {4meg*ratio**8}
-.param g9  = {4meg*ratio**9}
-.param g10 = {4meg*ratio**10}
-.param g11 = {4meg*ratio**11}
-.param g12 = {4meg*ratio**12}
-.param g13 = {4meg*ratio**13}
-.param g14 = {4meg*ratio**14}
-.param g15 = {4meg*ratio**15}
-.param g16 = {4meg*ratio**16}
-.param g17 = 96meg
+.param c0  = {tcm + 4/gd0*(1 - ratio**(-0))/(1 - 1/ratio)}
+.param c1  = {tcm + 4/gd0*(1 - ratio**(-1))/(1 - 1/ratio)}
+.param c2  = {tcm + 4/gd0*(1 - ratio**(-2))/(1 - 1/ratio)}
+.param c3  = {tcm + 4/gd0*(1 - ratio**(-3))/(1 - 1/ratio)}
+.param c4  = {tcm + 4/gd0*(1 - ratio**(-4))/(1 - 1/ratio)}
+.param c5  = {tcm + 4/gd0*(1 - ratio**(-5))/(1 - 1/ratio)}
+.param c6  = {tcm + 4/gd0*(1 - ratio**(-6))/(1 - 1/ratio)}
+.param c7  = {tcm + 4/gd0*(1 - ratio**(-7))/(1 - 1/ratio)}
+.param c8  = {tcm + 4/gd0*(1 - ratio**(-8))/(1 - 1/ratio)}
+.param c9  = {tcm + 4/gd0*(1 - ratio**(-9))/(1 - 1/ratio)}
+.param c10 = {tcm + 4/gd0*(1 - ratio**(-10))/(1 - 1/ratio)}
+.param c11 = {tcm + 4/gd0*(1 - ratio**(-11))/(1 - 1/ratio)}
+.param c12 = {tcm + 4/gd0*(1 - ratio**(-12))/(1 - 1/ratio)}
+.param c13 = {tcm + 4/gd0*(1 - ratio**(-13))/(1 - 1/ratio)}
+.param c14 = {tcm + 4/gd0*(1 - ratio**(-14))/(1 - 1/ratio)}
+.param c15 = {tcm + 4/gd0*(1 - ratio**(-15))/(1 - 1/ratio)}
+.param c16 = {tcm + 4/gd0*(1 - ratio**(-16))/(1 - 1/ratio)}
+.param c17 = {tcm + 4/gd0*(1 - ratio**(-17))/(1 - 1/ratio)}
+.param c18 = {tcm + 4/gd0*(1 - ratio**(-18))/(1 - 1/ratio)}
+.param c19 = {tcm + 4/gd0*(1 - ratio**(-19))/(1 - 1/ratio)}
+.param g0  = {gd0*ratio**0}
+.param g1  = {gd0*ratio**1}
+.param g2  = {gd0*ratio**2}
+.param g3  = {gd0*ratio**3}
+.param g4  = {gd0*ratio**4}
+.param g5  = {gd0*ratio**5}
+.param g6  = {gd0*ratio**6}
+.param g7  = {gd0*ratio**7}
+.param g8  = {gd0*ratio**8}
+.param g9  = {gd0*ratio**9}
+.param g10 = {gd0*ratio**10}
+.param g11 = {gd0*ratio**11}
+.param g12 = {gd0*ratio**12}
+.param g13 = {gd0*ratio**13}
+.param g14 = {gd0*ratio**14}
+.param g15 = {gd0*ratio**15}
+.param g16 = {gd0*ratio**16}
+.param g17 = {gd0*ratio**17}
+.param g18 = {gd0*ratio**18}
+.param g19 = 96meg
 istep    xdut.xstage.sum_n xdut.xstage.sum_p pwl(0 0 {tset} 0 {tset + 0.1n} {qstep/20n} {tset + 20n} {qstep/20n} {tset + 20.1n} 0)
 bd0      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t0, t1)*tone(time, t0, f0)
 bd1      xdut.xstage.sum_n xdut.xstage.sum_p i = win(time, t1, t2)*tone(time, t1, f1)
@@ -289,8 +294,12 @@ bcp15    0 xdut.xstage.outp i = 4*win(time, c15, c16)*tone(time, c15, g15)
 bcn15    0 xdut.xstage.outn i = 4*win(time, c15, c16)*tone(time, c15, g15)
 bcp16    0 xdut.xstage.outp i = 4*win(time, c16, c17)*tone(time, c16, g16)
 bcn16    0 xdut.xstage.outn i = 4*win(time, c16, c17)*tone(time, c16, g16)
-bcp17    0 xdut.xstage.outp i = 4*win(time, c17, tcmend)*tone(time, c17, g17)
-bcn17    0 xdut.xstage.outn i = 4*win(time, c17, tcmend)*tone(time, c17, g17)
+bcp17    0 xdut.xstage.outp i = 4*win(time, c17, c18)*tone(time, c17, g17)
+bcn17    0 xdut.xstage.outn i = 4*win(time, c17, c18)*tone(time, c17, g17)
+bcp18    0 xdut.xstage.outp i = 4*win(time, c18, c19)*tone(time, c18, g18)
+bcn18    0 xdut.xstage.outn i = 4*win(time, c18, c19)*tone(time, c18, g18)
+bcp19    0 xdut.xstage.outp i = 4*win(time, c19, tcmend)*tone(time, c19, g19)
+bcn19    0 xdut.xstage.outn i = 4*win(time, c19, tcmend)*tone(time, c19, g19)
 
 
 * Step control for the tones: a 1 V copy of each tone set at twice its
@@ -336,7 +345,9 @@ bpacec   pacec 0 v = win(time, c0, c1)*sin(12.56637061*g0*(time - c0)) +
 +        win(time, c14, c15)*sin(12.56637061*g14*(time - c14)) +
 +        win(time, c15, c16)*sin(12.56637061*g15*(time - c15)) +
 +        win(time, c16, c17)*sin(12.56637061*g16*(time - c16)) +
-+        win(time, c17, tcmend)*sin(12.56637061*g17*(time - c17))
++        win(time, c17, c18)*sin(12.56637061*g17*(time - c17)) +
++        win(time, c18, c19)*sin(12.56637061*g18*(time - c18)) +
++        win(time, c19, tcmend)*sin(12.56637061*g19*(time - c19))
 cpacec   pacec 0 1p
 
 * ----------------------------------------------------------------------------
@@ -391,9 +402,9 @@ end
 * common-mode tones, two periods measured after two settling periods
 let start = tcm
 let k = 0
-while k < 18
-  let f = 4e6*ratio^k
-  if k = 17
+while k < 20
+  let f = 4e6*ratio^(k - 2)
+  if k = 19
     let f = 96e6
   end
   let wa = start + 2/f

@@ -533,3 +533,33 @@ they were met, and a later entry can replace the fix of an earlier one.
      - The offset bench is a command like the others: its netlist holds the
        extracted stage alone and the command adds the bias and phases
        blocks from their schematics.
+   * - decision_error reached 13.8 mV and 12.2 mV in two of the first 20
+       samples on the extracted stage (local sign-off run of 1fe5770),
+       with the comparator's threshold 2.6 mV above zero on
+       average.
+     - The comparator's output risers left its flank beside its strobe
+       riser, 0.8 um apart over about 40 um: 4.1 fF from the strobe to outn
+       against 0.2 fF to outp, so each strobe kicked one input just as the
+       comparator decided. The offset deck without mismatch read the
+       threshold at 3.27 mV at ss_cold.
+     - Two free columns either side of the output risers: 1.8 fF from the
+       strobe to outn, and the same deck read 0.43 mV (`signoff sim` of the
+       offset bench, ss_cold, no mismatch, commit 5faf478).
+   * - The loop bench found no common-mode crossover for configuration 0
+       at tt after the array was drawn again (hand run of the loop deck,
+       extraction of 5faf478).
+     - The common-mode crossover fell below the lowest common-mode tone,
+       4 MHz (4.36 MHz at tt before).
+     - Two more common-mode tones start that set at 2.8 MHz.
+   * - Every loop corner and two convert corners passed the 15-minute
+       time-out (local sign-off run of 1fe5770), and a second run went the
+       same way until it was stopped (5faf478).
+     - On the extracted stage a run costs about 40 % more, and with the
+       loop bench at two runs at a time and the convert bench at four, the
+       eight corners of the two benches kept about 24 runs going on 8
+       cores, so each corner's runs went three times slower than alone; in
+       the first of the two runs four more decks run by hand shared the
+       machine.
+     - One run at a time in both benches (7.5 and 9 minutes a corner alone)
+       and two in the settle bench; the pending list keeps the CPU budget
+       open.

@@ -12,13 +12,12 @@
 # Widths. Signoff runs one bench for each core and takes them in the order
 # of the specification's rows: the settle bench shares the machine with the
 # short offset samples, then the loop and convert benches share it with
-# each other. The settle bench starts its four runs at once, so it ends in
-# about the time of its longest run and the offset samples take the slack.
-# The convert and loop benches run two at a time, so that both take about
-# half of their CPU time where the machine has cores to spare, and share it
-# evenly where it has not. One run at a time in both, and two for the
-# convert bench with one for the loop bench, each let one of them pass the
-# 15-minute time-out on a slower machine (design failures note). The
+# each other. The settle bench runs two at a time, its long fast-mode run
+# beside the three short ones. The convert and loop benches run one at a
+# time: on the extracted stage a corner of either takes 7 to 9 minutes
+# alone, and with two or four at a time the eight corners of the two benches
+# kept three times as many runs as cores going, and every loop and two
+# convert corners passed the 15-minute time-out (design failures note). The
 # tolerance bench, a make target that runs alone, starts its four runs at
 # once.
 
