@@ -219,7 +219,7 @@ pairs about the stage's axis, each output between quiet reference tracks,
 and the OTA's inputs and outputs keep free tracks beside them.
 
 The table gives the drawn stage's figures from `signoff run
-signoff/stage.toml` and `signoff extract` (extracted, commit 4c64a2b); the
+signoff/stage.toml` and `signoff extract` (extracted, commit 383d868); the
 wiring figures sum every extracted capacitor on the net.
 
 .. list-table:: Drawn stage
@@ -229,14 +229,24 @@ wiring figures sum every extracted capacitor on the net.
    * - Figure
      - Value
    * - Area
-     - 56,703 um2
+     - 63,769 um2
    * - DRC (KLayout kit deck, Magic full rules)
      - no error
    * - LVS (netgen)
      - match
    * - Extracted wiring on each output, top plate, summing node
-     - 322 fF, 158 fF, 52 fF
+     - 336 to 337 fF, 159 to 167 fF, 47 fF
 
 The drawn wiring is several times the schematic's former estimates, and the
 long runs between the upright OTA, the switch row and the array dominate it
-(design failures note).
+(design failures note). Fast mode therefore triples the OTA's currents
+(section 2). The extracted stage remembers a little of the residue that the
+output held when a set sampled: the settle bench's lead-in frames read it as
+0.22 mV at ss_cold and 0.25 mV at ss_hot (history_mv, local sign-off run of
+the working tree of 5faf478), against 1.8 mV with the first array.
+
+The converter's configuration simulates this extracted stage in the settle,
+offset, loop and convert benches, with the bias and phases blocks and the
+kit's standard cells from their schematics. An extracted run costs about
+40 % more than a schematic one: the flat netlist holds 294 transistors
+(every finger on its own) against 160, and 1,770 coupling capacitors.

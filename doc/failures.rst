@@ -560,6 +560,9 @@ they were met, and a later entry can replace the fix of an earlier one.
        cores, so each corner's runs went three times slower than alone; in
        the first of the two runs four more decks run by hand shared the
        machine.
-     - One run at a time in both benches (7.5 and 9 minutes a corner alone)
-       and two in the settle bench; the pending list keeps the CPU budget
-       open.
+     - Two runs at a time in both benches and in the settle bench. One run
+       at a time, tried next, took each convert corner past the time-out on
+       its own: the CI run of 383d868 was stopped with every corner's
+       fourth run still to come after 8.5 minutes, a corner costing about
+       17 CPU minutes (14 frames of about 73 s each); a loop corner costs
+       about 8.5. The pending list keeps the CPU budget open.

@@ -13,11 +13,12 @@
 # of the specification's rows: the settle bench shares the machine with the
 # short offset samples, then the loop and convert benches share it with
 # each other. The settle bench runs two at a time, its long fast-mode run
-# beside the three short ones. The convert and loop benches run one at a
-# time: on the extracted stage a corner of either takes 7 to 9 minutes
-# alone, and with two or four at a time the eight corners of the two benches
-# kept three times as many runs as cores going, and every loop and two
-# convert corners passed the 15-minute time-out (design failures note). The
+# beside the three short ones. The convert and loop benches run two at a
+# time. On the extracted stage a corner of the convert bench costs about
+# 17 CPU minutes and one of the loop bench about 8.5: one run at a time
+# took the convert bench past the 15-minute time-out, and four at a time
+# with the loop bench at two kept three times as many runs as cores going,
+# which took every loop corner past it (design failures note). The
 # tolerance bench, a make target that runs alone, starts its four runs at
 # once.
 

@@ -13,8 +13,8 @@ proc convert_bench::results {run} {
     return [list [runs::log $run] [convert::read_table [file join $run convert.dat]]]
 }
 
-# the seven inputs of each mode, in two runs of four and three frames, one
-# run at a time (bench_runs.tcl)
+# the seven inputs of each mode, in two runs of four and three frames, two
+# runs at a time (bench_runs.tcl)
 namespace eval convert_bench {
     variable inputs {-0.59 -0.35 -0.12 0.0004 0.12 0.35 0.59}
     variable chunks {{0 1 2 3} {4 5 6}}
@@ -36,7 +36,7 @@ proc convert_bench::main {} {
             lappend decks convert_${bits}_[lindex $chunk 0] [runs::deck $root convert $settings]
         }
     }
-    set results [lmap run [runs::run_all $decks 1] {results $run}]
+    set results [lmap run [runs::run_all $decks 2] {results $run}]
     puts [convert::report $results]
 }
 

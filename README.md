@@ -9,7 +9,7 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
                                                  (summing nodes held |   (residue back to |
                                                   at vcmi in the gap) |    the other set)  |
  vrefp,vrefn --[dividers]--> vcm 0.8 V (CMFB target), vcmi 0.4 V (top plates)             |
- bias: beta multiplier, start-up, fast-mode doubling --> OTA                               |
+ bias: beta multiplier, start-up, fast-mode tripling --> OTA                               |
  clk --> phases: early and late groups, strobe, release on decision, gap, CMFB clocks      |
  controller (SystemVerilog): frame, calibration, weight sum --> word; D <------------------+
                                                        --> code[9:0], eoc
@@ -98,6 +98,6 @@ The folders hold these parts.
 
 ## 5 Layout
 
-The stage without its bias is drawn by the Magic Tcl scripts in `layout/` (`make layout`, about 5 s), from the kit's device generators, placed and wired by explicit coordinates. Its own sign-off configuration, `signoff/stage.toml`, checks DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, and the settling row on the extracted netlist. The picture below is drawn from the GDS by `make layout-png`: the comparator at the upper left, the OTA upright at the top, the switch row with its drivers across the middle, and the common-centroid capacitor array with its dummy ring at the bottom.
+The stage without its bias is drawn by the Magic Tcl scripts in `layout/` (`make layout`, about 5 s), from the kit's device generators, placed and wired by explicit coordinates. Its own sign-off configuration, `signoff/stage.toml`, checks DRC with the kit's KLayout deck and Magic's full rules, LVS with netgen, and the settling row on the extracted netlist; the converter's configuration simulates the same extraction in its settle, offset, loop and convert benches. The picture below is drawn from the GDS by `make layout-png`: the comparator at the upper left, the OTA upright at the top, the switch row with its drivers across the middle, and the capacitor array with its dummy ring at the bottom, one block of columns for each top plate (C1 and C2 interleaved about one centroid), the n blocks a copy of the p blocks, and shielded buses below it (design notes, section 5).
 
 ![Drawn stage](doc/stage_layout.png)
