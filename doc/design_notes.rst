@@ -219,7 +219,8 @@ pairs about the stage's axis, each output between quiet reference tracks,
 and the OTA's inputs and outputs keep free tracks beside them.
 
 The table gives the drawn stage's figures from `signoff run
-signoff/stage.toml` and `signoff extract` (extracted, commit 383d868); the
+signoff/stage.toml` and `signoff extract` (extracted, CI run of 84ec98d for
+the area, extraction of 383d868 for the wiring, the same array); the
 wiring figures sum every extracted capacitor on the net.
 
 .. list-table:: Drawn stage
@@ -229,7 +230,7 @@ wiring figures sum every extracted capacitor on the net.
    * - Figure
      - Value
    * - Area
-     - 63,769 um2
+     - 64,709 um2
    * - DRC (KLayout kit deck, Magic full rules)
      - no error
    * - LVS (netgen)

@@ -203,16 +203,20 @@ the benches (design notes, section 2).
    * - L7
      - Phase margin was interpolated between tones an octave apart.
      - moderate
-     - Differential tones a quarter octave apart from 6 to 96 MHz and
-       common-mode tones a quarter octave apart from 4 to 64 MHz (with one
-       at 96 MHz for the load), run at the same time; each crossover is
-       printed beside its margin and must lie inside its set.
+     - Differential tones a quarter octave apart from 4.2 to 96 MHz and
+       common-mode tones a quarter octave apart from 2.8 to 64 MHz (with
+       one at 96 MHz for the load), run at the same time; each crossover is
+       printed beside its margin and must lie inside its set. Both sets
+       start two tones lower than in the third cut, because on the
+       extracted stage the crossovers of configuration 0 fell below them
+       (design failures note, section 5).
      - loop_post tests on a two-pole loop whose crossover lies between
        tones, margin and crossover frequency. The bench's 1 ns step limit
        reads the differential margins 0.7 to 1.1 degrees high and the
        common-mode margins 3.1 to 3.3 degrees low against a run with a
-       0.1 ns limit (third cut, tt, schematic); open in the pending list
-       (loop_step).
+       0.1 ns limit (third cut, tt, schematic). With its time points taken
+       from the tones the bench reads the margins within 0.4 degrees of the
+       0.1 ns run (design notes, section 4).
    * - L9
      - The output common mode sat 20 to 120 mV from vcm.
      - moderate
@@ -224,7 +228,11 @@ the benches (design notes, section 2).
        schematic, third cut), still above the 10 mV asked; open in the
        pending list (cm_offset). With three clocks of the first word in
        place of six it read 10.9 mV at tt and 9.7 mV at ff_cold, so the
-       common mode is still moving when the tones start.
+       common mode is still moving when the tones start. On the extracted
+       stage it reads 46.2 to 56.4 mV (CI run of 84ec98d), and the settle bench's swing frames show the output
+       common mode about 50 mV low after many frames, so it is a settled
+       offset: the CMFB's refresh and sense nodes couple to its own clocks
+       unequally in the drawn OTA (pending list, cm_offset).
    * - L8, M2
      - The whole-converter bench took 34 to over 60 minutes.
      - serious
@@ -237,7 +245,10 @@ the benches (design notes, section 2).
        ff_cold), convert 14.0 to 14.7 a corner, loop 12.2 to 12.9, settle
        8.7 and 8.9, the whole CI 231 CPU minutes and 30.3 minutes; two other ways of sharing the
        cores failed on the time-out that day. The 15-minute limit and the
-       CPU budget are open in the pending list (bench_margin).
+       CPU budget are open in the pending list (bench_margin). On the
+       extracted stage a convert corner costs about 17 CPU minutes and a
+       loop corner 8.5; the benches run two at a time (design failures
+       note, section 5).
    * - M4
      - Comparator sigma near 5 mV leaves too little margin.
      - moderate
@@ -250,4 +261,9 @@ the benches (design notes, section 2).
        sigma) now dominates, and the local run of a261446, with other
        mismatch draws, had one sample of 30 at 12.9 mV. The earlier reading
        of 6.6 mV held a drift of the offset bench's own servo (design
-       failures note).
+       failures note). On the extracted stage the row reads -10.8 to
+       +11.3 mV (CI run of 84ec98d), with the comparator at 2.39 mV sigma
+       (`signoff sim` of the offset bench, 30 samples, ss_cold, working
+       tree of 5faf478); before the comparator's output
+       risers were moved off its strobe riser, two samples of 30 read 12.2
+       and 13.8 mV.

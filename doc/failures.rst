@@ -561,8 +561,11 @@ they were met, and a later entry can replace the fix of an earlier one.
        the first of the two runs four more decks run by hand shared the
        machine.
      - Two runs at a time in both benches and in the settle bench. One run
-       at a time, tried next, took each convert corner past the time-out on
-       its own: the CI run of 383d868 was stopped with every corner's
-       fourth run still to come after 8.5 minutes, a corner costing about
-       17 CPU minutes (14 frames of about 73 s each); a loop corner costs
-       about 8.5. The pending list keeps the CPU budget open.
+       at a time, tried next, would have taken each convert corner past the
+       time-out on its own: the CI run of 383d868 was stopped with every
+       corner's third run still going after about 9 minutes, a corner
+       costing about 17 CPU minutes (14 frames of about 73 s each); a loop
+       corner costs about 8.5. With two at a time the CI run of 84ec98d
+       took 14.5 minutes for the convert bench at tt, which ran beside the
+       loop bench, so the pending list keeps the time limit and the CPU
+       budget open.

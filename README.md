@@ -17,41 +17,39 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
 
 ## 1 Results
 
-All figures below come from the sign-off run of `.ci/run` on a clean clone of commit eba1e3d (2026-12-21, 8 cores). The converter's configuration, `signoff/anorad.toml`, still simulates the stage from its schematic, which has had no wire-load estimates since the stage was drawn; the drawn stage's own configuration, `signoff/stage.toml`, simulates its extraction. Verdicts: SIGNOFF PASS for the drawn stage, and for the converter every failing item stands in `signoff/pending` (parts not built yet: the model, the controller's bench and flow). The commit after it changes only the pending list and documents.
+All figures below come from the sign-off run of `.ci/run` on a clean clone of commit 84ec98d (2026-12-22, 8 cores). The converter's configuration, `signoff/anorad.toml`, simulates the drawn stage from its extraction (Magic, coupling capacitance) in the settle, offset, loop and convert benches, with the bias and phases blocks and the kit's standard cells from their schematics; the drawn stage's own configuration, `signoff/stage.toml`, simulates the same extraction. Verdicts: SIGNOFF PASS for the drawn stage, and SIGNOFF OPEN for the converter, where every failing item stands in `signoff/pending` (one missed row, swing_fast, and the parts not built yet: the model, the controller's bench and flow).
 
-The first table gives the converter's rows, simulated on the schematic.
+The first table gives the converter's rows. The level says what was simulated: "extracted" is the drawn stage's extraction with the bias and phases blocks from their schematics.
 
-| Row | Figure | Limit | Worst at | State |
-|---|---|---|---|---|
-| settle_10b: residue settling at 250 ns, 10-bit | 0.01 % (0.00724 at ss_hot) | at most 0.05 % | ss_cold | met |
-| settle_fast: residue settling at 100 ns, fast | 0.01994 % (0.01165 at ss_cold) | at most 0.2 % | ss_hot | met |
-| swing_fast: OTA output swing, fast | 0.6815 V (0.6989 at ss_cold) | at least 0.62 V | ss_hot | met |
-| decision_error: decision level, untrimmed, 30 samples | -6.6 to +4.9 mV | within ±12 mV | ss_cold sample 11 | met |
-| decision_error_stretch | -6.6 to +4.9 mV | within ±8 mV | ss_cold sample 11 | met (stretch) |
-| pm_10b: OTA phase margin, 10-bit bias, 3 configurations | 67.36 to 70.16 deg | at least 55 deg | ff_cold | met |
-| pm_fast: OTA phase margin, fast bias, 3 configurations | 68.79 to 73.62 deg | at least 55 deg | ff_cold | met |
-| cm_stability: common-mode loop phase margin | 81.38 to 82.48 deg | at least 45 deg | ff_cold | met |
-| supply_current: analog supply, 10-bit | 86.97 uA | at most 130 uA | tt | met |
-| convert_typical: DC code error, 7 inputs a mode | 1 LSB | at most 3 LSB | tt | met |
-| convert_corners: DC code error, every corner | 1 LSB at each corner | at most 4 LSB | every corner | met |
-| startup_time: bias start-up | 1.1506 to 1.947 us | at most 10 us | ff_cold | met |
-| startup_current: reference current after start-up | 3.4975 to 5.017 uA | at least 1 uA | ss_cold | met |
-| model_agreement, dnl, sndr, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | not built | | | pending |
+| Row | Figure | Limit | Worst at | Level | State |
+|---|---|---|---|---|---|
+| settle_10b: residue settling at 250 ns, 10-bit | 0.02407 % (0.02142 at ss_hot) | at most 0.05 % | ss_cold | extracted | met |
+| settle_fast: residue settling at 100 ns, fast | 0.1272 % (0.1026 at ss_hot) | at most 0.2 % | ss_cold | extracted | met |
+| swing_fast: OTA output swing, fast | 0.5876 V (0.699 at ss_cold) | at least 0.62 V | ss_hot | extracted | missed, pending |
+| decision_error: decision level, untrimmed, 30 samples | -10.8 to +11.3 mV | within ±12 mV | ss_cold sample 13 | extracted | met |
+| decision_error_stretch | -10.8 to +11.3 mV, 8 samples outside | within ±8 mV | ss_cold sample 13 | extracted | missed (stretch, gates nothing) |
+| pm_10b: OTA phase margin, 10-bit bias, 3 configurations | 70.63 to 72.4 deg | at least 55 deg | ss_cold | extracted | met |
+| pm_fast: OTA phase margin, fast bias, 3 configurations | 73.78 to 76.91 deg | at least 55 deg | ff_cold | extracted | met |
+| cm_stability: common-mode loop phase margin | 84.46 to 86.37 deg | at least 45 deg | ss_cold | extracted | met |
+| supply_current: analog supply, 10-bit | 88.31 uA | at most 130 uA | tt | extracted | met |
+| convert_typical: DC code error, 7 inputs a mode | 3 LSB | at most 3 LSB | tt | extracted | met |
+| convert_corners: DC code error, every corner | 3 LSB at tt, ss_cold and ss_hot, 4 at ff_cold | at most 4 LSB | ff_cold | extracted | met |
+| startup_time: bias start-up | 1.7966 to 2.2059 us | at most 10 us | ss_cold | schematic (bias) | met |
+| startup_current: reference current after start-up | 3.4975 to 5.017 uA | at least 1 uA | ss_cold | schematic (bias) | met |
+| model_agreement, dnl, sndr, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | not built | | | | pending |
 
-The second table gives the drawn stage's figures from the same run, on its extracted netlist.
+The second table gives the drawn stage's own figures from the same run.
 
 | Figure | Value | Limit | State |
 |---|---|---|---|
-| settle_10b on the extracted stage | 0.0379 % at ss_cold (0.01192 at ss_hot) | at most 0.05 % | met |
+| settle_10b on the extracted stage | 0.02407 % at ss_cold (0.02142 at ss_hot) | at most 0.05 % | met |
 | DRC, KLayout kit deck and Magic full rules | no error | none | met |
 | LVS, netgen | match | match | met |
-| Area | 56,703 um2 | | |
+| Area | 64,709 um2 | | |
 
-The schematic figures are optimistic where the drawn wiring matters. On the extracted stage the settle bench read settle_fast 0.93 % at ss_cold and 0.50 % at ss_hot against 0.2 % (`signoff sim` of the settle bench on the extraction of 4c64a2b, whose netlists eba1e3d keeps), because the drawn wiring puts about 320 fF on each output and 160 fF on each top plate; the converter's benches move to the extracted stage once the floorplan is shorter (pending list, extracted_converter). The decision_error row holds with little margin: a local run of a261446, whose netlist drew other mismatch samples from the same seeds, had one sample of 30 at 12.9 mV (design failures note). Both planted faults were caught in the same run: a start-up device left out (startup_current) and one capacitor unit left unconnected (LVS). `make crossings` (commit 4c64a2b, schematic) met every row of the startup and settle benches at the three crossings of the ranges (doc/crossings.md).
+The extracted stage holds less margin than its schematic. The convert rows are met at their limits: with nominal weights the 10-bit codes are 1 to 3 LSB off (4 at ff_cold), against 1 LSB on the schematic, from a residue offset of about 1.3 mV a clock and gains of 1.8647 and 1.8666 for the two sets, fitted to the bit-cycle trace of a hand run at tt (design failures note, section 5). The fast-mode swing misses at ss_hot, where the gain falls 1.03 % at +0.62 V, with the output common mode about 50 mV below vcm (pending list, swing_fast and cm_offset). The decision_error row holds by 0.7 mV in its worst sample. Fast mode triples the OTA's currents, so that it settles with the drawn wiring on its outputs, and 10-bit mode keeps its 88 uA. In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), the loop bench read its differential crossovers between 5.5 and 41.1 MHz and its common-mode ones between 3.6 and 21.3 MHz, inside their tone sets, and the output common mode 46.2 to 56.4 mV from vcm. Both planted faults were caught in the same run: a start-up device left out (startup_current) and one capacitor unit left unconnected (LVS). `make crossings` (commit 4c64a2b, schematic of the design before fast mode's currents were tripled) met every row of the startup and settle benches at the three crossings of the ranges (doc/crossings.md).
 
-In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset). The loop bench read its differential crossovers between 8.2 and 59.6 MHz and its common-mode ones between 6.1 and 31.4 MHz, and the output common mode 16.8 to 38.9 mV from vcm (pending list, cm_offset). Its time points follow the tones, which against a run with a 0.1 ns step limit read the margins within 0.4 degrees (design notes, section 4).
-
-CI time on a clean clone with an empty HOME, at commit eba1e3d: 1,208 s (20.1 minutes) on 8 cores, and 140.6 CPU minutes (user and system time that `.ci/run` prints at its end). The slowest bench took 7.5 minutes (convert at tt; convert 6.1 to 7.5 a corner, loop 6.8 to 7.3, settle 3.9, each offset sample 1.3 to 3.1, the drawn stage's settle bench 3.7). The machine ran up to 1.6 times slower at other hours this day, so the CPU budget stays open in the pending list (bench_margin). That run ended with a failure only because the pending list still held the decision_error row that it met; the CI run of 7254389, which changes only the pending list and documents, passed on a clean clone in 1,197 s and 140.1 CPU minutes with the same figures.
+CI time on a clean clone with an empty HOME, at commit 84ec98d: 2,484 s (41.4 minutes) on 8 cores, and 272.2 CPU minutes (user and system time that `.ci/run` prints at its end), over the about 200 that CI allows. Bench times a corner: convert 11.6 to 14.5 minutes (14.5 at tt, which ran beside the loop bench), loop 9.3 to 10.0, settle 8.0 and 8.5, each offset sample 2.7 to 6.4, the drawn stage's settle bench 7.0 and 7.8. The slowest bench is within the 15 minutes allowed by half a minute, and a 2-core machine would need about 136 minutes for the CPU time alone, so the time limit and the CPU budget stay open in the pending list (bench_margin).
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
