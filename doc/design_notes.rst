@@ -163,11 +163,11 @@ moves by more than 0.2 mV and no decision changes.
 The command benches (convert, settle, loop) run each setting as its own
 ngspice process. Signoff runs one bench for each core and takes them in the
 order of the specification's rows, so the settle bench shares the machine
-with the short offset samples and starts its four runs at once, while the
-loop and convert benches come last together (design failures note). The
-loop bench runs two processes at a time, and the convert bench runs each
-mode's seven inputs in two processes of four and three frames, four
-processes at a time. Its cost
+with the short offset samples and runs two of its four runs at a time,
+while the loop and convert benches come last together (design failures
+note). The loop bench runs two processes at a time, and the convert bench
+runs each mode's seven inputs in two processes of four and three frames,
+two processes at a time. Its cost
 is device evaluation: in one 10-bit clock at tt the solver takes 1,924
 Newton iterations, 730 of them in the 3.5 ns after the rising edge (strobe,
 decision, release), 538 from 10 to 22 ns (the end of the gap) and 367 in the
@@ -180,7 +180,9 @@ CI allows; earlier that day the same scheme took 14.2 and 14.6 minutes and
 225 and 207 CPU minutes (323c077, 924f41b). In the CI run of eba1e3d,
 with the loop bench's steps taken from its tones and the convert bench in
 four runs, the slowest bench took 7.5 minutes and the run 140.6 CPU
-minutes. The
+minutes. In the CI run of 84ec98d, the first with the converter's benches on
+the extracted stage, the slowest bench took 14.5 minutes (convert at tt)
+and the run 272.2 CPU minutes (pending list, bench_margin). The
 loop bench's clocked part has the convert deck's 20 ns step limit. Its
 tones get their time points from two 1 V copies of the tone sets at twice
 the tone frequency across 1 pF, about 50 points a period of the tone that is
