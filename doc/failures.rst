@@ -569,3 +569,12 @@ they were met, and a later entry can replace the fix of an earlier one.
        took 14.5 minutes for the convert bench at tt, which ran beside the
        loop bench, so the pending list keeps the time limit and the CPU
        budget open.
+   * - swing_fast read 0.5502 V at the ff_hot_low crossing (ff, 85 C,
+       1.62 V; `make crossings`, commit 63091d1, schematic), against
+       0.6231 V before fast mode's currents were tripled (commit 4c64a2b).
+     - The tripled currents on 1.5 times wider devices keep the densities
+       of the doubled design only where the bias tracks them; at ff and
+       85 C the output stack at 1.62 V has less headroom than at the
+       corners of the sign-off.
+     - Not yet mended; listed in the pending list with swing_fast at
+       ss_hot.

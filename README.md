@@ -47,7 +47,7 @@ The second table gives the drawn stage's own figures from the same run.
 | LVS, netgen | match | match | met |
 | Area | 64,709 um2 | | |
 
-The extracted stage holds less margin than its schematic. The convert rows are met at their limits: with nominal weights the 10-bit codes are 1 to 3 LSB off (4 at ff_cold), against 1 LSB on the schematic, from a residue offset of about 1.3 mV a clock and gains of 1.8647 and 1.8666 for the two sets, fitted to the bit-cycle trace of the convert deck's first 10-bit run at tt, run by hand on the redrawn array before the comparator's risers moved (design failures note, section 5). The fast-mode swing misses at ss_hot, where the gain falls 1.03 % at +0.62 V, with the output common mode about 50 mV below vcm (pending list, swing_fast and cm_offset). The decision_error row holds by 0.7 mV in its worst sample. Fast mode triples the OTA's currents, so that it settles with the drawn wiring on its outputs, and 10-bit mode keeps its 88 uA. In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), the loop bench read its differential crossovers between 5.5 and 41.1 MHz and its common-mode ones between 3.6 and 21.3 MHz, inside their tone sets, and the output common mode 46.2 to 56.4 mV from vcm. Both planted faults were caught in the same run: a start-up device left out (startup_current) and one capacitor unit left unconnected (LVS). `make crossings` (commit 4c64a2b, schematic of the design before fast mode's currents were tripled) met every row of the startup and settle benches at the three crossings of the ranges (doc/crossings.md).
+The extracted stage holds less margin than its schematic. The convert rows are met at their limits: with nominal weights the 10-bit codes are 1 to 3 LSB off (4 at ff_cold), against 1 LSB on the schematic, from a residue offset of about 1.3 mV a clock and gains of 1.8647 and 1.8666 for the two sets, fitted to the bit-cycle trace of the convert deck's first 10-bit run at tt, run by hand on the redrawn array before the comparator's risers moved (design failures note, section 5). The fast-mode swing misses at ss_hot, where the gain falls 1.03 % at +0.62 V, with the output common mode about 50 mV below vcm (pending list, swing_fast and cm_offset). The decision_error row holds by 0.7 mV in its worst sample. Fast mode triples the OTA's currents, so that it settles with the drawn wiring on its outputs, and 10-bit mode keeps its 88 uA. In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), the loop bench read its differential crossovers between 5.5 and 41.1 MHz and its common-mode ones between 3.6 and 21.3 MHz, inside their tone sets, and the output common mode 46.2 to 56.4 mV from vcm. Both planted faults were caught in the same run: a start-up device left out (startup_current) and one capacitor unit left unconnected (LVS). `make crossings` (commit 63091d1, schematic) met every row of the startup and settle benches at the three crossings of the ranges but swing_fast at ff_hot_low (ff, 85 C, 1.62 V), 0.5502 V, which read 0.6231 V before fast mode's currents were tripled; it stands in the pending list under its own key (doc/crossings.md).
 
 CI time on a clean clone with an empty HOME, at commit 84ec98d: 2,484 s (41.4 minutes) on 8 cores, and 272.2 CPU minutes (user and system time that `.ci/run` prints at its end), over the about 200 that CI allows. Bench times a corner: convert 11.6 to 14.5 minutes (14.5 at tt, which ran beside the loop bench), loop 9.3 to 10.0, settle 8.0 and 8.5, each offset sample 2.7 to 6.4, the drawn stage's settle bench 7.0 and 7.8. The slowest bench is within the 15 minutes allowed by half a minute, and a 2-core machine would need about 136 minutes for the CPU time alone, so the time limit and the CPU budget stay open in the pending list (bench_margin).
 
