@@ -572,9 +572,8 @@ they were met, and a later entry can replace the fix of an earlier one.
    * - swing_fast read 0.5502 V at the ff_hot_low crossing (ff, 85 C,
        1.62 V; `make crossings`, commit 63091d1, schematic), against
        0.6231 V before fast mode's currents were tripled (commit 4c64a2b).
-     - The tripled currents on 1.5 times wider devices keep the densities
-       of the doubled design only where the bias tracks them; at ff and
-       85 C the output stack at 1.62 V has less headroom than at the
-       corners of the sign-off.
+     - Not yet analysed: the swing fell by 73 mV when fast mode's currents
+       were tripled, so the output stack's headroom at 1.62 V and 85 C is
+       the first suspect.
      - Not yet mended; listed in the pending list with swing_fast at
        ss_hot.
