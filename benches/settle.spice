@@ -25,7 +25,7 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 
 * settle frames (k = 0..3), then swing frames (k = 4..18) in fast mode:
 * residues of 0, +-0.62 and +-0.70 V in cycle 2, each as three frames, a
-* lead-in and the measured pair at the level and 20 mV higher. Both frames
+* priming frame and the measured pair at the level and 20 mV higher. Both frames
 * of a pair then follow a frame of the same input and decisions, so a
 * residue that leaks into the next sample (the stage's memory) is the same
 * for both and drops out of their difference.

@@ -244,7 +244,7 @@ The drawn wiring is several times the schematic's former estimates, and the
 long runs between the upright OTA, the switch row and the array dominate it
 (design failures note). Fast mode therefore triples the OTA's currents
 (section 2). The extracted stage remembers a little of the residue that the
-output held when a set sampled: the settle bench's lead-in frames read it as
+output held when a set sampled: the settle bench's priming frames read it as
 0.22 mV at ss_cold and 0.25 mV at ss_hot (history_mv, local sign-off run of
 the working tree of 5faf478), against 1.8 mV with the first array.
 

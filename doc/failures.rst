@@ -469,11 +469,11 @@ they were met, and a later entry can replace the fix of an earlier one.
        (decks of the settle bench run by hand on edited extractions of
        e1c54ce), so the memory comes from their size, not from a p and n
        difference.
-     - Each swing level runs a lead-in frame before its pair, so that both
+     - Each swing level runs a priming frame before its pair, so that both
        frames follow a frame of the same input and decisions, and the bench
-       prints the memory it sees (history_mv, 1.8 mV between a lead-in and
+       prints the memory it sees (history_mv, 1.8 mV between a priming frame and
        the frame after it). Tracks routed away from the outputs took the
-       old frames from 0.069 to 0.166 V. With the lead-in frames the row
+       old frames from 0.069 to 0.166 V. With the priming frames the row
        read 0.6914 V at ss_cold and 0.5751 V at ss_hot (working tree of
        8544244), where the gain fell 1.08 % at +0.62 V against 0.63 % on
        the schematic, with the output common mode 50 mV below vcm.

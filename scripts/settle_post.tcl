@@ -76,8 +76,8 @@ proc settle::swing {swing} {
     set gain [dict create]
     foreach {name low} {zero 5 plus62 8 minus62 11 plus70 14 minus70 17} {
         set high  [expr {$low + 1}]
-        set start [fetch_swing $swing $low]
-        dict set gain $name [expr {([fetch_swing $swing $high] - $start) / $swing_step}]
+        set start [fetch $swing $low]
+        dict set gain $name [expr {([fetch $swing $high] - $start) / $swing_step}]
         dict set level $name $start
     }
     set reference [dict get $gain zero]
@@ -109,21 +109,14 @@ proc settle::swing {swing} {
     return [tcl::mathfunc::min {*}$result]
 }
 
-proc settle::fetch_swing {swing frame} {
-    if {![dict exists $swing $frame]} {
-        error "missing swing frame $frame"
-    }
-    return [dict get $swing $frame]
-}
-
-# Largest change of the cycle-2 residue between a lead-in frame and the
+# Largest change of the cycle-2 residue between a priming frame and the
 # measured frame after it, which have the same input and decisions and
 # differ only in the frame before them: the stage's memory of the previous
 # residue, in mV.
 proc settle::history_mv {swing} {
     set worst 0.0
-    foreach lead {4 7 10 13 16} {
-        set change [expr {abs([fetch_swing $swing [expr {$lead + 1}]] - [fetch_swing $swing $lead])}]
+    foreach primer {4 7 10 13 16} {
+        set change [expr {abs([fetch $swing [expr {$primer + 1}]] - [fetch $swing $primer])}]
         set worst [expr {max($worst, $change)}]
     }
     return [expr {1000.0 * $worst}]

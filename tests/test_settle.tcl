@@ -5,14 +5,14 @@
 source [file join $::root scripts settle_post.tcl]
 
 # swing frames: gain 1.87 at zero, then the given gains at +0.62, +0.70,
-# -0.62 and -0.70 V for a 20 mV input step; each level has a lead-in frame
+# -0.62 and -0.70 V for a 20 mV input step; each level has a priming frame
 # before its pair, which reads the level plus the given memory offset
 proc swing_points {plus62 plus70 minus62 minus70 {memory {0 0 0 0 0}}} {
     set points {}
-    foreach {lead level gain} [list 4 0.0 1.87 7 0.62 $plus62 10 -0.62 $minus62 \
+    foreach {primer level gain} [list 4 0.0 1.87 7 0.62 $plus62 10 -0.62 $minus62 \
                                    13 0.70 $plus70 16 -0.70 $minus70] offset $memory {
-        lappend points $lead [expr {$level + $offset}] [expr {$lead + 1}] $level \
-            [expr {$lead + 2}] [expr {$level + 0.02*$gain}]
+        lappend points $primer [expr {$level + $offset}] [expr {$primer + 1}] $level \
+            [expr {$primer + 2}] [expr {$level + 0.02*$gain}]
     }
     return $points
 }
@@ -72,13 +72,13 @@ check_near settle_swing_other_side {settle::swing [swing_points 1.86 1.865 1.855
 set e62b [expr {abs(1.80/1.87 - 1)}]
 check_near settle_swing_below_062 {settle::swing [swing_points 1.80 1.78 1.86 1.865]} [expr {0.62*0.01/$e62b}] 1e-6
 
-# memory: the largest lead-in change wherever it sits and whatever its
-# sign, in mV; the lead-in frames do not enter the swing
+# memory: the largest priming change wherever it sits and whatever its
+# sign, in mV; the priming frames do not enter the swing
 check_near settle_history_known {settle::history_mv [swing_points 1.855 1.825 1.86 1.865 {0 0.0012 0 -0.0005 0}]} 1.2 1e-9
 check_near settle_history_other_order {settle::history_mv [swing_points 1.855 1.825 1.86 1.865 {0 0.0005 0 -0.0012 0}]} 1.2 1e-9
-check_near settle_swing_ignores_lead {settle::swing [swing_points 1.855 1.825 1.86 1.865 {0.01 0.01 -0.01 0.01 -0.01}]} $expected 1e-6
+check_near settle_swing_ignores_primer {settle::swing [swing_points 1.855 1.825 1.86 1.865 {0.01 0.01 -0.01 0.01 -0.01}]} $expected 1e-6
 check_error settle_swing_missing_frame {settle::swing [dict remove [swing_points 1.855 1.825 1.86 1.865] 17]}
-check_error settle_history_missing_lead {settle::history_mv [dict remove [swing_points 1.855 1.825 1.86 1.865] 13]}
+check_error settle_history_missing_primer {settle::history_mv [dict remove [swing_points 1.855 1.825 1.86 1.865] 13]}
 
 # missing and garbled input
 set partial [join [lrange [split $log \n] 0 10] \n]
