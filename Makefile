@@ -9,7 +9,7 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/anorad_cosim.vvp
 RTL     := rtl/anorad_ctrl.sv rtl/anorad_weights.svh
 
-.PHONY: all build weights capset layout layout-png test convert tolerance timing settle offset loop startup switch crossings signoff clean
+.PHONY: all build weights capset layout layout-png test convert tolerance timing settle offset loop startup switch crossings logic fast-path signoff clean
 
 all: build
 
@@ -95,6 +95,23 @@ crossings: build
 	done; true
 	tclsh scripts/crossings_doc.tcl doc/crossings.md $(BUILD)/signoff/crossings \
 	    "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" $(CROSSINGS)
+
+# ----------------------------------------------------------------------------
+# Controller
+# ----------------------------------------------------------------------------
+# self-checking bench and reset test in Icarus
+logic:
+	tclsh scripts/logic_bench.tcl
+
+# the model's fast path over a ramp of 2^20 conversions; Icarus takes about
+# four minutes for it, so the ramp is built with Verilator
+FAST_PATH := $(BUILD)/fast_path
+fast-path:
+	mkdir -p $(FAST_PATH)
+	tclsh scripts/model_params.tcl $(FAST_PATH)/nominal.params
+	verilator --binary -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module fast_path_tb \
+	    --Mdir $(FAST_PATH)/obj model/anorad_model.sv tests/logic/fast_path_tb.sv -o fast_path
+	$(FAST_PATH)/obj/fast_path +model_params=$(FAST_PATH)/nominal.params +model_seed=1
 
 # ----------------------------------------------------------------------------
 # Sign-off, every bench at every corner
