@@ -7,13 +7,16 @@ TARGETS := signoff/targets/make.toml
 CORNER  ?= tt
 BUILD   := build
 COSIM   := $(BUILD)/cosim/anorad_cosim.vvp
+MODEL_TB := $(BUILD)/model/model_tb.vvp
+AGREE_TB := $(BUILD)/model/agree_tb.vvp
+RAMP    := $(BUILD)/model/obj/ramp
 RTL     := rtl/anorad_ctrl.sv rtl/anorad_weights.svh
 
-.PHONY: all build weights capset layout layout-png test convert tolerance timing settle offset loop startup switch crossings logic fast-path signoff clean
+.PHONY: all build weights capset layout layout-png test convert tolerance timing settle offset loop startup model switch crossings logic fast-path signoff clean
 
 all: build
 
-build: $(COSIM)
+build: $(COSIM) $(MODEL_TB) $(AGREE_TB) $(RAMP)
 
 # ----------------------------------------------------------------------------
 # Generated sources (committed, regenerated on demand)
@@ -51,6 +54,22 @@ $(COSIM): $(RTL) benches/cosim/anorad_cosim.sv
 	iverilog -g2012 -Irtl -o $@ rtl/anorad_ctrl.sv benches/cosim/anorad_cosim.sv
 
 # ----------------------------------------------------------------------------
+# Model bench: calibration and sine in Icarus, the ramp in Verilator
+# ----------------------------------------------------------------------------
+$(MODEL_TB): $(RTL) model/anorad_model.sv benches/model_tb.sv benches/model_code.svh
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Irtl -Ibenches -o $@ rtl/anorad_ctrl.sv model/anorad_model.sv benches/model_tb.sv
+
+$(AGREE_TB): $(RTL) model/anorad_model.sv benches/agree_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Irtl -o $@ rtl/anorad_ctrl.sv model/anorad_model.sv benches/agree_tb.sv
+
+$(RAMP): $(RTL) model/anorad_model.sv benches/ramp_tb.sv benches/model_code.svh
+	mkdir -p $(BUILD)/model
+	verilator --binary -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module ramp_tb -Irtl -Ibenches \
+	    --Mdir $(BUILD)/model/obj model/anorad_model.sv benches/ramp_tb.sv -o ramp > $(BUILD)/model/verilator.log
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 test: build
@@ -73,6 +92,9 @@ loop: build $(GDS)
 
 startup: build
 	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+model: build $(GDS)
+	signoff sim $(CONFIG) model --corner $(if $(filter tt,$(CORNER)),ss_cold,$(CORNER)) --samples 0
 
 switch: build
 	signoff sim $(TARGETS) switch --corner ss_cold

@@ -17,12 +17,11 @@ Anorad offset bench: decision-level error of the stage, untrimmed
 * 0.3 V and amplifies it with D forced to 1 in turn, so every residue that
 * the servo reads comes from a fresh sample; the strobes of set A's residues
 * are left free and the others forced. After each free strobe a servo moves
-* vrefp by the comparator's own decision, in steps that shrink to 0.6 of the
-* last, so 12 strobes cover about +-40 mV and end with steps of about
-* 0.06 mV. A residue amplified again from the same charge drifts by about
-* 0.15 of the OTA's offset a cycle, because the summing nodes are reset
-* between phases, and a servo on such residues follows the drift instead of
-* the threshold.
+* vrefp by the comparator's own decision, in steps that halve from 21 mV, so
+* 9 strobes cover +-41.9 mV and end with a step of 0.08 mV. A residue
+* amplified again from the same charge drifts by about 0.15 of the OTA's
+* offset a cycle, because the summing nodes are reset between phases, and a
+* servo on such residues follows the drift instead of the threshold.
 .param tcyc    = 400n
 .param tw      = 2u
 .param edge    = 0.5n
@@ -111,9 +110,9 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 * ----------------------------------------------------------------------------
 * From 30 to 40 ns after each free strobe, when the comparator's decision
 * latch (q against qb, nets of the stage itself) has long settled, a current
-* of the decision's sign charges 1 pF, 16 mV of vrefp for the first strobe.
+* of the decision's sign charges 1 pF, 21 mV of vrefp for the first strobe.
 vgate    gate 0 pulse(0 1 {tservo} 0.1n 0.1n 10n {2*tcyc})
-bserv    0 vcorr i = time > tservo ? 1.6u*v(gate)*exp(-(time - tservo)*0.5108/(2*tcyc))
+bserv    0 vcorr i = time > tservo ? 2.1u*v(gate)*exp(-(time - tservo)*0.693147/(2*tcyc))
 +        * (v(xdut.xstage.q) - v(xdut.xstage.qb))/vdd : 0
 cserv    vcorr 0 1p
 
@@ -124,7 +123,10 @@ cserv    vcorr 0 1p
 set num_threads=1
 option klu trtol=1
 save xdut.xstage.outp xdut.xstage.outn vcorr xdut.xstage.q xdut.xstage.qb
-tran 0.5n 16.012u 0 5n
+* at most 20 ns steps, as in the convert bench: 5 ns steps gave the same
+* threshold within 0.01 mV and residues within 0.03 mV (hand run of
+* ss_cold sample 13 on the extraction of commit 84ec98d)
+tran 0.5n 13.612u 0 20n
 let diff = v(xdut.xstage.outp) - v(xdut.xstage.outn)
 let tw = 2e-6
 let tc = 400e-9
@@ -148,10 +150,10 @@ echo "offset_segment 2 held $&held_b residue $&res_b0"
 echo "offset_segment 3 held $&held_b residue $&res_b1"
 
 * threshold: set A's residue at the last strobe of the servo and the next
-let t33 = tw + 33*tc
-let t35 = tw + 35*tc
-meas tran before find diff at=$&t33
-meas tran after find diff at=$&t35
+let t27 = tw + 27*tc
+let t29 = tw + 29*tc
+meas tran before find diff at=$&t27
+meas tran after find diff at=$&t29
 echo "offset_threshold before $&before after $&after"
 
 * the comparator's own decision at each strobe of the servo, from its
@@ -159,7 +161,7 @@ echo "offset_threshold before $&before after $&after"
 * gives the same decision at every strobe
 let latch = v(xdut.xstage.q) - v(xdut.xstage.qb)
 let k = 11
-while k < 35
+while k < 29
   let ta = tw + k*tc + 35e-9
   meas tran qk find latch at=$&ta
   let dk = qk gt 0

@@ -17,6 +17,8 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 .param fastbit = 1
 .param nframes = 19
 .param run     = 0
+* 1 writes the residue waveform to settle.dat for the model bench
+.param trace   = 0
 .param frame   = {4*tcyc}
 * at least 4 us and two frames of warm-up: with 5 us phases the first frame
 * starts during power-up, and its residues rail
@@ -56,6 +58,7 @@ vpar_tcyc    par_tcyc    0 {tcyc}
 vpar_fast    par_fast    0 {fastbit}
 vpar_frames  par_frames  0 {nframes}
 vpar_run     par_run     0 {run}
+vpar_trace   par_trace   0 {trace}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference, clock
@@ -239,6 +242,13 @@ while k < nf
   meas tran sv find diff at=$&tend
   echo "swing_raw frame $&k end $&sv"
   let k = k + 1
+end
+
+if @vpar_trace[dc] > 0.5
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=7
+  wrdata settle.dat diff
 end
 .endc
 

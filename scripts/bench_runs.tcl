@@ -12,15 +12,13 @@
 # Widths. Signoff runs one bench for each core and takes them in the order
 # of the specification's rows: the settle bench shares the machine with the
 # short offset samples, then the loop and convert benches share it with
-# each other. The settle bench runs two at a time, its long fast-mode run
-# beside the three short ones. The convert and loop benches run two at a
-# time. On the extracted stage a corner of the convert bench costs about
-# 17 CPU minutes and one of the loop bench about 8.5: one run at a time
-# took the convert bench past the 15-minute time-out, and four at a time
-# with the loop bench at two kept three times as many runs as cores going,
-# which took every loop corner past it (design failures note). The
-# tolerance bench, a make target that runs alone, starts its four runs at
-# once.
+# each other. Every run also holds one of as many run slots as there are
+# cores (below), so a width is what a bench may use when cores are free:
+# four for the settle and convert benches, three for the loop bench, one
+# for an offset sample. Without the slots, two at a time in the convert and
+# loop benches kept twice as many runs as cores going, and a convert corner
+# ran past its 15 minutes (design failures note). The tolerance bench, a
+# make target that runs alone, starts its four runs at once.
 
 namespace eval runs {}
 
@@ -99,10 +97,105 @@ proc runs::deck {root name settings {extra {}}} {
     return [join $lines \n]
 }
 
+# ----------------------------------------------------------------------------
+# Run slots shared by every bench of a sign-off run
+# ----------------------------------------------------------------------------
+# Signoff runs one bench for each core, and a bench that runs two decks at a
+# time on a full machine halves the speed of every run beside it; a corner
+# of the convert bench then took its 15 minutes. Every ngspice run therefore
+# holds one of as many slots as the machine has cores, a file in a folder
+# that every bench of the run shares. A bench with nothing running is
+# served first: the others take no second slot while it waits. Slots of a
+# process that has died are taken back.
+
+proc runs::slot_folder {} {
+    if {[info exists ::env(RUN_SLOTS)] && $::env(RUN_SLOTS) ne ""} {
+        set folder $::env(RUN_SLOTS)
+    } else {
+        set folder [file join [pwd] build run_slots]
+    }
+    file mkdir $folder
+    return $folder
+}
+
+proc runs::slot_count {} {
+    if {[info exists ::env(RUN_SLOT_COUNT)] && $::env(RUN_SLOT_COUNT) ne ""} {
+        set count $::env(RUN_SLOT_COUNT)
+    } else {
+        # signoff sets OMP_NUM_THREADS to 1, which nproc would report
+        set count [string trim [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]]
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "run slot count must be a positive count, not '$count'"
+    }
+    return $count
+}
+
+proc runs::alive {pid} {
+    return [expr {[string is integer -strict $pid] && [file exists /proc/$pid]}]
+}
+
+# the pid written in a slot or request file, or the file removed if its
+# process has died
+proc runs::owner {path} {
+    if {[catch {open $path r} handle]} {
+        return ""
+    }
+    set pid [string trim [read $handle]]
+    close $handle
+    if {$pid eq ""} {
+        return ""
+    }
+    if {![alive $pid]} {
+        file delete $path
+        return ""
+    }
+    return $pid
+}
+
+# a slot's file, or "" if every slot is held; a bench that already runs
+# something takes no slot while another bench waits with nothing running
+proc runs::take_slot {running} {
+    set folder [slot_folder]
+    set me [pid]
+    if {$running > 0} {
+        foreach path [glob -nocomplain -directory $folder want_*] {
+            set pid [owner $path]
+            if {$pid ne "" && $pid != $me} {
+                return ""
+            }
+        }
+    }
+    for {set index 0} {$index < [slot_count]} {incr index} {
+        set path [file join $folder slot_$index]
+        owner $path
+        if {![catch {open $path {WRONLY CREAT EXCL}} handle]} {
+            puts $handle $me
+            close $handle
+            return $path
+        }
+    }
+    return ""
+}
+
+proc runs::want {waiting} {
+    set path [file join [slot_folder] want_[pid]]
+    if {$waiting} {
+        set handle [open $path w]
+        puts $handle [pid]
+        close $handle
+    } else {
+        file delete $path
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
 # Runs each named deck in its own folder, at most width at a time (0 for
-# all at once), and returns the folders in the order given. An exit status
-# other than zero or an ngspice error line fails; the runs after a failed
-# one still run, so every log is there.
+# all at once) and each in a run slot, and returns the folders in the order
+# given. An exit status other than zero or an ngspice error line fails; the
+# runs after a failed one still run, so every log is there.
 proc runs::run_all {decks {width 1}} {
     variable finished
     set folder [require SIGNOFF_DIR]
@@ -122,19 +215,30 @@ proc runs::run_all {decks {width 1}} {
     set running [dict create]
     while {[llength $pending] > 0 || [dict size $running] > 0} {
         while {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)} {
+            set slot [take_slot [dict size $running]]
+            if {$slot eq ""} {
+                break
+            }
             set pending [lassign $pending name run]
             set pipe [open "|sh -c {cd '$run' && exec ngspice -b run.sp 2>&1}" r]
             set log [open [file join $run run.log] w]
             fconfigure $pipe -blocking 0 -translation binary
             fconfigure $log -translation binary
             fcopy $pipe $log -command [list runs::ended $pipe $log]
-            dict set running $pipe $name
+            dict set running $pipe [list $name $slot]
         }
+        want [expr {[llength $pending] > 0 && [dict size $running] == 0}]
         set finished {}
+        set poll [after 2000 {set runs::finished {}}]
         vwait runs::finished
+        after cancel $poll
+        if {$finished eq ""} {
+            continue
+        }
         lassign $finished pipe copy_error
-        set name [dict get $running $pipe]
+        lassign [dict get $running $pipe] name slot
         dict unset running $pipe
+        file delete $slot
         if {$copy_error ne ""} {
             lappend failed "$name: its log was cut short: $copy_error"
         }
@@ -143,6 +247,7 @@ proc runs::run_all {decks {width 1}} {
             lappend failed "$name failed: $message"
         }
     }
+    want 0
     set folders {}
     foreach {name text} $decks {
         set run [file join $folder $name]

@@ -15,7 +15,7 @@ proc loop_bench::main {} {
         lappend decks loop_$run [runs::deck $root loop \
             [dict create run $run config [expr {$run % 3}] fastbit [expr {$run / 3}]]]
     }
-    set text [join [lmap folder [runs::run_all $decks 2] {runs::log $folder}] \n]
+    set text [join [lmap folder [runs::run_all $decks 3] {runs::log $folder}] \n]
     puts [loop::report $text]
 }
 

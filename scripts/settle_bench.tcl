@@ -24,7 +24,7 @@ proc settle_bench::main {} {
         lappend decks settle_$run [runs::deck $root settle \
             [dict create run $run tcyc $tcyc fastbit $fast nframes $frames]]
     }
-    set text [join [lmap folder [runs::run_all $decks 2] {runs::log $folder}] \n]
+    set text [join [lmap folder [runs::run_all $decks 4] {runs::log $folder}] \n]
     puts [settle::report $text]
 }
 

@@ -33,6 +33,8 @@ exit 0}
     set ::env(PATH) "[file join $work bin]:$::env(PATH)"
     set ::env(SIGNOFF_DIR) [file join $work out]
     set ::env(RUNS_TRACE) [file join $work trace.txt]
+    set ::env(RUN_SLOTS) [file join $work slots]
+    set ::env(RUN_SLOT_COUNT) 4
 }
 
 # the trace's events in time order, each "start NAME" or "end NAME"; the
@@ -105,9 +107,46 @@ check_error runs_no_folder {
     set ::env(SIGNOFF_DIR) $saved
     if {$refused} {error $message}
 }
+
+# Run slots: the count bounds a bench of any width; a slot of a dead
+# process is taken back; with a live request of another bench waiting, a
+# bench that runs something takes no second slot.
+check_equal runs_slots_bound_width {
+    set ::env(RUN_SLOT_COUNT) 2
+    runs::run_all $decks 0
+    set ::env(RUN_SLOT_COUNT) 4
+    runs_test::overlap
+} 2
+check_equal runs_dead_slot_taken_back {
+    set ::env(RUN_SLOT_COUNT) 1
+    set handle [open [file join $::env(RUN_SLOTS) slot_0] w]
+    puts $handle 999999999
+    close $handle
+    runs::run_all {r_a "* sleep 0.2"} 1
+    set ::env(RUN_SLOT_COUNT) 4
+    runs_test::overlap
+} 1
+check_equal runs_waiting_bench_first {
+    set handle [open [file join $::env(RUN_SLOTS) want_1] w]
+    puts $handle 1
+    close $handle
+    runs::run_all $decks 0
+    file delete [file join $::env(RUN_SLOTS) want_1]
+    runs_test::overlap
+} 1
+check_equal runs_slots_released {
+    llength [glob -nocomplain -directory $::env(RUN_SLOTS) slot_*]
+} 0
+check_error runs_slot_count_garbled {
+    set ::env(RUN_SLOT_COUNT) many
+    set refused [catch {runs::run_all $decks 1} message]
+    set ::env(RUN_SLOT_COUNT) 4
+    if {$refused} {error $message}
+}
+
 file delete -force $runs_test::work
 set ::env(PATH) [join [lrange [split $::env(PATH) :] 1 end] :]
-unset ::env(SIGNOFF_DIR) ::env(RUNS_TRACE)
+unset ::env(SIGNOFF_DIR) ::env(RUNS_TRACE) ::env(RUN_SLOTS) ::env(RUN_SLOT_COUNT)
 
 # ----------------------------------------------------------------------------
 # Fixtures around a netlist that holds only some blocks
