@@ -9,7 +9,7 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/anorad_cosim.vvp
 RTL     := rtl/anorad_ctrl.sv rtl/anorad_weights.svh
 
-.PHONY: all build weights capset layout layout-png test convert tolerance timing settle offset loop startup switch crossings signoff clean
+.PHONY: all build weights capset layout layout-png flow test convert tolerance timing settle offset loop startup switch crossings signoff clean
 
 all: build
 
@@ -42,6 +42,13 @@ $(GDS): $(wildcard layout/*.tcl)
 layout-png: layout
 	xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/plot.tcl < /dev/null
 	test -s doc/stage_layout.png
+
+# ----------------------------------------------------------------------------
+# Controller layout
+# ----------------------------------------------------------------------------
+# stock OpenROAD flow in build/flow, with the flow bench's figures
+flow:
+	tclsh scripts/flow_bench.tcl
 
 # ----------------------------------------------------------------------------
 # Controller for d_cosim
