@@ -12,7 +12,7 @@ AGREE_TB := $(BUILD)/model/agree_tb.vvp
 RAMP    := $(BUILD)/model/obj/ramp
 RTL     := rtl/anorad_ctrl.sv rtl/anorad_weights.svh
 
-.PHONY: all build weights capset layout layout-png test convert tolerance timing settle offset loop startup model switch crossings logic fast-path signoff clean
+.PHONY: all build weights capset layout layout-png flow test convert tolerance timing settle offset loop startup model switch crossings logic fast-path signoff clean
 
 all: build
 
@@ -45,6 +45,13 @@ $(GDS): $(wildcard layout/*.tcl)
 layout-png: layout
 	xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/plot.tcl < /dev/null
 	test -s doc/stage_layout.png
+
+# ----------------------------------------------------------------------------
+# Controller layout
+# ----------------------------------------------------------------------------
+# stock OpenROAD flow in build/flow, with the flow bench's figures
+flow:
+	tclsh scripts/flow_bench.tcl
 
 # ----------------------------------------------------------------------------
 # Controller for d_cosim
