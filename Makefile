@@ -12,7 +12,7 @@ AGREE_TB := $(BUILD)/model/agree_tb.vvp
 RAMP    := $(BUILD)/model/obj/ramp
 RTL     := rtl/anorad_ctrl.sv rtl/anorad_weights.svh
 
-.PHONY: all build weights capset layout layout-png flow test convert tolerance timing settle offset loop startup model switch crossings logic fast-path signoff clean
+.PHONY: all build weights capset layout layout-png plots flow test convert tolerance timing settle offset loop startup model switch crossings logic fast-path signoff clean
 
 all: build
 
@@ -141,6 +141,19 @@ fast-path:
 	verilator --binary -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module fast_path_tb \
 	    --Mdir $(FAST_PATH)/obj model/anorad_model.sv tests/logic/fast_path_tb.sv -o fast_path
 	$(FAST_PATH)/obj/fast_path +model_params=$(FAST_PATH)/nominal.params +model_seed=1
+
+# ----------------------------------------------------------------------------
+# Datasheet plots (committed), from a sign-off run's model bench
+# ----------------------------------------------------------------------------
+# RUN names the spec folder of the run, PLOT_SAMPLE the model run plotted
+RUN         ?= $(BUILD)/signoff/anorad/spec
+PLOT_SAMPLE ?= ss_hot_sample_1
+plots:
+	tclsh scripts/plot.tcl dnl $(RUN)/model/$(PLOT_SAMPLE)/ramp_codes.txt doc/dnl.png 10
+	tclsh scripts/plot.tcl spectrum $(RUN)/model/$(PLOT_SAMPLE)/sine_codes.txt doc/spectrum.png 10 100000
+	tclsh scripts/plot.tcl waveform $(RUN)/model/$(PLOT_SAMPLE)/settle/settle.dat diff doc/settling.png \
+	    "Residue in the model bench's 10-bit frames, $(PLOT_SAMPLE)"
+	rm -f doc/*.svg
 
 # ----------------------------------------------------------------------------
 # Sign-off, every bench at every corner

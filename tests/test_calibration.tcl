@@ -27,15 +27,16 @@ proc calibration_case {seed gain} {
     dict set params gain_swing $gain
     set path [model_params::write [file join $::work seed$seed.params] $params]
     set output [exec vvp -n $::image +model_params=$path +model_seed=$seed 2>@1]
-    foreach name {frames scale worst_error} pattern {
+    foreach name {frames scale worst_error raw_error} pattern {
         {calibration frames = (\d+)} {scale = ([0-9.]+)} {worst_error = ([0-9.]+)}
+        {worst_raw_error = ([0-9.]+)}
     } {
         if {![regexp $pattern $output -> value]} {
             error "no $name in the output"
         }
         set $name $value
     }
-    return [list $frames $scale $worst_error]
+    return [list $frames $scale $worst_error $raw_error]
 }
 
 foreach gain {500 1e6} {
@@ -45,9 +46,15 @@ foreach gain {500 1e6} {
             record $name 0 $result
             continue
         }
-        lassign $result frames scale worst
+        lassign $result frames scale worst raw
         record $name [expr {$frames == 608 && abs($scale - 1.0) <= 0.01 && $worst <= 0.1}] \
             "frames $frames, scale $scale, worst $worst"
         puts "      frames $frames, scale $scale, worst error $worst"
+
+        # The same weights against the true ones with no scale, as design
+        # review R1 states its test. These miss by the scale that the back
+        # end's nominal bits set, and are listed misses (known_misses.txt).
+        record calibration_absolute_seed${seed}_gain$gain [expr {$raw <= 0.1}] \
+            "worst error without the common scale $raw"
     }
 }
