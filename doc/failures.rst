@@ -577,3 +577,74 @@ they were met, and a later entry can replace the fix of an earlier one.
        the first suspect.
      - Not yet mended; listed in the pending list with swing_fast at
        ss_hot.
+
+6 The model, the controller's benches and the run time
+------------------------------------------------------
+
+.. list-table:: Failures met while adding the model bench, agreement and the run slots
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The CI run of bae9ba7 on a clean clone failed: the convert bench at
+       tt had not finished after 15 minutes (2,640 s in all, 269 CPU
+       minutes).
+     - Signoff runs one bench for each core, and the convert and loop
+       benches ran two decks at a time, so up to twice as many ngspice runs
+       as cores went at once in the last third of the run, each at about
+       half speed; a convert corner costs about 12 CPU minutes alone.
+     - Every ngspice run of a command bench holds one of as many run slots
+       as the machine has cores, in a folder that every bench of the run
+       shares, and a bench with nothing running is served first. The
+       convert and settle benches may then use four slots and the loop
+       bench three. `make convert` at tt took 5.6 minutes with the model's
+       characterisation added to it.
+   * - Inside a bench, the slot count came out as 1, so the tolerance bench
+       ran its four decks one at a time.
+     - Signoff sets OMP_NUM_THREADS to 1, and nproc reports that.
+     - The count is read from nproc with OMP_NUM_THREADS and
+       OMP_THREAD_LIMIT removed.
+   * - Device bypass (bypass = 1) took a fifth off a convert run (64 s to
+       50 s for one 10-bit frame at tt, extracted), but the tolerance bench
+       found 14 strobes instead of 15 in the fast-mode frame of the bench's
+       own run (`make tolerance`, tt, schematic).
+     - Bypass skips a transistor's evaluation while its terminals move less
+       than the tolerances; in the phases block's gates that let a strobe
+       pulse go missing.
+     - Not taken. Merging the extraction's parallel fingers saved only 6 %
+       (64 s to 60 s) and changes the mismatch draws of the offset
+       samples, so it was not taken either.
+   * - The first model fit gave set A a slope of 2.07 against about 1.87
+       (`make model`, ss_cold).
+     - The settle deck's own frames give every held value of set A the sign
+       of its decision, so the slope and the reference term of the fit
+       moved together.
+     - The model bench runs the settle deck's 10-bit run on frames of its
+       own (inputs 0.59, 0.02, -0.02, 0.31 and -0.31 V), in which each set
+       holds values near zero with both decisions; set A then read 1.865.
+   * - Icarus took 265 s for the model's ramp of about a million
+       conversions, and an earlier cut of the model bench 5 minutes a run.
+     - Interpreted real arithmetic, 16 clocks a conversion.
+     - The ramp runs through the model's fast path in Verilator (3.4 s
+       after a build of 15 s in `make build`); the calibration and the sine
+       stay in Icarus with the controller (2 s).
+   * - The ramp of plus and minus 0.612 V reached code 1013 at most, so the
+       code-density test refused it (`make model`, ss_cold).
+     - After calibration the converter's gain is about 2 % low: the weights
+       are measured in units of the back end's nominal bits, and the fitted
+       radix is 1.84 to 1.86.
+     - The ramp spans plus and minus 0.66 V with 1.5 million conversions,
+       about 1,330 a code.
+   * - The noise deck's .noise runs stopped with "Noise simulation is not
+       (yet) supported with 'option KLU'", and then found no operating
+       point for the sampled plates and the CMFB node.
+     - KLU has no noise analysis in this ngspice; the stage held static
+       has no DC path to those nodes.
+     - The noise deck runs without KLU. The model bench adds, inside its
+       copy of the stage, noiseless resistors of 10 GOhm from each output
+       to its summing node and 1 GOhm to vcmi, and a servo of the output
+       common mode into the CMFB node through 1 GOhm; the operating point
+       is checked (output common mode within 20 mV of vcm) before the
+       noise is used.
