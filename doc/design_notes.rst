@@ -160,29 +160,23 @@ each rising edge. The tolerance bench (`make tolerance`) reruns one frame
 of each mode with tolerances ten times tighter and checks that no residue
 moves by more than 0.2 mV and no decision changes.
 
-The command benches (convert, settle, loop) run each setting as its own
-ngspice process. Signoff runs one bench for each core and takes them in the
-order of the specification's rows, so the settle bench shares the machine
-with the short offset samples and runs two of its four runs at a time,
-while the loop and convert benches come last together (design failures
-note). The loop bench runs two processes at a time, and the convert bench
-runs each mode's seven inputs in two processes of four and three frames,
-two processes at a time. Its cost
-is device evaluation: in one 10-bit clock at tt the solver takes 1,924
-Newton iterations, 730 of them in the 3.5 ns after the rising edge (strobe,
-decision, release), 538 from 10 to 22 ns (the end of the gap) and 367 in the
-4 ns after the falling edge (runs of the convert deck stopped at points of
-one clock, schematic, third cut), and the phases block takes about half of
-each iteration's device evaluation (design failures note). In the CI run of
-commit a55223b the slowest bench took 14.7 minutes (convert at tt, ss_cold
-and ff_cold) and the sign-off run 231 CPU minutes, over the about 200 that
-CI allows; earlier that day the same scheme took 14.2 and 14.6 minutes and
-225 and 207 CPU minutes (323c077, 924f41b). In the CI run of eba1e3d,
-with the loop bench's steps taken from its tones and the convert bench in
-four runs, the slowest bench took 7.5 minutes and the run 140.6 CPU
-minutes. In the CI run of 84ec98d, the first with the converter's benches on
-the extracted stage, the slowest bench took 14.5 minutes (convert at tt)
-and the run 272.2 CPU minutes (pending list, bench_margin). The
+The command benches (convert, settle, loop, offset, model) run each setting
+as its own ngspice process, and every process holds one of as many run
+slots as the machine has cores, in a folder that all benches of the run
+share (scripts/bench_runs.tcl). The bench that started first is served
+first, because it has the least of its 15 minutes left, and a bench may
+take up to four slots (convert, settle), three (loop) or one (an offset
+sample). Without the slots, signoff's one bench a core and two processes a
+bench kept up to twice as many processes as cores going, and the convert
+bench at tt passed its 15 minutes in the CI run of bae9ba7 (design failures
+note, section 6). The convert bench runs each mode's seven inputs in two
+processes of four and three frames. Its cost is device evaluation: in one 10-bit clock at tt
+the solver takes 1,924 Newton iterations, 730 of them in the 3.5 ns after
+the rising edge (strobe, decision, release), 538 from 10 to 22 ns (the end
+of the gap) and 367 in the 4 ns after the falling edge (runs of the convert
+deck stopped at points of one clock, schematic, third cut), and the phases
+block takes about half of each iteration's device evaluation (design
+failures note). CI_TIMES The
 loop bench's clocked part has the convert deck's 20 ns step limit. Its
 tones get their time points from two 1 V copies of the tone sets at twice
 the tone frequency across 1 pF, about 50 points a period of the tone that is

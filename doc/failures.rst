@@ -601,6 +601,29 @@ they were met, and a later entry can replace the fix of an earlier one.
        convert and settle benches may then use four slots and the loop
        bench three. `make convert` at tt took 5.6 minutes with the model's
        characterisation added to it.
+   * - In the next CI run on a clean clone (39db403) every convert corner
+       passed its 15 minutes; its 4-frame runs took up to 5.5 minutes
+       against about 3.3 alone.
+     - With a bench that had nothing running served first, each of the
+       eight benches of the last third of the run (four loop and four
+       convert corners, then the model's samples) held one slot, and the
+       convert bench, about 14.5 CPU minutes a corner with the model's
+       characterisation beside it, could not finish on one. Eight ngspice
+       runs on the 8 cores also ran at about 0.6 of their speed alone.
+     - The oldest bench is served first, since it has the least of its 15
+       minutes left. The convert bench takes the model's parameters from
+       its own bit-cycle trace (each set's residues at the strobes against
+       the residue it held and its decision), which costs no simulation,
+       so a corner costs about 12 CPU minutes; and the extraction's
+       parallel fingers are merged in every bench but the offset bench
+       (6 % less).
+   * - The same run's model bench gave no value at 12 of its 16 runs:
+       "noise deck's operating point is off: ... out_diff 0.0240271".
+     - The noise deck's DC paths give the OTA's offset a gain of 11, and a
+       mismatch sample leaves 24 mV across the outputs, past the 20 mV the
+       check allowed.
+     - The check allows 0.1 V across the outputs, which still fails a
+       railed output; a test holds both cases.
    * - Inside a bench, the slot count came out as 1, so the tolerance bench
        ran its four decks one at a time.
      - Signoff sets OMP_NUM_THREADS to 1, and nproc reports that.
@@ -613,9 +636,10 @@ they were met, and a later entry can replace the fix of an earlier one.
      - Bypass skips a transistor's evaluation while its terminals move less
        than the tolerances; in the phases block's gates that let a strobe
        pulse go missing.
-     - Not taken. Merging the extraction's parallel fingers saved only 6 %
-       (64 s to 60 s) and changes the mismatch draws of the offset
-       samples, so it was not taken either.
+     - Not taken. Merging the extraction's parallel fingers saved 6 %
+       (64 s to 60 s); it was taken later for the benches without
+       mismatch samples and the model bench, and the offset bench keeps
+       the extraction's own fingers and mismatch draws.
    * - The first model fit gave set A a slope of 2.07 against about 1.87
        (`make model`, ss_cold).
      - The settle deck's own frames give every held value of set A the sign

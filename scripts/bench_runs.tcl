@@ -12,13 +12,12 @@
 # Widths. Signoff runs one bench for each core and takes them in the order
 # of the specification's rows: the settle bench shares the machine with the
 # short offset samples, then the loop and convert benches share it with
-# each other. Every run also holds one of as many run slots as there are
-# cores (below), so a width is what a bench may use when cores are free:
-# four for the settle and convert benches, three for the loop bench, one
-# for an offset sample. Without the slots, two at a time in the convert and
-# loop benches kept twice as many runs as cores going, and a convert corner
-# ran past its 15 minutes (design failures note). The tolerance bench, a
-# make target that runs alone, starts its four runs at once.
+# each other, then the model bench. Every run also holds one of as many run
+# slots as there are cores, the oldest bench served first (below), so a
+# width is what a bench may use when cores are free: four for the settle and
+# convert benches, three for the loop bench, one for an offset sample. The
+# tolerance bench, a make target that runs alone, starts its four runs at
+# once.
 
 namespace eval runs {}
 
@@ -60,6 +59,111 @@ proc runs::fixtures {root netlist} {
     return $lines
 }
 
+# Parallel transistor fingers of the netlist merged into one instance each.
+# Magic extracts every finger of a device as its own transistor, 296 in the
+# stage for 208 distinct devices. Fingers with the same terminals (drain
+# and source either way round), model, width and length become one
+# instance with m and the kit's mult set to their count and their junction
+# areas and perimeters averaged, so the currents and junctions are those of
+# the fingers and the mismatch sigma falls by the square root of the count,
+# as it does for independent fingers. A device line with a continuation is
+# kept as it is. The offset bench, whose row is judged sample by sample,
+# keeps the fingers, so that its mismatch draws are the extraction's own.
+namespace eval runs {
+    variable merge 1
+}
+
+proc runs::merge_fingers {text} {
+    set lines [split $text \n]
+    set count [llength $lines]
+    set groups [dict create]
+    set kept {}
+    for {set index 0} {$index < $count} {incr index} {
+        set line [lindex $lines $index]
+        set next [lindex $lines [expr {$index + 1}]]
+        set fields [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^x} $line] || [string match "+*" $next]
+            || [llength $fields] < 6 || ![regexp {fet} [lindex $fields 5]]} {
+            lappend kept $line
+            continue
+        }
+        lassign $fields name drain gate source bulk model
+        set values [dict create ad 0 as 0 pd 0 ps 0]
+        set other {}
+        foreach field [lrange $fields 6 end] {
+            if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
+                error "unparsed transistor parameter '$field' in: $line"
+            }
+            if {$key in {ad as pd ps}} {
+                if {![string is double -strict $value]} {
+                    error "transistor $key is not a number in: $line"
+                }
+                dict set values $key $value
+            } elseif {$key in {m mult}} {
+                error "transistor already multiplied in: $line"
+            } else {
+                lappend other $key=$value
+            }
+        }
+        if {[string compare $drain $source] > 0} {
+            lassign [list $source $drain] drain source
+            set values [dict create ad [dict get $values as] as [dict get $values ad] \
+                            pd [dict get $values ps] ps [dict get $values pd]]
+        }
+        set key [list $drain $gate $source $bulk $model [lsort $other]]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [list $name 0 {ad 0 as 0 pd 0 ps 0}]
+            lappend kept [list merged $key]
+        }
+        lassign [dict get $groups $key] first fingers sums
+        foreach area {ad as pd ps} {
+            dict set sums $area [expr {[dict get $sums $area] + [dict get $values $area]}]
+        }
+        dict set groups $key [list $first [incr fingers] $sums]
+    }
+    set out {}
+    foreach entry $kept {
+        if {[llength $entry] != 2 || [lindex $entry 0] ne "merged"
+            || ![dict exists $groups [lindex $entry 1]]} {
+            lappend out $entry
+            continue
+        }
+        set key [lindex $entry 1]
+        lassign $key drain gate source bulk model other
+        lassign [dict get $groups $key] name fingers sums
+        set line "$name $drain $gate $source $bulk $model"
+        foreach area {ad as pd ps} {
+            append line " $area=[format %.6g [expr {double([dict get $sums $area]) / $fingers}]]"
+        }
+        append line " [join $other { }]"
+        if {$fingers > 1} {
+            append line " m=$fingers mult=$fingers"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# the netlist that signoff wrote, with its fingers merged unless the bench
+# keeps them, written once into the bench's own folder
+proc runs::netlist {} {
+    variable merge
+    set netlist [require SIGNOFF_NETLIST]
+    if {!$merge} {
+        return $netlist
+    }
+    set merged [file join [require SIGNOFF_DIR] merged_netlist.spice]
+    if {![file exists $merged]} {
+        set handle [open $netlist]
+        set text [read $handle]
+        close $handle
+        set handle [open $merged w]
+        puts -nonewline $handle [merge_fingers $text]
+        close $handle
+    }
+    return $merged
+}
+
 # The deck with its include of anorad.spice replaced by the corner's header,
 # the netlist and the analog top, the given parameters set, extra lines
 # placed before its .control section, and the project root filled in.
@@ -69,7 +173,7 @@ proc runs::deck {root name settings {extra {}}} {
     close $handle
     set top [top [file join $root cells anorad.spice]]
     set header  [require SIGNOFF_HEADER]
-    set netlist [require SIGNOFF_NETLIST]
+    set netlist [netlist]
     set lines {}
     set included 0
     set found [dict create]
@@ -104,9 +208,10 @@ proc runs::deck {root name settings {extra {}}} {
 # time on a full machine halves the speed of every run beside it; a corner
 # of the convert bench then took its 15 minutes. Every ngspice run therefore
 # holds one of as many slots as the machine has cores, a file in a folder
-# that every bench of the run shares. A bench with nothing running is
-# served first: the others take no second slot while it waits. Slots of a
-# process that has died are taken back.
+# that every bench of the run shares. A bench that wants another slot
+# leaves a request with the time it started, and the oldest request is
+# served first: a bench that started earlier has less of its 15 minutes
+# left. Slots and requests of a process that has died are taken back.
 
 proc runs::slot_folder {} {
     if {[info exists ::env(RUN_SLOTS)] && $::env(RUN_SLOTS) ne ""} {
@@ -135,14 +240,15 @@ proc runs::alive {pid} {
     return [expr {[string is integer -strict $pid] && [file exists /proc/$pid]}]
 }
 
-# the pid written in a slot or request file, or the file removed if its
-# process has died
+# the first word of a slot or request file, its owner's pid, or "" with the
+# file removed if that process has died
 proc runs::owner {path} {
     if {[catch {open $path r} handle]} {
         return ""
     }
-    set pid [string trim [read $handle]]
+    set text [string trim [read $handle]]
     close $handle
+    set pid [lindex $text 0]
     if {$pid eq ""} {
         return ""
     }
@@ -153,17 +259,22 @@ proc runs::owner {path} {
     return $pid
 }
 
-# a slot's file, or "" if every slot is held; a bench that already runs
-# something takes no slot while another bench waits with nothing running
-proc runs::take_slot {running} {
+# a slot's file, or "" if every slot is held or an older bench is waiting
+proc runs::take_slot {started} {
     set folder [slot_folder]
     set me [pid]
-    if {$running > 0} {
-        foreach path [glob -nocomplain -directory $folder want_*] {
-            set pid [owner $path]
-            if {$pid ne "" && $pid != $me} {
-                return ""
-            }
+    foreach path [glob -nocomplain -directory $folder want_*] {
+        set pid [owner $path]
+        if {$pid eq "" || $pid == $me} {
+            continue
+        }
+        if {[catch {open $path r} handle]} {
+            continue
+        }
+        set other [lindex [string trim [read $handle]] 1]
+        close $handle
+        if {[string is wideinteger -strict $other] && $other < $started} {
+            return ""
         }
     }
     for {set index 0} {$index < [slot_count]} {incr index} {
@@ -178,11 +289,12 @@ proc runs::take_slot {running} {
     return ""
 }
 
-proc runs::want {waiting} {
+# the bench's request for a slot, with the time it started, or none
+proc runs::want {waiting started} {
     set path [file join [slot_folder] want_[pid]]
     if {$waiting} {
         set handle [open $path w]
-        puts $handle [pid]
+        puts $handle "[pid] $started"
         close $handle
     } else {
         file delete $path
@@ -213,9 +325,10 @@ proc runs::run_all {decks {width 1}} {
     }
     set failed {}
     set running [dict create]
+    set started [clock milliseconds]
     while {[llength $pending] > 0 || [dict size $running] > 0} {
         while {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)} {
-            set slot [take_slot [dict size $running]]
+            set slot [take_slot $started]
             if {$slot eq ""} {
                 break
             }
@@ -227,7 +340,7 @@ proc runs::run_all {decks {width 1}} {
             fcopy $pipe $log -command [list runs::ended $pipe $log]
             dict set running $pipe [list $name $slot]
         }
-        want [expr {[llength $pending] > 0 && [dict size $running] == 0}]
+        want [expr {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)}] $started
         set finished {}
         set poll [after 2000 {set runs::finished {}}]
         vwait runs::finished
@@ -247,7 +360,7 @@ proc runs::run_all {decks {width 1}} {
             lappend failed "$name failed: $message"
         }
     }
-    want 0
+    want 0 $started
     set folders {}
     foreach {name text} $decks {
         set run [file join $folder $name]

@@ -5,7 +5,7 @@
 
 source [file join [file dirname [info script]] bench_runs.tcl]
 source [file join [file dirname [info script]] convert_post.tcl]
-source [file join [file dirname [info script]] model_bench.tcl]
+source [file join [file dirname [info script]] model_fit.tcl]
 
 namespace eval convert_bench {}
 
@@ -14,8 +14,8 @@ proc convert_bench::results {run} {
     return [list [runs::log $run] [convert::read_table [file join $run convert.dat]]]
 }
 
-# the seven inputs of each mode, in two runs of four and three frames, and
-# the model's characterisation, up to four runs at a time (bench_runs.tcl)
+# the seven inputs of each mode, in two runs of four and three frames, up
+# to four runs at a time (bench_runs.tcl)
 namespace eval convert_bench {
     variable inputs {-0.59 -0.35 -0.12 0.0004 0.12 0.35 0.59}
     variable chunks {{0 1 2 3} {4 5 6}}
@@ -24,15 +24,63 @@ namespace eval convert_bench {
 # ----------------------------------------------------------------------------
 # Agreement with the model
 # ----------------------------------------------------------------------------
-# The model bench's characterisation decks run beside the convert decks, on
-# the same corner, and the model then converts the same inputs with nominal
-# weights. The transistor runs have no noise, so neither has the model here.
-proc convert_bench::agreement {root folders report} {
+# The model's parameters come from this run's own bit-cycle trace: each
+# set's residues at the strobes, against the residue it held and its
+# decision, give its capacitor ratios and offset (model_fit.tcl), and the
+# transfer gives set A's. The strobes read settled residues and the
+# transistor runs have no noise, so the model settles fully and runs
+# noiseless here. The model then converts the same inputs with nominal
+# weights.
+proc convert_bench::trace_rows {report} {
+    set frames [dict create]
+    foreach {line bits vin k residue decision} [regexp -all -inline -line \
+            {^trace bits (\d+) vin (\S+) bit (\d+)\s+t \S+ us residue\s+(\S+) mV d (\d)} $report] {
+        dict set frames "$bits $vin" $k [list [expr {$residue * 1e-3}] $decision]
+    }
+    if {[dict size $frames] == 0} {
+        error "no bit cycles in the trace"
+    }
+    set rows_a {}
+    set rows_b {}
+    dict for {frame strobes} $frames {
+        for {set k 1} {[dict exists $strobes [expr {$k + 1}]]} {incr k} {
+            lassign [dict get $strobes $k] held decision
+            set next [lindex [dict get $strobes [expr {$k + 1}]] 0]
+            set row [list $held [expr {$decision ? 1.0 : -1.0}] 1.0 $next]
+            # bit k is applied by set A when k is even
+            if {$k % 2 == 0} {
+                lappend rows_a $row
+            } else {
+                lappend rows_b $row
+            }
+        }
+    }
+    return [list $rows_a $rows_b]
+}
+
+proc convert_bench::trace_parameters {report path} {
+    lassign [trace_rows $report] rows_a rows_b
+    lassign [model_fit::capacitors [model_fit::least_squares $rows_a]] a_c1 a_c2 a_c3 a_offset
+    lassign [model_fit::capacitors [model_fit::least_squares $rows_b]] b_c1 b_c2 b_c3 b_offset
+    set parameters [dict create \
+        a_c1_ff $a_c1 a_c2_ff $a_c2 a_c3_ff $a_c3 \
+        b_c1_ff $b_c1 b_c2_ff $b_c2 b_c3_ff $b_c3 \
+        cp_ff 0.0 gain_zero 1e9 gain_swing 1e9 swing_v 0.6 limit_v 1.2 \
+        offset_mv [expr {500.0 * ($a_offset + $b_offset)}] threshold_mv 0.0 \
+        slew_10b_v_per_us 1e3 tau_10b_ns 1.0 phase_10b_ns 605.0 \
+        slew_fast_v_per_us 1e3 tau_fast_ns 1.0 phase_fast_ns 230.0 \
+        noise_uv 0.0]
+    model_fit::write $parameters $path
+    return $path
+}
+
+proc convert_bench::agreement {root report} {
     set image [file join $root build model agree_tb.vvp]
     if {![file exists $image]} {
         error "$image is missing: run make build"
     }
-    set parameters [model_bench::fit $folders agree_params.txt off]
+    set folder [runs::require SIGNOFF_DIR]
+    set parameters [trace_parameters $report [file join $folder agree_params.txt]]
     set transistor [dict create]
     set inputs {}
     foreach {line bits vin code} [regexp -all -inline -line \
@@ -43,7 +91,7 @@ proc convert_bench::agreement {root folders report} {
     if {[llength $inputs] == 0} {
         error "no transistor codes to compare"
     }
-    set path [file join [runs::require SIGNOFF_DIR] agree_inputs.txt]
+    set path [file join $folder agree_inputs.txt]
     set handle [open $path w]
     puts $handle [join $inputs \n]
     close $handle
@@ -86,11 +134,9 @@ proc convert_bench::main {} {
             lappend decks convert_${bits}_[lindex $chunk 0] [runs::deck $root convert $settings]
         }
     }
-    set folders [runs::run_all [concat $decks [model_bench::decks $root]] 4]
-    set converts [lrange $folders 0 [expr {[llength $decks] / 2 - 1}]]
-    set report [convert::report [lmap run $converts {results $run}]]
+    set report [convert::report [lmap run [runs::run_all $decks 4] {results $run}]]
     puts $report
-    puts [agreement $root [lrange $folders [expr {[llength $decks] / 2}] end] $report]
+    puts [agreement $root $report]
 }
 
 if {[info script] eq $::argv0} {

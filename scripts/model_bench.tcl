@@ -33,7 +33,7 @@ namespace eval model_bench {
 # the netlist with the noise deck's DC paths inside the stage
 proc model_bench::noise_netlist {} {
     variable dc_paths
-    set source [runs::require SIGNOFF_NETLIST]
+    set source [runs::netlist]
     set handle [open $source]
     set text [read $handle]
     close $handle
@@ -85,7 +85,7 @@ proc model_bench::settle_deck {root} {
 
 proc model_bench::decks {root} {
     set decks [list settle [settle_deck $root]]
-    set netlist [runs::require SIGNOFF_NETLIST]
+    set netlist [runs::netlist]
     set patched [noise_netlist]
     foreach phase {0 1} {
         set text [runs::deck $root noise [dict create in_phase $phase]]

@@ -255,7 +255,9 @@ proc model_fit::noise {text} {
     set checked 0
     foreach {line phase out_cm out_diff sum_cm} [regexp -all -inline -line \
             {^noise_op phase (\S+) out_cm (\S+) out_diff (\S+) sum_cm (\S+)$} $text] {
-        if {abs($out_cm) > 0.02 || abs($out_diff) > 0.02 || abs($sum_cm) > 0.06} {
+        # the DC paths give the OTA's offset a gain of 11, so a mismatch
+        # sample leaves some tens of mV across the outputs
+        if {abs($out_cm) > 0.02 || abs($out_diff) > 0.1 || abs($sum_cm) > 0.06} {
             error "noise deck's operating point is off: $line"
         }
         incr checked

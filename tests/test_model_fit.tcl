@@ -61,3 +61,10 @@ for {set k 0} {$k < 150} {incr k} {
 puts $handle "1.5e-7 abc"
 close $handle
 check_error fit_trace_garbled {model_fit::read_trace [file join $work garbled.dat]}
+
+# a mismatch sample's offset leaves tens of mV across the outputs, which
+# is kept; a railed output is not
+check_near fit_noise_offset_kept {
+    lindex [model_fit::noise [string map {"out_diff -1e-7" "out_diff 0.024"} $good_noise]] 0
+} 90.0 1e-9
+check_error fit_noise_railed {model_fit::noise [string map {"out_diff -1e-7" "out_diff 0.9"} $good_noise]}

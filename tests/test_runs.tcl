@@ -109,8 +109,8 @@ check_error runs_no_folder {
 }
 
 # Run slots: the count bounds a bench of any width; a slot of a dead
-# process is taken back; with a live request of another bench waiting, a
-# bench that runs something takes no second slot.
+# process is taken back; a request of an older bench that waits is served
+# first, and a younger one's is not.
 check_equal runs_slots_bound_width {
     set ::env(RUN_SLOT_COUNT) 2
     runs::run_all $decks 0
@@ -126,14 +126,30 @@ check_equal runs_dead_slot_taken_back {
     set ::env(RUN_SLOT_COUNT) 4
     runs_test::overlap
 } 1
-check_equal runs_waiting_bench_first {
+check_equal runs_older_bench_first {
     set handle [open [file join $::env(RUN_SLOTS) want_1] w]
-    puts $handle 1
+    puts $handle "1 1000"
+    close $handle
+    set slot [runs::take_slot 2000]
+    file delete [file join $::env(RUN_SLOTS) want_1]
+    set slot
+} {}
+check_equal runs_younger_bench_after {
+    set handle [open [file join $::env(RUN_SLOTS) want_1] w]
+    puts $handle "1 [expr {[clock milliseconds] + 3600000}]"
     close $handle
     runs::run_all $decks 0
     file delete [file join $::env(RUN_SLOTS) want_1]
     runs_test::overlap
-} 1
+} 4
+check_equal runs_dead_request_ignored {
+    set handle [open [file join $::env(RUN_SLOTS) want_999999999] w]
+    puts $handle "999999999 1000"
+    close $handle
+    set slot [runs::take_slot 2000]
+    file delete $slot
+    file exists [file join $::env(RUN_SLOTS) want_999999999]
+} 0
 check_equal runs_slots_released {
     llength [glob -nocomplain -directory $::env(RUN_SLOTS) slot_*]
 } 0
@@ -169,3 +185,27 @@ check_equal fixtures_both {runs::fixtures /project $alone} [list \
     ".include /kits/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 check_error fixtures_missing {runs::fixtures /project [file join $fixture_folder none.spice]}
 if {$saved_pdk eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $saved_pdk }
+
+# ----------------------------------------------------------------------------
+# Merged fingers
+# ----------------------------------------------------------------------------
+set fingers {* extracted
+.subckt stage a b g vssa
+X0 a g b vssa sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.15 ps=1 w=1 l=0.15
+X1 b g a vssa sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.15 ps=1 w=1 l=0.15
+X2 a g b vssa sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.15 ps=1 w=2 l=0.15
+X3 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+C0 a b 1f
+.ends stage}
+check_equal merge_two_fingers {
+    lsearch -inline [split [runs::merge_fingers $fingers] \n] X0*
+} {X0 a g b vssa sky130_fd_pr__nfet_01v8 ad=0.225 as=0.225 pd=1.5 ps=1.5 l=0.15 w=1 m=2 mult=2}
+check_equal merge_other_width_kept {
+    lsearch -inline [split [runs::merge_fingers $fingers] \n] X2*
+} {X2 a g b vssa sky130_fd_pr__nfet_01v8 ad=0.3 as=0.15 pd=2 ps=1 l=0.15 w=2}
+check_equal merge_line_count {llength [split [runs::merge_fingers $fingers] \n]} 7
+check_equal merge_capacitors_kept {
+    llength [lsearch -all -inline [split [runs::merge_fingers $fingers] \n] {[XC][03] a b *}]
+} 2
+check_error merge_garbled {runs::merge_fingers "X0 a g b vssa sky130_fd_pr__nfet_01v8 w=1 l"}
+check_error merge_already_multiplied {runs::merge_fingers "X0 a g b vssa sky130_fd_pr__nfet_01v8 w=1 m=2"}

@@ -62,7 +62,7 @@ make convert      # the whole converter at typical: 7 DC inputs per mode, bit-cy
 make test         # the project's own tests; the runner ends with 'N passed, N failed'
 ```
 
-`make settle`, `make offset`, `make loop` and `make startup` run one sign-off bench at one corner (`CORNER=ss_cold`, and so on). `make timing`, `make switch` and `make tolerance` run benches that no row judges: decision and release times, switch on-resistance, and one frame of each mode against a run with ten times tighter tolerances. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make layout` draws the stage into `build/gds/stage.gds`, and `make layout-png` redraws its picture in `doc/`. `make weights` and `make capset` regenerate the two generated sources.
+`make settle`, `make offset`, `make loop`, `make startup` and `make model` run one sign-off bench at one corner (`CORNER=ss_cold`, and so on); `make logic` runs the controller's self-checking bench and reset test, and `make flow` the controller through the OpenROAD flow. `make timing`, `make switch` and `make tolerance` run benches that no row judges: decision and release times, switch on-resistance, and one frame of each mode against a run with ten times tighter tolerances. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.md`. `make layout` draws the stage into `build/gds/stage.gds`, and `make layout-png` redraws its picture in `doc/`. `make plots` redraws the datasheet's DNL, spectrum and settling plots from a sign-off run's model bench (`RUN=` its spec folder). `make weights` and `make capset` regenerate the two generated sources.
 
 ## 3 Tools
 
@@ -72,9 +72,11 @@ The project needs the tools in the table. CI installs Tcl and make from Debian w
 |---|---|
 | signoff | the project's sign-off command; judges every bench against `signoff/anorad.limits.toml`, and the drawn stage against `signoff/stage.limits.toml`; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim and KLU | every bench; the controller runs in Icarus through d_cosim |
-| Icarus Verilog 13 | controller build and tests |
+| Icarus Verilog 13 | controller build and tests, the logic bench and reset test, the model's calibration and sine, the model's agreement with the convert bench |
+| Verilator 5 | the model's ramp of 1.5 million conversions through its fast path (Icarus takes minutes for it) |
+| OpenROAD flow scripts with Yosys and OpenROAD | the controller through the stock flow on sky130hd (`make flow`, the flow bench), at the slow and fast corners with a 5 % derate |
 | Magic 8.3 | the drawn stage (`layout/`), written to GDS; signoff runs its DRC, extraction and netgen LVS |
-| Xvfb and ImageMagick | the layout picture only (`make layout-png`), from Debian |
+| Xvfb and ImageMagick | the layout picture (`make layout-png`) and the datasheet's plots (`make plots`, SVG to PNG) |
 | Tcl 8.6 | generators, bench commands, post-processing and the test runner |
 | sky130A | device models and sky130_fd_sc_hd standard cells under `$PDK_ROOT` |
 
