@@ -123,10 +123,10 @@ cserv    vcorr 0 1p
 set num_threads=1
 option klu trtol=1
 save xdut.xstage.outp xdut.xstage.outn vcorr xdut.xstage.q xdut.xstage.qb
-* at most 20 ns steps, as in the convert bench: 5 ns steps gave the same
-* threshold within 0.01 mV and residues within 0.03 mV (hand run of
-* ss_cold sample 13 on the extraction of commit 84ec98d)
-tran 0.5n 13.612u 0 20n
+* Steps of 20 ns gave the same threshold within 0.01 mV at ss_cold sample
+* 13, but stopped sample 1 with a time step too small at 4.2 us (design
+* failures note), so the steps stay at 5 ns.
+tran 0.5n 13.612u 0 5n
 let diff = v(xdut.xstage.outp) - v(xdut.xstage.outn)
 let tw = 2e-6
 let tc = 400e-9

@@ -29,16 +29,19 @@ The first table holds the findings on the plan itself.
      - Calibration frames keep deciding through every spare clock up to
        n = 14 (k + 2 extra decisions for even k, k + 1 for odd k), with
        8 fractional bits past bit 12.
-     - Frames are built in the controller and one bit-8 pair runs on
-       transistors in the convert bench. The weight check against a model
-       stage waits for the controller bench (pending).
+     - Calibration on the model with 1 % unit mismatch, seeds 1 to 6, OTA
+       gain 500 and 1e6 (`make test`): every weight of bits 1 to 8 within
+       0.067 unit of the true one after one common scale fitted over those
+       bits, and 0.17 to 4.6 units off without it, because the back end's
+       nominal bits set the scale (listed misses; pending list,
+       calibration_scale).
    * - R2
      - The DNL row has a floor of about 0.5 LSB, and 32 hits per code add
        0.2 LSB of statistical error.
      - serious
      - Ramp code-density test with at least 1,024 hits per code on the
        model.
-     - Waits for the model bench (pending).
+     - dnl row, model bench: DNL_RESULT
    * - R3
      - Plain transmission gates are off between about 0.65 and 1.2 V at ss
        and -40 C.
@@ -99,12 +102,15 @@ The first table holds the findings on the plan itself.
      - SNDR budget used ideal quantization noise.
      - moderate
      - Thermal noise budget of 250 uV rms at 85 C.
-     - Waits for the model bench (pending).
+     - sndr row, model bench, with the noise from .noise on the extracted
+       stage: SNDR_RESULT
    * - R11
      - CI time estimate left out the planted faults.
      - moderate
-     - Benches are kept short and timed at landing.
-     - Each bench's time is recorded in the README; faults are pending.
+     - Benches are kept short and timed at landing; the model bench
+       characterises once a sample and converts its ramp through the
+       model's fast path.
+     - Each bench's time is in the README. FAULT_RESULT
    * - S1
      - Bit-1 calibration carries the full 250 uV of sampled noise, so 16
        pairs leave W(1) at 0.14 unit rms against the 0.1 unit the DNL
@@ -113,8 +119,8 @@ The first table holds the findings on the plan itself.
      - The controller averages 128 pairs for bit 1, 64 for bit 2, 32 for
        bit 3 and 16 for the rest, which brings each of them near
        0.05 unit. One 10-bit calibration then takes 608 frames (6.1 ms).
-     - In the controller RTL; the weight-accuracy check waits for the
-       controller bench and the model (pending).
+     - The calibration test counts 608 frames for every seed (`make
+       test`), and the logic bench checks the counts in both modes.
 
 2 Review of the first cut and of the changed plan
 -------------------------------------------------

@@ -617,7 +617,24 @@ they were met, and a later entry can replace the fix of an earlier one.
        so a corner costs about 12 CPU minutes; and the extraction's
        parallel fingers are merged in every bench but the offset bench
        (6 % less).
-   * - The same run's model bench gave no value at 12 of its 16 runs:
+   * - In the CI run of e7ed3c8 the offset sample 1 at ss_cold stopped
+       with "Timestep too small; time = 4.20225e-06 ... trouble with node
+       xdut.cmout", and model_agreement read 57 LSB at ss_cold.
+     - The offset deck's 20 ns step limit, taken from one sample, let the
+       solver into trouble at another, before the servo starts. In the
+       convert bench's fast-mode frame of -0.12 V at ss_cold, the residue
+       after bit 4 settled at -187 mV and then moved to +210 mV at the
+       falling clock edge, inside its phase, and the frame railed at
+       -1.58 V (a case of design review L10, on the extraction with merged
+       fingers); the code came out 4 LSB high, within convert_corners, and
+       the frame's cycles pulled the model's fit to C3 = 91 fF.
+     - The offset deck keeps its 5 ns steps. The convert bench keeps the
+       extraction's own fingers, as in the CI run of 84ec98d, and its fit
+       leaves out, and prints as residue jumps, the cycles more than 20 mV
+       off the fit; a test holds a trace with one such cycle. The cause of
+       the upset is not yet found (pending list, residue_jump).
+   * - In the CI run of 39db403 the model bench gave no value at 12 of its
+       16 runs:
        "noise deck's operating point is off: ... out_diff 0.0240271".
      - The noise deck's DC paths give the OTA's offset a gain of 11, and a
        mismatch sample leaves 24 mV across the outputs, past the 20 mV the

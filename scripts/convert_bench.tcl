@@ -26,11 +26,18 @@ namespace eval convert_bench {
 # ----------------------------------------------------------------------------
 # The model's parameters come from this run's own bit-cycle trace: each
 # set's residues at the strobes, against the residue it held and its
-# decision, give its capacitor ratios and offset (model_fit.tcl), and the
-# transfer gives set A's. The strobes read settled residues and the
-# transistor runs have no noise, so the model settles fully and runs
-# noiseless here. The model then converts the same inputs with nominal
-# weights.
+# decision, give its capacitor ratios and offset (model_fit.tcl). The
+# strobes read settled residues and the transistor runs have no noise, so
+# the model settles fully and runs noiseless here. A cycle whose residue
+# lies more than 20 mV off the first fit (a residue that moved after it had
+# settled, or a frame that left the range) is printed as a residue jump and
+# left out of the second fit. The model then converts the same inputs with
+# nominal weights.
+namespace eval convert_bench {
+    variable jump_limit 0.02
+}
+
+# rows of each set's fit, {held sign 1 residue label}
 proc convert_bench::trace_rows {report} {
     set frames [dict create]
     foreach {line bits vin k residue decision} [regexp -all -inline -line \
@@ -46,7 +53,7 @@ proc convert_bench::trace_rows {report} {
         for {set k 1} {[dict exists $strobes [expr {$k + 1}]]} {incr k} {
             lassign [dict get $strobes $k] held decision
             set next [lindex [dict get $strobes [expr {$k + 1}]] 0]
-            set row [list $held [expr {$decision ? 1.0 : -1.0}] 1.0 $next]
+            set row [list $held [expr {$decision ? 1.0 : -1.0}] 1.0 $next "bits [lindex $frame 0] vin [lindex $frame 1] bit $k"]
             # bit k is applied by set A when k is even
             if {$k % 2 == 0} {
                 lappend rows_a $row
@@ -58,10 +65,42 @@ proc convert_bench::trace_rows {report} {
     return [list $rows_a $rows_b]
 }
 
+# Coefficients of one set, and the lines of the cycles left out. The first
+# fit takes the cycles inside the residue range of 0.7 V; each of three
+# passes then keeps the cycles within the limit of the last fit.
+proc convert_bench::set_fit {rows name} {
+    variable jump_limit
+    set kept [lmap row $rows {
+        lassign $row held sign one next
+        expr {abs($held) <= 0.7 && abs($next) <= 0.7 ? [lrange $row 0 3] : [continue]}
+    }]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        lassign [model_fit::least_squares $kept] slope sign_term constant
+        set kept {}
+        set jumps {}
+        foreach row $rows {
+            lassign $row held sign one next label
+            set expected [expr {$slope * $held + $sign_term * $sign + $constant}]
+            if {abs($next - $expected) > $jump_limit} {
+                lappend jumps [format "residue_jump set %s %s held %+.4f V next %+.4f V fit %+.4f V" \
+                                   $name $label $held $next $expected]
+            } else {
+                lappend kept [lrange $row 0 3]
+            }
+        }
+    }
+    if {[llength $kept] < 0.8 * [llength $rows]} {
+        error "set $name: [llength $jumps] of [llength $rows] cycles lie off the fit"
+    }
+    return [list [model_fit::least_squares $kept] $jumps]
+}
+
 proc convert_bench::trace_parameters {report path} {
     lassign [trace_rows $report] rows_a rows_b
-    lassign [model_fit::capacitors [model_fit::least_squares $rows_a]] a_c1 a_c2 a_c3 a_offset
-    lassign [model_fit::capacitors [model_fit::least_squares $rows_b]] b_c1 b_c2 b_c3 b_offset
+    lassign [set_fit $rows_a A] fit_a jumps_a
+    lassign [set_fit $rows_b B] fit_b jumps_b
+    lassign [model_fit::capacitors $fit_a] a_c1 a_c2 a_c3 a_offset
+    lassign [model_fit::capacitors $fit_b] b_c1 b_c2 b_c3 b_offset
     set parameters [dict create \
         a_c1_ff $a_c1 a_c2_ff $a_c2 a_c3_ff $a_c3 \
         b_c1_ff $b_c1 b_c2_ff $b_c2 b_c3_ff $b_c3 \
@@ -71,7 +110,7 @@ proc convert_bench::trace_parameters {report path} {
         slew_fast_v_per_us 1e3 tau_fast_ns 1.0 phase_fast_ns 230.0 \
         noise_uv 0.0]
     model_fit::write $parameters $path
-    return $path
+    return [list $path [concat $jumps_a $jumps_b]]
 }
 
 proc convert_bench::agreement {root report} {
@@ -80,7 +119,7 @@ proc convert_bench::agreement {root report} {
         error "$image is missing: run make build"
     }
     set folder [runs::require SIGNOFF_DIR]
-    set parameters [trace_parameters $report [file join $folder agree_params.txt]]
+    lassign [trace_parameters $report [file join $folder agree_params.txt]] parameters jumps
     set transistor [dict create]
     set inputs {}
     foreach {line bits vin code} [regexp -all -inline -line \
@@ -114,7 +153,7 @@ proc convert_bench::agreement {root report} {
     if {$count != [llength $inputs]} {
         error "the model gave $count codes for [llength $inputs] inputs"
     }
-    lappend lines "agree_lsb = $worst"
+    lappend lines {*}$jumps "residue_jumps = [llength $jumps]" "agree_lsb = $worst"
     return [join $lines \n]
 }
 
@@ -122,6 +161,7 @@ proc convert_bench::main {} {
     variable inputs
     variable chunks
     set root [pwd]
+    set runs::merge 0
     set decks {}
     foreach {bits fast} {8 1 10 0} {
         foreach chunk $chunks {

@@ -68,3 +68,38 @@ check_near fit_noise_offset_kept {
     lindex [model_fit::noise [string map {"out_diff -1e-7" "out_diff 0.024"} $good_noise]] 0
 } 90.0 1e-9
 check_error fit_noise_railed {model_fit::noise [string map {"out_diff -1e-7" "out_diff 0.9"} $good_noise]}
+
+# ----------------------------------------------------------------------------
+# Convert bench: the fit to the bit-cycle trace and its residue jumps
+# ----------------------------------------------------------------------------
+source [file join $::root scripts convert_bench.tcl]
+
+# a trace of residues that follow V' = 1.869 V - 0.5607 s + 0.001, with one
+# cycle moved by 0.4 V after it settled
+proc trace_case {jump} {
+    set lines {}
+    foreach vin {-0.5 -0.3 -0.1 0.05 0.2 0.4 0.55} {
+        set v [expr {0.966 * $vin}]
+        for {set k 1} {$k <= 12} {incr k} {
+            set d [expr {$v > 0}]
+            lappend lines [format "trace bits 10 vin %+.4f bit %-4d t 1.0 us residue %+8.2f mV d %d" \
+                               $vin $k [expr {$v * 1e3}] $d]
+            set v [expr {1.869 * $v - 0.5607 * ($d ? 1 : -1) + 0.001}]
+            if {$jump && $vin == 0.2 && $k == 5} {
+                set v [expr {$v + 0.4}]
+            }
+        }
+    }
+    return [join $lines \n]
+}
+check_equal convert_fit_clean {
+    lassign [convert_bench::trace_rows [trace_case 0]] rows_a rows_b
+    lassign [convert_bench::set_fit $rows_b B] fit jumps
+    list [lmap value $fit {format %.4f $value}] [llength $jumps]
+} {{1.8690 -0.5607 0.0010} 0}
+check_equal convert_fit_jump {
+    lassign [convert_bench::trace_rows [trace_case 1]] rows_a rows_b
+    lassign [convert_bench::set_fit $rows_b B] fit jumps
+    list [lmap value $fit {format %.4f $value}] [lindex [regexp -inline {vin \+0.2000 bit 5} [lindex $jumps 0]] 0]
+} {{1.8690 -0.5607 0.0010} {vin +0.2000 bit 5}}
+check_error convert_fit_no_trace {convert_bench::trace_rows "convert_code bits 10 vin +0.1 code 600 ideal 600 error 0"}
