@@ -115,19 +115,231 @@ used.
 4 Electrical characteristics
 ============================
 
-RESULTS
+The table below gives every row of the specification with its limit, the
+worst figure and where it was read, and the level that was simulated:
+"extracted" is the drawn stage's extraction (Magic, coupling capacitance)
+with the bias and phases blocks from their schematics, "schematic" a block's
+schematic, "model" the real-number model with parameters characterised on
+the extracted stage of the same corner and mismatch sample, and "RTL" and
+"layout" the controller. Every figure comes from the sign-off run of
+`.ci/run` on a clean clone of commit f72e1cd (2026-12-22), run on 8 cores.
+The supply is 1.62 V at ss_cold and ss_hot, 1.8 V at tt and 1.98 V at
+ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 14 18 12 10
+
+   * - Row
+     - Characteristic
+     - Limit
+     - Figure
+     - Worst at
+     - Level
+   * - settle_10b
+     - Residue settling error at 250 ns, 10-bit
+     - at most 0.05 %
+     - 0.02215 %
+     - ss_cold
+     - extracted
+   * - settle_fast
+     - Residue settling error at 100 ns, fast
+     - at most 0.2 %
+     - 0.11499 %
+     - ss_cold
+     - extracted
+   * - swing_fast
+     - OTA differential output swing, fast
+     - at least 0.62 V
+     - 0.5817 V (missed)
+     - ss_hot
+     - extracted
+   * - decision_error
+     - Decision-level error, untrimmed, 30 samples
+     - within 12 mV
+     - -11.1 to +11.5 mV
+     - ss_cold
+     - extracted
+   * - decision_error_stretch
+     - Decision-level error, stretch target
+     - within 8 mV
+     - 11.5 mV (missed, gates nothing)
+     - ss_cold
+     - extracted
+   * - pm_10b
+     - OTA phase margin, 10-bit bias
+     - at least 55 deg
+     - 70.73 deg
+     - ss_cold
+     - extracted
+   * - pm_fast
+     - OTA phase margin, fast bias
+     - at least 55 deg
+     - 73.78 deg
+     - ff_cold
+     - extracted
+   * - cm_stability
+     - Common-mode loop phase margin
+     - at least 45 deg
+     - 84.46 deg
+     - ss_cold
+     - extracted
+   * - supply_current
+     - Analog supply current, 10-bit
+     - at most 130 uA
+     - 88.31 uA
+     - tt
+     - extracted
+   * - convert_typical
+     - DC code error, nominal weights
+     - at most 3 LSB
+     - 3 LSB
+     - tt
+     - extracted
+   * - convert_corners
+     - DC code error, every corner
+     - at most 4 LSB
+     - 4 LSB
+     - ff_cold
+     - extracted
+   * - model_agreement
+     - Model against transistors, DC codes
+     - at most 2 LSB
+     - 1 LSB
+     - every corner
+     - extracted and model
+   * - startup_time
+     - Bias start-up time
+     - at most 10 us
+     - 2.2059 us
+     - ss_cold
+     - schematic
+   * - startup_current
+     - Reference current after start-up
+     - at least 1 uA
+     - 3.4975 uA
+     - ss_cold
+     - schematic
+   * - dnl
+     - Calibrated DNL, 10-bit, 16 samples
+     - at most 0.6 LSB
+     - 0.542 LSB (0.507 least)
+     - ss_cold sample 3
+     - model
+   * - sndr
+     - SNDR at -1 dBFS, 9.985 kHz, 16 samples
+     - at least 56 dB
+     - 57.76 dB (58.55 greatest)
+     - ss_hot sample 5
+     - model
+   * - logic_bench
+     - Controller bench failures
+     - 0
+     - 0
+     - one run
+     - RTL
+   * - logic_reset
+     - Unknown outputs after reset
+     - 0
+     - 0
+     - one run
+     - RTL
+   * - flow_violations
+     - Routing and antenna violations
+     - 0
+     - 0
+     - slow and fast
+     - layout
+   * - flow_setup
+     - Worst setup slack, 5 % derate
+     - at least 0 ns
+     - 72.516 ns
+     - slow
+     - layout
+   * - flow_hold
+     - Worst hold slack, 5 % derate
+     - at least 0 ns
+     - 0.099 ns
+     - fast
+     - layout
+
+Signoff reports the model's rows as met on the schematic, because the
+bias block in their netlist is a schematic; the stage that the model bench
+characterises is the extracted one. The supply current in fast mode, which
+no row judges, was 259.3 uA at tt in
+the same run (the convert bench's fast-mode runs, average over their second
+frame). The model agrees with the transistors within 1 LSB at every
+corner, with its parameters fitted to the convert bench's own bit-cycle
+trace.
 
 5 Noise estimate
 ================
 
-NOISE
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the model's noise is an estimate from two .noise runs of the
+extracted stage, held static in the two phases whose noise is sampled. With
+set A sampling the input, the noise across its capacitors (both sides in
+difference, 1 kHz to 10 GHz) is the sampled input noise, kT/C with its
+switches. With set A amplifying and set B sampling the output, the
+differential output noise holds the OTA's and the switches' noise and the
+kT/C of set B. The model adds to every sample the input-referred sum
+sqrt(sampled^2 + (residue/1.869)^2). The table gives the range over the
+eight mismatch samples of each corner of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sampled input noise
+     - Residue noise at the output
+     - Input-referred, a sample
+   * - ss_cold (-40 C)
+     - 91.3 to 91.6 uV
+     - 199.9 to 206.2 uV
+     - 140.8 to 143.3 uV
+   * - ss_hot (85 C)
+     - 115.5 to 115.5 uV
+     - 247.2 to 251.8 uV
+     - 175.6 to 177.5 uV
 
 6 Area
 ======
 
-AREA
+The drawn stage (OTA, switches and their drivers, comparator, and the two
+capacitor sets as one common-centroid MIM array with a dummy ring) and the
+controller (stock OpenROAD flow on sky130hd) have the areas below. The
+bias and phases blocks are simulated from their schematics and are not
+drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - Residue stage, drawn
+     - 64,709 um2
+     - signoff of the drawn stage, CI run of f72e1cd
+   * - Controller, core at 40 % utilisation
+     - 76,202 um2 (cells 34,118 um2)
+     - flow bench, CI run of f72e1cd
+   * - Controller, clock it closes at
+     - 42.03 ns (23.8 MHz) against 250 ns in fast mode
+     - flow bench, CI run of f72e1cd
 
 7 Plots
 =======
 
-PLOTS
+The DNL and spectrum plots come from the model bench of the same run at
+ss_hot, mismatch sample 1, and the settling plot from the same bench's
+characterisation run, the extracted stage's residue through the forced
+frames (`make plots`). The layout picture is drawn from the stage's GDS
+(`make layout-png`).
+
+.. image:: dnl.png
+
+.. image:: spectrum.png
+
+.. image:: settling.png
+
+.. image:: stage_layout.png

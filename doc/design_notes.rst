@@ -176,7 +176,9 @@ the rising edge (strobe, decision, release), 538 from 10 to 22 ns (the end
 of the gap) and 367 in the 4 ns after the falling edge (runs of the convert
 deck stopped at points of one clock, schematic, third cut), and the phases
 block takes about half of each iteration's device evaluation (design
-failures note). CI_TIMES The
+failures note). In the CI run of commit f72e1cd the slowest bench took
+14.7 minutes (convert at ff_cold, the last of its four corners to start)
+and the run 308.1 CPU minutes (pending list, bench_margin). The
 loop bench's clocked part has the convert deck's 20 ns step limit. Its
 tones get their time points from two 1 V copies of the tone sets at twice
 the tone frequency across 1 pF, about 50 points a period of the tone that is
@@ -247,3 +249,33 @@ offset, loop and convert benches, with the bias and phases blocks and the
 kit's standard cells from their schematics. An extracted run costs about
 40 % more than a schematic one: the flat netlist holds 294 transistors
 (every finger on its own) against 160, and 1,770 coupling capacitors.
+
+6 Model and its benches
+-----------------------
+
+The real-number model (model/anorad_model.sv) follows the stage's
+equations: each set's residue from its capacitors C1, C2 and C3 with the
+reference on C1, the OTA's finite gain through the feedback factor and its
+offset, settling by slew and then a single pole from the previous output,
+the comparator's threshold, an output limit, and gaussian noise added to
+every sample. Its parameters come from a file written at the same corner
+and sample in the same run.
+
+The model bench characterises each sample on its own netlist. The settle
+deck's 10-bit run, on five frames of the model bench's own inputs and
+forced decisions, gives the residue of each set at every clock edge; a fit
+of each set's residue against its held value and its decision's sign gives
+C1/(C2 + C3) and (C1 + C2)/(C2 + C3), and with C2 held at its 43 drawn
+units the three capacitors and the offset. The OTA's finite gain and the
+summing node's parasitic stay inside these effective values. The steepest
+part of the largest step gives the slew rate and the decay of its tail the
+pole. Two .noise runs of the stage held static give the sampled noise
+(datasheet, section 5). The calibration and a 4,096-point sine at
+-1 dBFS then run through the controller and the model in Icarus, and a ramp
+of 1.5 million conversions, 10 % past full scale, through the model's fast
+path in Verilator with the calibrated weights; scripts/density.tcl and
+scripts/spectrum.tcl read the codes.
+
+The convert bench fits the same model to its own bit-cycle trace, cycle by
+cycle, and converts its inputs with nominal weights for agree_lsb; a cycle
+more than 20 mV off the fit is printed as a residue jump and left out.

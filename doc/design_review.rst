@@ -41,7 +41,8 @@ The first table holds the findings on the plan itself.
      - serious
      - Ramp code-density test with at least 1,024 hits per code on the
        model.
-     - dnl row, model bench: DNL_RESULT
+     - dnl row, model bench: 0.507 to 0.542 LSB over 8 mismatch samples at
+       ss_cold and ss_hot (CI run of f72e1cd, model on the extracted stage).
    * - R3
      - Plain transmission gates are off between about 0.65 and 1.2 V at ss
        and -40 C.
@@ -103,14 +104,18 @@ The first table holds the findings on the plan itself.
      - moderate
      - Thermal noise budget of 250 uV rms at 85 C.
      - sndr row, model bench, with the noise from .noise on the extracted
-       stage: SNDR_RESULT
+       stage: 57.76 to 58.55 dB over the same 16 runs, with 141 to 177 uV
+       input-referred a sample (CI run of f72e1cd).
    * - R11
      - CI time estimate left out the planted faults.
      - moderate
      - Benches are kept short and timed at landing; the model bench
        characterises once a sample and converts its ramp through the
        model's fast path.
-     - Each bench's time is in the README. FAULT_RESULT
+     - Each bench's time is in the README. The fault that moves a model
+       figure (a C2 column of set B drawn as dummies) ran the dnl row's 16
+       runs in the CI run of f72e1cd; the CPU budget stays open (pending
+       list, bench_margin).
    * - S1
      - Bit-1 calibration carries the full 250 uV of sampled noise, so 16
        pairs leave W(1) at 0.14 unit rms against the 0.1 unit the DNL

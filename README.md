@@ -17,39 +17,46 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
 
 ## 1 Results
 
-All figures below come from the sign-off run of `.ci/run` on a clean clone of commit 84ec98d (2026-12-22, 8 cores). The converter's configuration, `signoff/anorad.toml`, simulates the drawn stage from its extraction (Magic, coupling capacitance) in the settle, offset, loop and convert benches, with the bias and phases blocks and the kit's standard cells from their schematics; the drawn stage's own configuration, `signoff/stage.toml`, simulates the same extraction. Verdicts: SIGNOFF PASS for the drawn stage, and SIGNOFF OPEN for the converter, where every failing item stands in `signoff/pending` (one missed row, swing_fast, and the parts not built yet: the model, the controller's bench and flow).
+All figures below come from the sign-off run of `.ci/run` on a clean clone of commit f72e1cd (2026-12-22, 8 cores). The converter's configuration, `signoff/anorad.toml`, simulates the drawn stage from its extraction (Magic, coupling capacitance) in the settle, offset, loop, convert and model benches, with the bias and phases blocks and the kit's standard cells from their schematics; the drawn stage's own configuration, `signoff/stage.toml`, simulates the same extraction. Verdicts: SIGNOFF OPEN for the converter (one missed row, swing_fast, in the pending list) and SIGNOFF PASS for the drawn stage. Every failing item stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the pins, timing, both speeds, areas, the noise estimate and the plots.
 
-The first table gives the converter's rows. The level says what was simulated: "extracted" is the drawn stage's extraction with the bias and phases blocks from their schematics.
+The table gives the converter's rows. The level says what was simulated: "extracted" is the drawn stage's extraction with the bias and phases blocks from their schematics, and "model" the real-number model with parameters characterised on the extracted stage of the same corner and mismatch sample.
 
 | Row | Figure | Limit | Worst at | Level | State |
 |---|---|---|---|---|---|
-| settle_10b: residue settling at 250 ns, 10-bit | 0.02407 % (0.02142 at ss_hot) | at most 0.05 % | ss_cold | extracted | met |
-| settle_fast: residue settling at 100 ns, fast | 0.1272 % (0.1026 at ss_hot) | at most 0.2 % | ss_cold | extracted | met |
-| swing_fast: OTA output swing, fast | 0.5876 V (0.699 at ss_cold) | at least 0.62 V | ss_hot | extracted | missed, pending |
-| decision_error: decision level, untrimmed, 30 samples | -10.8 to +11.3 mV | within ±12 mV | ss_cold sample 13 | extracted | met |
-| decision_error_stretch | -10.8 to +11.3 mV | within ±8 mV | ss_cold sample 13 | extracted | missed (stretch, gates nothing) |
-| pm_10b: OTA phase margin, 10-bit bias, 3 configurations | 70.63 to 72.4 deg | at least 55 deg | ss_cold | extracted | met |
+| settle_10b: residue settling at 250 ns, 10-bit | 0.02215 % (0.02115 at ss_hot) | at most 0.05 % | ss_cold | extracted | met |
+| settle_fast: residue settling at 100 ns, fast | 0.11499 % (0.09902 at ss_hot) | at most 0.2 % | ss_cold | extracted | met |
+| swing_fast: OTA output swing, fast | 0.5817 V (0.699 at ss_cold) | at least 0.62 V | ss_hot | extracted | missed, pending |
+| decision_error: decision level, untrimmed, 30 samples | -11.1 to +11.5 mV | within ±12 mV | ss_cold sample 13 | extracted | met |
+| decision_error_stretch | -11.1 to +11.5 mV | within ±8 mV | ss_cold sample 13 | extracted | missed (stretch, gates nothing) |
+| pm_10b: OTA phase margin, 10-bit bias, 3 configurations | 70.73 to 72.4 deg | at least 55 deg | ss_cold | extracted | met |
 | pm_fast: OTA phase margin, fast bias, 3 configurations | 73.78 to 76.91 deg | at least 55 deg | ff_cold | extracted | met |
 | cm_stability: common-mode loop phase margin | 84.46 to 86.37 deg | at least 45 deg | ss_cold | extracted | met |
-| supply_current: analog supply, 10-bit | 88.31 uA | at most 130 uA | tt | extracted | met |
+| supply_current: analog supply, 10-bit | 88.31 uA (259.3 uA in fast mode, no row) | at most 130 uA | tt | extracted | met |
 | convert_typical: DC code error, 7 inputs a mode | 3 LSB | at most 3 LSB | tt | extracted | met |
 | convert_corners: DC code error, every corner | 3 LSB at tt, ss_cold and ss_hot, 4 at ff_cold | at most 4 LSB | ff_cold | extracted | met |
+| model_agreement: model against transistors, DC codes | 1 LSB at every corner | at most 2 LSB | every corner | extracted and model | met |
 | startup_time: bias start-up | 1.7966 to 2.2059 us | at most 10 us | ss_cold | schematic (bias) | met |
 | startup_current: reference current after start-up | 3.4975 to 5.017 uA | at least 1 uA | ss_cold | schematic (bias) | met |
-| model_agreement, dnl, sndr, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | not built | | | | pending |
+| dnl: calibrated DNL, 10-bit, 8 samples at two corners | 0.507 to 0.542 LSB | at most 0.6 LSB | ss_cold sample 3 | model | met |
+| sndr: SNDR at -1 dBFS near 10 kHz, 8 samples at two corners | 57.76 to 58.55 dB | at least 56 dB | ss_hot sample 5 | model | met |
+| logic_bench: controller bench failures | 0 | 0 | one run | RTL | met |
+| logic_reset: unknown outputs after reset, Icarus | 0 | 0 | one run | RTL | met |
+| flow_violations: routing and antenna violations | 0 | 0 | slow and fast | controller layout | met |
+| flow_setup: worst setup slack, 5 % derate | 72.516 ns | at least 0 ns | slow | controller layout | met |
+| flow_hold: worst hold slack, 5 % derate | 0.099 ns | at least 0 ns | fast | controller layout | met |
 
-The second table gives the drawn stage's own figures from the same run.
+The drawn stage's own configuration gives the figures below in the same run.
 
 | Figure | Value | Limit | State |
 |---|---|---|---|
-| settle_10b on the extracted stage | 0.02407 % at ss_cold (0.02142 at ss_hot) | at most 0.05 % | met |
+| settle_10b on the extracted stage | 0.02215 % at ss_cold (0.02115 at ss_hot) | at most 0.05 % | met |
 | DRC, KLayout kit deck and Magic full rules | no error | none | met |
 | LVS, netgen | match | match | met |
 | Area | 64,709 um2 | | |
 
-The extracted stage holds less margin than its schematic. The convert rows are met at their limits: with nominal weights the 10-bit codes are 1 to 3 LSB off (4 at ff_cold), against 1 LSB on the schematic, from a residue offset of about 1.3 mV a clock and gains of 1.8647 and 1.8666 for the two sets, fitted to the bit-cycle trace of the convert deck's first 10-bit run at tt, run by hand on the redrawn array before the comparator's risers moved (design failures note, section 5). The fast-mode swing misses at ss_hot, where the gain falls 1.03 % at +0.62 V, with the output common mode about 50 mV below vcm (pending list, swing_fast and cm_offset). The decision_error row holds by 0.7 mV in its worst sample. Fast mode triples the OTA's currents, so that it settles with the drawn wiring on its outputs, and 10-bit mode keeps its 88 uA. In the same run the convert trace flagged no cycle at any corner (no wrong decision, no latch upset), the loop bench read its differential crossovers between 5.5 and 41.1 MHz and its common-mode ones between 3.6 and 21.3 MHz, inside their tone sets, and the output common mode 46.2 to 56.4 mV from vcm. Both planted faults were caught in the same run: a start-up device left out (startup_current) and one capacitor unit left unconnected (LVS). `make crossings` (commit 63091d1, schematic) met every row of the startup and settle benches at the three crossings of the ranges but swing_fast at ff_hot_low (ff, 85 C, 1.62 V), 0.5502 V, which read 0.6231 V before fast mode's currents were tripled; it stands in the pending list under its own key (doc/crossings.md).
+Signoff reports the model's rows as met on the schematic because the bias block in their netlist is its schematic; the stage that the model bench characterises is the extracted one. The model's noise is an estimate from .noise on the extracted stage held in its sampling and amplifying phases (datasheet, section 5), 141 to 177 uV input-referred a sample. After calibration the converter's gain is about 2 % low, because the weights are measured in units of the back end's nominal bits; the calibrated weights lie within 0.067 unit of the model's true ones after one common scale, and up to 4.6 units off without it (pending list, calibration_scale). The controller routes with no violation and closes at 42.03 ns (23.8 MHz) against the 250 ns of fast mode, on a core of 76,202 um2. All four planted faults were caught in the same run: a start-up device left out (startup_current), a pair count that averages one pair too many in the controller (logic_bench, 6 failures), one C2 column of set B drawn as dummies (dnl, 38.7 to 83.2 LSB over the 16 runs), and one capacitor unit left unconnected (LVS of the drawn stage).
 
-CI time on a clean clone with an empty HOME, at commit 84ec98d: 2,484 s (41.4 minutes) on 8 cores, and 272.2 CPU minutes (user and system time that `.ci/run` prints at its end), over the about 200 that CI allows. Bench times a corner: convert 11.6 to 14.5 minutes (14.5 at tt, which ran beside the loop bench), loop 9.3 to 10.0, settle 8.0 and 8.5, each offset sample 2.7 to 6.4, the drawn stage's settle bench 7.0 and 7.8. The slowest bench is within the 15 minutes allowed by half a minute, and a 2-core machine would need about 136 minutes for the CPU time alone, so the time limit and the CPU budget stay open in the pending list (bench_margin).
+CI time on a clean clone with an empty HOME, at commit f72e1cd: 3,539 s (59.0 minutes) on 8 cores, and 308.1 CPU minutes (user and system time that `.ci/run` prints at its end), over the about 200 that CI allows. Bench times a corner or sample: convert 7.0 to 14.7 minutes (14.7 at ff_cold, the last of the four to start), loop 3.2 to 4.7, settle 5.0 and 5.4, model 1.6 to 10.8, each offset sample 1.9 to 5.2, flow 8.2, logic under a minute. The slowest bench is within the 15 minutes by 0.3 minutes, so the time limit and the CPU budget stay open in the pending list (bench_margin).
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
@@ -58,7 +65,7 @@ The whole sign-off is `make signoff`. Its last line is the verdict, and only SIG
 The two commands below run the main job and the tests.
 
 ```
-make convert      # the whole converter at typical: 7 DC inputs per mode, bit-cycle trace, supply current
+make convert      # the whole converter at typical: 7 DC inputs per mode, bit-cycle trace, supply current, agreement with the model
 make test         # the project's own tests; the runner ends with 'N passed, N failed'
 ```
 
@@ -89,12 +96,13 @@ The folders hold these parts.
 | cells | one SPICE subcircuit per block: ota, capset, tgate, comparator, bias, phases, stage, anorad |
 | layout | Magic Tcl scripts of the drawn stage: capacitor array, OTA, comparator, and the stage that places and wires them |
 | rtl | controller and its generated weight table |
-| model | real-number model of the stage and phases, used by the controller tests |
-| benches | one ngspice deck per bench; blocks/ holds unit benches used while sizing single blocks |
-| scripts | generators, bench commands and the Tcl post-processing of the benches |
+| flow | OpenROAD flow configuration, constraints and corner report of the controller |
+| model | real-number model of the stage (anorad_model.sv: capacitor values of each set, OTA gain and offset, slew and pole, threshold, noise, fast path), and the small ideal stage of the controller's ramp test |
+| benches | one ngspice deck per bench, the noise deck of the model bench, and the model's testbenches (calibration and sine, ramp, agreement); blocks/ holds unit benches used while sizing single blocks |
+| scripts | generators, bench commands, the Tcl post-processing of the benches, the model fit, FFT, code density and plots |
 | tests | test runner, its cases and fixtures |
 | signoff | configuration, locked limits, the pending list, and the make-target benches |
-| doc | design notes, design review, failures, crossings, layout picture |
+| doc | datasheet with its plots, design notes, design review, failures, crossings, layout picture |
 
 ## 5 Layout
 
