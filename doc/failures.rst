@@ -633,6 +633,18 @@ they were met, and a later entry can replace the fix of an earlier one.
        leaves out, and prints as residue jumps, the cycles more than 20 mV
        off the fit; a test holds a trace with one such cycle. The cause of
        the upset is not yet found (pending list, residue_jump).
+   * - The convert corner that started last in the CI run of f72e1cd took
+       14.7 of its 15 minutes, so two ways to cut the loop bench, which
+       shares that part of the run, were tried at tt.
+     - The loop bench's tones take about half of its time points, paced by
+       a copy of each tone at twice its frequency; device bypass skips
+       transistors whose terminals barely move.
+     - Neither taken: pacing at the tone's own frequency took a sixth off
+       (146 s to 121 s for the six runs) but read the margins 0.2 to
+       0.6 degree higher, and bypass (108 s) read the common-mode margin
+       1 degree higher (85.12 against 86.14 degrees), both against the
+       bench as it stands (`signoff sim` of the loop bench at tt,
+       extracted). The time limit stays open in the pending list.
    * - In the CI run of 39db403 the model bench gave no value at 12 of its
        16 runs:
        "noise deck's operating point is off: ... out_diff 0.0240271".

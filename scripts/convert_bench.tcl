@@ -99,16 +99,7 @@ proc convert_bench::trace_parameters {report path} {
     lassign [trace_rows $report] rows_a rows_b
     lassign [set_fit $rows_a A] fit_a jumps_a
     lassign [set_fit $rows_b B] fit_b jumps_b
-    lassign [model_fit::capacitors $fit_a] a_c1 a_c2 a_c3 a_offset
-    lassign [model_fit::capacitors $fit_b] b_c1 b_c2 b_c3 b_offset
-    set parameters [dict create \
-        a_c1_ff $a_c1 a_c2_ff $a_c2 a_c3_ff $a_c3 \
-        b_c1_ff $b_c1 b_c2_ff $b_c2 b_c3_ff $b_c3 \
-        cp_ff 0.0 gain_zero 1e9 gain_swing 1e9 swing_v 0.6 limit_v 1.2 \
-        offset_mv [expr {500.0 * ($a_offset + $b_offset)}] threshold_mv 0.0 \
-        slew_10b_v_per_us 1e3 tau_10b_ns 1.0 phase_10b_ns 605.0 \
-        slew_fast_v_per_us 1e3 tau_fast_ns 1.0 phase_fast_ns 230.0 \
-        noise_uv 0.0]
+    set parameters [model_fit::assemble $fit_a $fit_b 1e3 1.0 605.0 0.0]
     model_fit::write $parameters $path
     return [list $path [concat $jumps_a $jumps_b]]
 }

@@ -95,26 +95,17 @@ proc model_bench::decks {root} {
     return $decks
 }
 
-# parameters from the folders of the three decks, written into the bench's
-# folder under the given name, with the noise set to zero where asked
-proc model_bench::fit {folders name {noise on}} {
+# parameters from the three decks' folders, written into the bench's folder
+proc model_bench::characterise {root} {
     variable tcyc
-    lassign $folders settle noise_0 noise_1
+    lassign [runs::run_all [decks $root] 3] settle noise_0 noise_1
     set frame [expr {4 * $tcyc}]
     set start [expr {$frame * max(2, ceil(4e-6 / $frame))}]
     set points [model_fit::read_trace [file join $settle settle.dat]]
     set noise_text "[runs::log $noise_0]\n[runs::log $noise_1]"
-    set parameters [model_fit::parameters $points $start $tcyc $noise_text]
-    if {$noise eq "off"} {
-        dict set parameters noise_uv 0.0
-    }
-    set path [file join [runs::require SIGNOFF_DIR] $name]
-    model_fit::write $parameters $path
+    set path [file join [runs::require SIGNOFF_DIR] model_params.txt]
+    model_fit::write [model_fit::parameters $points $start $tcyc $noise_text] $path
     return $path
-}
-
-proc model_bench::characterise {root} {
-    return [fit [runs::run_all [decks $root] 3] model_params.txt]
 }
 
 # ----------------------------------------------------------------------------

@@ -275,22 +275,16 @@ proc model_fit::noise {text} {
 # Parameters
 # ----------------------------------------------------------------------------
 # dict of the model's parameters from the 10-bit trace and the noise logs
-proc model_fit::parameters {points start tcyc noise_text} {
-    variable inputs
-    set values [edges $points $start $tcyc [llength $inputs]]
-    lassign [residue_rows $values] rows_a rows_b transfer
-    lassign [capacitors [least_squares $rows_a]] a_c1 a_c2 a_c3 a_offset
-    lassign [capacitors [least_squares $rows_b]] b_c1 b_c2 b_c3 b_offset
-    lassign [settling $points $start $tcyc $values] slew tau step
-    lassign [noise $noise_text] sampled residue noise
-    # Amplify runs from the end of the gap to the next rising edge. The
-    # model's rows convert in 10-bit mode only, so fast mode's settling is
-    # not characterised and its entries repeat the 10-bit fit; the
-    # comparator's threshold is left at zero, inside the redundancy that
-    # calibration absorbs (the offset bench measures it for its own row).
-    # The output limit of 1.2 V is the differential swing that the outputs
-    # cannot pass at 1.62 V; no input of the model's rows comes near it.
-    set phase [expr {$tcyc * 1e9 - 20.0}]
+# The model's parameter set from the two sets' fits {slope sign_term
+# constant}, the settling and the noise. The model's rows convert in 10-bit
+# mode only, so fast mode's settling is not characterised and its entries
+# repeat the 10-bit fit; the comparator's threshold is left at zero, inside
+# the redundancy that calibration absorbs (the offset bench measures it for
+# its own row). The output limit of 1.2 V is the differential swing that the
+# outputs cannot pass at 1.62 V; no input of the model's rows comes near it.
+proc model_fit::assemble {fit_a fit_b slew tau phase noise} {
+    lassign [capacitors $fit_a] a_c1 a_c2 a_c3 a_offset
+    lassign [capacitors $fit_b] b_c1 b_c2 b_c3 b_offset
     return [dict create \
         a_c1_ff $a_c1 a_c2_ff $a_c2 a_c3_ff $a_c3 \
         b_c1_ff $b_c1 b_c2_ff $b_c2 b_c3_ff $b_c3 \
@@ -299,6 +293,18 @@ proc model_fit::parameters {points start tcyc noise_text} {
         slew_10b_v_per_us $slew tau_10b_ns $tau phase_10b_ns $phase \
         slew_fast_v_per_us $slew tau_fast_ns $tau phase_fast_ns 230.0 \
         noise_uv $noise]
+}
+
+# dict of the model's parameters from the 10-bit trace and the noise logs;
+# amplify runs from the end of the gap to the next rising edge
+proc model_fit::parameters {points start tcyc noise_text} {
+    variable inputs
+    set values [edges $points $start $tcyc [llength $inputs]]
+    lassign [residue_rows $values] rows_a rows_b transfer
+    lassign [settling $points $start $tcyc $values] slew tau step
+    lassign [noise $noise_text] sampled residue noise
+    return [assemble [least_squares $rows_a] [least_squares $rows_b] \
+                $slew $tau [expr {$tcyc * 1e9 - 20.0}] $noise]
 }
 
 proc model_fit::write {parameters path} {

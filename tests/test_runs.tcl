@@ -126,18 +126,21 @@ check_equal runs_dead_slot_taken_back {
     set ::env(RUN_SLOT_COUNT) 4
     runs_test::overlap
 } 1
-check_equal runs_older_bench_first {
+# a request of a live bench (pid 1) that started at the given time
+proc runs_test::request {started} {
     set handle [open [file join $::env(RUN_SLOTS) want_1] w]
-    puts $handle "1 1000"
+    puts $handle "1 $started"
     close $handle
+}
+
+check_equal runs_older_bench_first {
+    runs_test::request 1000
     set slot [runs::take_slot 2000]
     file delete [file join $::env(RUN_SLOTS) want_1]
     set slot
 } {}
 check_equal runs_younger_bench_after {
-    set handle [open [file join $::env(RUN_SLOTS) want_1] w]
-    puts $handle "1 [expr {[clock milliseconds] + 3600000}]"
-    close $handle
+    runs_test::request [expr {[clock milliseconds] + 3600000}]
     runs::run_all $decks 0
     file delete [file join $::env(RUN_SLOTS) want_1]
     runs_test::overlap
