@@ -140,8 +140,10 @@ aout     [code9_l code8_l code7_l code6_l code5_l code4_l code3_l code2_l code1_
 .control
 set num_threads=1
 * trtol 1: with the relaxed value of 7 the solver took 0.3 ns steps across
-* clock edges and landed single latches in their other state.
-option klu trtol=1
+* clock edges and landed single latches in their other state. reltol 2e-3
+* takes about a fifth of the Newton iterations off a clock; the tolerance
+* bench's run with reltol 1e-4 gives the same decisions at tt and ss_cold.
+option klu trtol=1 reltol=2e-3
 save vsupply#branch vdda clk xdut.xstage.outp xdut.xstage.outn xdut.strobe d eoc
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 let tc = @vpar_tcyc[dc]

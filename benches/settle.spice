@@ -17,6 +17,11 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 .param fastbit = 1
 .param nframes = 19
 .param run     = 0
+* frame 0 of this run is frame first of the list below (0, or 10 for the
+* run that takes the last three swing groups), and the warm-up forces the
+* decisions to pre_d, those of the run's first frame
+.param first   = 0
+.param pre_d   = 1
 * 1 writes the residue waveform to settle.dat for the model bench
 .param trace   = 0
 .param frame   = {4*tcyc}
@@ -51,14 +56,39 @@ Anorad settle bench: residue settling and fast-mode swing of the stage
 .param vin17 = -0.6982
 .param vin18 = -0.6782
 
+* forced decisions of cycles 2, 3 and 0 of frame k as d2*4 + d3*2 + d0, each
+* keeping the residue in range
+.param fd0  = 7
+.param fd1  = 0
+.param fd2  = 4
+.param fd3  = 3
+.param fd4  = 6
+.param fd5  = 6
+.param fd6  = 6
+.param fd7  = 7
+.param fd8  = 7
+.param fd9  = 7
+.param fd10 = 0
+.param fd11 = 0
+.param fd12 = 0
+.param fd13 = 7
+.param fd14 = 7
+.param fd15 = 7
+.param fd16 = 0
+.param fd17 = 0
+.param fd18 = 0
+
 * One run has one clock period and bias. The settle bench's command runs
-* four: fast mode (run 0), fast mode with 5 us phases (run 1), 10-bit mode
-* (run 2) and 10-bit mode with 5 us phases (run 3).
+* five: fast mode with the settle frames and the first two swing groups
+* (run 0), fast mode with 5 us phases (run 1), 10-bit mode (run 2), 10-bit
+* mode with 5 us phases (run 3), and fast mode with the last three swing
+* groups (run 4, frames 10 to 18 of the list).
 vpar_tcyc    par_tcyc    0 {tcyc}
 vpar_fast    par_fast    0 {fastbit}
 vpar_frames  par_frames  0 {nframes}
 vpar_run     par_run     0 {run}
 vpar_trace   par_trace   0 {trace}
+vpar_first   par_first   0 {first}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference, clock
@@ -92,9 +122,12 @@ rwfen    fen_src force_en 1k
 vfast    fast_src 0 {fastbit*vdd}
 rwfast   fast_src fast_bias 1k
 
-* Forced decisions of cycles 2, 3 and 0 of frame k, each keeping the
-* residue in range; the sources are stacked, one frame each.
-.subckt forced_frame top bottom k=0 d2=0 d3=0 d0=0 tcyc=250n t0=4u vdd_level=1.8
+* Forced decisions of cycles 2, 3 and 0 of frame k; the sources are
+* stacked, one frame each.
+.subckt forced_frame top bottom k=0 code=0 tcyc=250n t0=4u vdd_level=1.8
+.param d2 = {floor(code/4)}
+.param d3 = {floor(code/2) - 2*floor(code/4)}
+.param d0 = {code - 2*floor(code/2)}
 .param s2 = {t0 + 4*k*tcyc + 1.5*tcyc}
 vframe top bottom pwl(0 0 {s2} 0 {s2 + 0.5n} {d2*vdd_level}
 + {s2 + tcyc} {d2*vdd_level} {s2 + tcyc + 0.5n} {d3*vdd_level}
@@ -102,29 +135,29 @@ vframe top bottom pwl(0 0 {s2} 0 {s2 + 0.5n} {d2*vdd_level}
 + {s2 + 3*tcyc} {d0*vdd_level} {s2 + 3*tcyc + 0.5n} 0)
 .ends forced_frame
 
-* before frame 0 the converter runs frames of the first input, whose
-* decisions are all 1; with 0 its residues would rail and frame 0 would
-* start from an overload
-vfvw     fvw  vssa pwl(0 {vdd} {t0 + 0.5*tcyc} {vdd} {t0 + 0.5*tcyc + 0.5n} 0)
-xfv0     fv0  fvw  forced_frame k=0  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv1     fv1  fv0  forced_frame k=1  d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv2     fv2  fv1  forced_frame k=2  d2=1 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv3     fv3  fv2  forced_frame k=3  d2=0 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv4     fv4  fv3  forced_frame k=4  d2=1 d3=1 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv5     fv5  fv4  forced_frame k=5  d2=1 d3=1 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv6     fv6  fv5  forced_frame k=6  d2=1 d3=1 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv7     fv7  fv6  forced_frame k=7  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv8     fv8  fv7  forced_frame k=8  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv9     fv9  fv8  forced_frame k=9  d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv10    fv10 fv9  forced_frame k=10 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv11    fv11 fv10 forced_frame k=11 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv12    fv12 fv11 forced_frame k=12 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv13    fv13 fv12 forced_frame k=13 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv14    fv14 fv13 forced_frame k=14 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv15    fv15 fv14 forced_frame k=15 d2=1 d3=1 d0=1 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv16    fv16 fv15 forced_frame k=16 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv17    fv17 fv16 forced_frame k=17 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
-xfv18    fv18 fv17 forced_frame k=18 d2=0 d3=0 d0=0 tcyc={tcyc} t0={t0} vdd_level={vdd}
+* before frame 0 the converter runs frames of the first input with the
+* decisions of that frame (pre_d); with the other decision its residues
+* would rail and frame 0 would start from an overload
+vfvw     fvw  vssa pwl(0 {pre_d*vdd} {t0 + 0.5*tcyc} {pre_d*vdd} {t0 + 0.5*tcyc + 0.5n} 0)
+xfv0     fv0  fvw  forced_frame k=0  code={fd0} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv1     fv1  fv0  forced_frame k=1  code={fd1} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv2     fv2  fv1  forced_frame k=2  code={fd2} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv3     fv3  fv2  forced_frame k=3  code={fd3} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv4     fv4  fv3  forced_frame k=4  code={fd4} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv5     fv5  fv4  forced_frame k=5  code={fd5} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv6     fv6  fv5  forced_frame k=6  code={fd6} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv7     fv7  fv6  forced_frame k=7  code={fd7} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv8     fv8  fv7  forced_frame k=8  code={fd8} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv9     fv9  fv8  forced_frame k=9  code={fd9} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv10    fv10 fv9  forced_frame k=10 code={fd10} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv11    fv11 fv10 forced_frame k=11 code={fd11} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv12    fv12 fv11 forced_frame k=12 code={fd12} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv13    fv13 fv12 forced_frame k=13 code={fd13} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv14    fv14 fv13 forced_frame k=14 code={fd14} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv15    fv15 fv14 forced_frame k=15 code={fd15} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv16    fv16 fv15 forced_frame k=16 code={fd16} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv17    fv17 fv16 forced_frame k=17 code={fd17} tcyc={tcyc} t0={t0} vdd_level={vdd}
+xfv18    fv18 fv17 forced_frame k=18 code={fd18} tcyc={tcyc} t0={t0} vdd_level={vdd}
 rwfv     fv18 force_val 1k
 
 * Breakpoints every 0.25 ns over the first 3 ns after each clock edge, where
@@ -218,29 +251,36 @@ if fb = 1
   let twin = 100e-9
 end
 
-* settle frames: end of cycles 0 to 3, extremes from twin to the end
-let k = 0
-while k < 4
-  let c = 0
-  while c < 4
-    let tstart = start + (4*k + c)*tc
-    let tend = tstart + tc
-    let ta = tstart + twin
-    meas tran endv find diff at=$&tend
-    meas tran hi max diff from=$&ta to=$&tend
-    meas tran lo min diff from=$&ta to=$&tend
-    echo "settle_raw run $&run frame $&k cycle $&c end $&endv high $&hi low $&lo"
-    let c = c + 1
+* settle frames: end of cycles 0 to 3, extremes from twin to the end; a run
+* that starts inside the swing frames has none
+let first = floor(@vpar_first[dc] + 0.5)
+let kswing = 0
+if first = 0
+  let kswing = 4
+  let k = 0
+  while k < 4
+    let c = 0
+    while c < 4
+      let tstart = start + (4*k + c)*tc
+      let tend = tstart + tc
+      let ta = tstart + twin
+      meas tran endv find diff at=$&tend
+      meas tran hi max diff from=$&ta to=$&tend
+      meas tran lo min diff from=$&ta to=$&tend
+      echo "settle_raw run $&run frame $&k cycle $&c end $&endv high $&hi low $&lo"
+      let c = c + 1
+    end
+    let k = k + 1
   end
-  let k = k + 1
 end
 
-* swing frames: residue at the end of cycle 2
-let k = 4
+* swing frames: residue at the end of cycle 2, numbered in the list above
+let k = kswing
 while k < nf
   let tend = start + (4*k + 3)*tc
+  let listed = k + first
   meas tran sv find diff at=$&tend
-  echo "swing_raw frame $&k end $&sv"
+  echo "swing_raw frame $&listed end $&sv"
   let k = k + 1
 end
 

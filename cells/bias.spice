@@ -33,13 +33,20 @@ xrcore   nsource vssa    vssa           sky130_fd_pr__res_high_po w=0.69 l=56
 * Start-up
 * ============================================================================
 
-* xcstart holds ystart low during the ramp, so xmsinj feeds ngate until the
-* core copy in xmsdet pulls ystart to vdda. xmsleak only adds off-state
-* leakage, so a dead core can never keep ystart high.
-xmsdet   ystart  pgate   vdda    vdda   sky130_fd_pr__pfet_01v8 w=1  l=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsleak  ystart  vssa    vssa    vssa   sky130_fd_pr__nfet_01v8 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsinj   ngate   ystart  vdda    vdda   sky130_fd_pr__pfet_01v8 w=1  l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcstart  ystart  vssa                   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* xcstart holds ystart low through the supply ramp, so xmsinj feeds ngate
+* until xmsdet, a copy of the core's pmos, pulls ystart up. xmspd sinks 1.9
+* to 7.0 uA over the corners, so a dead core finds ystart low whatever charge
+* a power cycle left on it, and xmsdet, with six core units' W/L, holds
+* ystart within 25 mV of vdda while the core runs.
+xmsdet   ystart  pgate   vdda    vdda   sky130_fd_pr__pfet_01v8 w=48   l=1  ad=13.92  as=13.92  pd=96.58 ps=96.58
+
+* 0.42/16, because the kit bins 0.42/19 and longer with a negative Pclm at ss
+xmspd    ystart  vdda    vssa    vssa   sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* injection outlasts the core's first conduction, so the core overshoots and
+* settles to 0.01 % within 5 us of a 0.5 us supply ramp
+xmsinj   ngate   ystart  vdda    vdda   sky130_fd_pr__pfet_01v8 w=4    l=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
+xcstart  ystart  vssa                   sky130_fd_pr__cap_mim_m3_1 w=15   l=15
 
 * ============================================================================
 * Output mirrors

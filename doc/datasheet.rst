@@ -121,8 +121,14 @@ worst figure and where it was read, and the level that was simulated:
 with the bias and phases blocks from their schematics, "schematic" a block's
 schematic, "model" the real-number model with parameters characterised on
 the extracted stage of the same corner and mismatch sample, and "RTL" and
-"layout" the controller. Every figure comes from the sign-off run of
-`.ci/run` on a clean clone of commit f72e1cd (2026-12-22), run on 8 cores.
+"layout" the controller. The figures come from the sign-off run of
+`.ci/run` on a clean clone of commit 2add2d5 (2026-12-23), run on 8 cores,
+which gave every figure of the run of 697040c, except the convert bench's
+rows (supply_current, convert_typical, convert_corners and
+model_agreement): that bench did not finish within the 15 minutes allowed
+at tt, so its rows come from a `signoff sim` run of the convert bench at
+each of the four corners on commit 2add2d5, which gave the same codes as
+those of b09934a.
 The supply is 1.62 V at ss_cold and ss_hot, 1.8 V at tt and 1.98 V at
 ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
 
@@ -139,55 +145,55 @@ ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
    * - settle_10b
      - Residue settling error at 250 ns, 10-bit
      - at most 0.05 %
-     - 0.02215 %
+     - 0.02325 %
      - ss_cold
      - extracted
    * - settle_fast
      - Residue settling error at 100 ns, fast
      - at most 0.2 %
-     - 0.11499 %
+     - 0.10992 %
      - ss_cold
      - extracted
    * - swing_fast
      - OTA differential output swing, fast
      - at least 0.62 V
-     - 0.5817 V (missed)
+     - 0.6163 V (missed); 0.5835 V at ss_hot in the CI run of 92b85b5
      - ss_hot
      - extracted
    * - decision_error
      - Decision-level error, untrimmed, 30 samples
      - within 12 mV
-     - -11.1 to +11.5 mV
+     - -11.1 to +11.6 mV
      - ss_cold
      - extracted
    * - decision_error_stretch
      - Decision-level error, stretch target
      - within 8 mV
-     - 11.5 mV (missed, gates nothing)
+     - 11.6 mV (missed, gates nothing)
      - ss_cold
      - extracted
    * - pm_10b
      - OTA phase margin, 10-bit bias
      - at least 55 deg
-     - 70.73 deg
+     - 70.82 deg
      - ss_cold
      - extracted
    * - pm_fast
      - OTA phase margin, fast bias
      - at least 55 deg
-     - 73.78 deg
+     - 73.79 deg
      - ff_cold
      - extracted
    * - cm_stability
      - Common-mode loop phase margin
      - at least 45 deg
-     - 84.46 deg
+     - 84.43 deg
      - ss_cold
      - extracted
    * - supply_current
      - Analog supply current, 10-bit
      - at most 130 uA
-     - 88.31 uA
+     - 91.9 uA
      - tt
      - extracted
    * - convert_typical
@@ -209,13 +215,13 @@ ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
      - every corner
      - extracted and model
    * - startup_time
-     - Bias start-up time
+     - Bias start-up time, from 0 V and after 2 us and 1 ms off
      - at most 10 us
-     - 2.2059 us
+     - 1.32 us
      - ss_cold
      - schematic
    * - startup_current
-     - Reference current after start-up
+     - Reference current after start-up and restart
      - at least 1 uA
      - 3.4975 uA
      - ss_cold
@@ -223,7 +229,7 @@ ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
    * - dnl
      - Calibrated DNL, 10-bit, 16 samples
      - at most 0.6 LSB
-     - 0.542 LSB (0.507 least)
+     - 0.546 LSB (0.508 least)
      - ss_cold sample 3
      - model
    * - sndr
@@ -266,11 +272,10 @@ ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
 Signoff reports the model's rows as met on the schematic, because the
 bias block in their netlist is a schematic; the stage that the model bench
 characterises is the extracted one. The supply current in fast mode, which
-no row judges, was 259.3 uA at tt in
-the same run (the convert bench's fast-mode runs, average over their second
-frame). The model agrees with the transistors within 1 LSB at every
-corner, with its parameters fitted to the convert bench's own bit-cycle
-trace.
+no row judges, was 263.1 uA at tt in the `signoff sim` run of the convert
+bench at tt (its fast-mode runs, average over their second frame). The
+model agrees with the transistors within 1 LSB at every corner, with its
+parameters fitted to the convert bench's own bit-cycle trace.
 
 5 Noise estimate
 ================
@@ -284,7 +289,9 @@ switches. With set A amplifying and set B sampling the output, the
 differential output noise holds the OTA's and the switches' noise and the
 kT/C of set B. The model adds to every sample the input-referred sum
 sqrt(sampled^2 + (residue/1.869)^2). The table gives the range over the
-eight mismatch samples of each corner of the same run.
+eight mismatch samples of each corner in the sign-off run of commit
+f72e1cd. The runs of b09934a and 697040c read the same input-referred
+range.
 
 .. list-table::
    :header-rows: 1
@@ -319,21 +326,21 @@ drawn.
      - Source
    * - Residue stage, drawn
      - 64,709 um2
-     - signoff of the drawn stage, CI run of f72e1cd
+     - signoff of the drawn stage, CI run of 697040c
    * - Controller, core at 40 % utilisation
      - 76,202 um2 (cells 34,118 um2)
-     - flow bench, CI run of f72e1cd
+     - flow bench, CI run of 697040c
    * - Controller, clock it closes at
      - 42.03 ns (23.8 MHz) against 250 ns in fast mode
-     - flow bench, CI run of f72e1cd
+     - flow bench, CI run of 697040c
 
 7 Plots
 =======
 
-The DNL and spectrum plots come from the model bench of the same run at
-ss_hot, mismatch sample 1, and the settling plot from the same bench's
-characterisation run, the extracted stage's residue through the forced
-frames (`make plots`). The layout picture is drawn from the stage's GDS
+The DNL and spectrum plots come from the model bench of the sign-off run of
+commit f72e1cd at ss_hot, mismatch sample 1, and the settling plot from the
+same bench's characterisation run, the extracted stage's residue through the
+forced frames (`make plots`). The layout picture is drawn from the stage's GDS
 (`make layout-png`).
 
 .. image:: dnl.png

@@ -157,16 +157,23 @@ latch where the gap ends and to the DAC latch at a rising edge, so every
 bench that runs the phases block adds breakpoints every 0.25 ns over the
 first 3 ns after each clock edge and every nanosecond from 6 to 19 ns after
 each rising edge. The tolerance bench (`make tolerance`) reruns one frame
-of each mode with tolerances ten times tighter and checks that no residue
-moves by more than 0.2 mV and no decision changes.
+of each mode with tolerances ten times tighter and checks that no cycle
+adds more than 0.2 mV to the difference of the two runs' residues, the
+difference that a cycle inherits being carried on at each set's gain as
+fitted to the differences themselves, and that no decision of the frame
+changes (strobe 0, which reads the residue left before the frame, is not
+compared).
 
 The command benches (convert, settle, loop, offset, model) run each setting
 as its own ngspice process, and every process holds one of as many run
 slots as the machine has cores, in a folder that all benches of the run
 share (scripts/bench_runs.tcl). The bench that started first is served
-first, because it has the least of its 15 minutes left, and a bench may
-take up to four slots (convert, settle), three (loop) or one (an offset
-sample). Without the slots, signoff's one bench a core and two processes a
+first, because it has the least of its 15 minutes left; among benches that
+started in the same 30 s, the one with the most runs still to start, so
+that the settle bench is not queued behind the offset samples that signoff
+starts in the same second. A bench may
+take up to five slots (settle), four (convert), three (loop) or one (an
+offset sample). Without the slots, signoff's one bench a core and two processes a
 bench kept up to twice as many processes as cores going, and the convert
 bench at tt passed its 15 minutes in the CI run of bae9ba7 (design failures
 note, section 6). The convert bench runs each mode's seven inputs in two
@@ -176,9 +183,16 @@ the rising edge (strobe, decision, release), 538 from 10 to 22 ns (the end
 of the gap) and 367 in the 4 ns after the falling edge (runs of the convert
 deck stopped at points of one clock, schematic, third cut), and the phases
 block takes about half of each iteration's device evaluation (design
-failures note). In the CI run of commit f72e1cd the slowest bench took
-14.7 minutes (convert at ff_cold, the last of its four corners to start)
-and the run 308.1 CPU minutes (pending list, bench_margin). The
+failures note). trtol and itl4 do not set that count: trtol 7 and itl4
+40 gave the same iterations as the bench's settings in one fast-mode frame
+at tt, while reltol 2e-3 took 23 % of them off (hand runs, extracted,
+design failures note, section 6). The convert deck runs at reltol 2e-3,
+which the tolerance bench's run at reltol 1e-4 confirms at tt and ss_cold;
+the other decks keep reltol 1e-3, because their figures are residues and
+margins read to fractions of a millivolt or a degree. Where a corner draws
+no mismatch the capacitor array's 563 MIM units are merged into one
+instance for each pair of terminals, which is the same circuit; a mismatch
+sample keeps every unit and its draw (pending list, bench_margin). The
 loop bench's clocked part has the convert deck's 20 ns step limit. Its
 tones get their time points from two 1 V copies of the tone sets at twice
 the tone frequency across 1 pF, about 50 points a period of the tone that is

@@ -278,3 +278,10 @@ the benches (design notes, section 2).
        tree of 5faf478); before the comparator's output
        risers were moved off its strobe riser, two samples of 30 read 12.2
        and 13.8 mV.
+   * - L11
+     - A power cycle at ss_cold left ystart at 0.6 to 0.8 V and the core
+       dead.
+     - serious
+     - Pull-down current on ystart, overcome by the running core.
+     - startup bench power cycles, every corner: restart within 1.32 us
+       (CI run of b09934a).

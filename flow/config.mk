@@ -38,7 +38,12 @@ export TNS_END_PERCENT    = 100
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
+# The flow is the sign-off run's last bench. Beside one corner of the
+# convert bench (four ngspice runs) on an 8-core machine, the flow bench
+# took 939 s on two threads and 566 s on four, with the same slack, clock
+# and area, against the 15 minutes a bench may take (runs of the flow
+# bench by hand, 2026-12-23).
 export OR_SEED   = 1
-export NUM_CORES = 2
+export NUM_CORES = 4
 
 export POST_FINAL_REPORT_TCL = $(RUN_DIR)/corner_report.tcl

@@ -14,8 +14,9 @@
 # short offset samples, then the loop and convert benches share it with
 # each other, then the model bench. Every run also holds one of as many run
 # slots as there are cores, the oldest bench served first (below), so a
-# width is what a bench may use when cores are free: four for the settle and
-# convert benches, three for the loop bench, one for an offset sample. The
+# width is what a bench may use when cores are free: five for the settle
+# bench, four for the convert bench, three for the loop bench, one for an
+# offset sample. The
 # tolerance bench, a make target that runs alone, starts its four runs at
 # once.
 
@@ -66,86 +67,196 @@ proc runs::fixtures {root netlist} {
 # instance with m and the kit's mult set to their count and their junction
 # areas and perimeters averaged, so the currents and junctions are those of
 # the fingers and the mismatch sigma falls by the square root of the count,
-# as it does for independent fingers. A device line with a continuation is
-# kept as it is. The offset bench, whose row is judged sample by sample,
+# as it does for independent fingers. A device line with a continuation, a
+# schematic's device sized by expressions, and a device that does not give
+# all four junction sizes (a standard cell's, whose junctions the kit's
+# model sizes) are kept as they are. The offset bench, whose row is judged sample by sample,
 # keeps the fingers, so that its mismatch draws are the extraction's own.
 namespace eval runs {
     variable merge 1
 }
 
-proc runs::merge_fingers {text} {
+# the definition that a line lies in, from the one before it: devices merge
+# only with devices of the same definition. A netlist may define one
+# subcircuit twice (the kit's standard cells, beside a netlist that holds
+# some of them), and ngspice keeps the first, so each definition is its own
+# scope, named with its line's index.
+proc runs::scope {scope fields index} {
+    set word [string tolower [lindex $fields 0]]
+    if {$word eq ".subckt"} {
+        return "[lindex $fields 1]#$index"
+    } elseif {$word eq ".ends"} {
+        return ""
+    }
+    return $scope
+}
+
+# The netlist with its parallel instances merged. For each line without a
+# continuation, `keyer fields line` returns "" to keep the line, or a key
+# and a value; lines of one scope with equal keys become one line, written
+# at the first one's place by `writer key values`.
+proc runs::regroup {text keyer writer} {
     set lines [split $text \n]
     set count [llength $lines]
     set groups [dict create]
     set kept {}
+    set scope ""
     for {set index 0} {$index < $count} {incr index} {
         set line [lindex $lines $index]
-        set next [lindex $lines [expr {$index + 1}]]
         set fields [regexp -all -inline {\S+} $line]
-        if {![regexp -nocase {^x} $line] || [string match "+*" $next]
-            || [llength $fields] < 6 || ![regexp {fet} [lindex $fields 5]]} {
-            lappend kept $line
+        set scope [scope $scope $fields $index]
+        if {[string match "+*" [lindex $lines [expr {$index + 1}]]]} {
+            lappend kept [list line $line]
             continue
         }
-        lassign $fields name drain gate source bulk model
-        set values [dict create ad 0 as 0 pd 0 ps 0]
-        set other {}
-        foreach field [lrange $fields 6 end] {
-            if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
-                error "unparsed transistor parameter '$field' in: $line"
-            }
-            if {$key in {ad as pd ps}} {
-                if {![string is double -strict $value]} {
-                    error "transistor $key is not a number in: $line"
-                }
-                dict set values $key $value
-            } elseif {$key in {m mult}} {
-                error "transistor already multiplied in: $line"
-            } else {
-                lappend other $key=$value
-            }
+        set found [$keyer $fields $line]
+        if {$found eq ""} {
+            lappend kept [list line $line]
+            continue
         }
-        if {[string compare $drain $source] > 0} {
-            lassign [list $source $drain] drain source
-            set values [dict create ad [dict get $values as] as [dict get $values ad] \
-                            pd [dict get $values ps] ps [dict get $values pd]]
-        }
-        set key [list $drain $gate $source $bulk $model [lsort $other]]
+        lassign $found key value
+        set key [list $scope {*}$key]
         if {![dict exists $groups $key]} {
-            dict set groups $key [list $name 0 {ad 0 as 0 pd 0 ps 0}]
-            lappend kept [list merged $key]
+            lappend kept [list group $key]
         }
-        lassign [dict get $groups $key] first fingers sums
-        foreach area {ad as pd ps} {
-            dict set sums $area [expr {[dict get $sums $area] + [dict get $values $area]}]
-        }
-        dict set groups $key [list $first [incr fingers] $sums]
+        dict lappend groups $key $value
     }
     set out {}
     foreach entry $kept {
-        if {[llength $entry] != 2 || [lindex $entry 0] ne "merged"
-            || ![dict exists $groups [lindex $entry 1]]} {
-            lappend out $entry
-            continue
+        lassign $entry kind item
+        if {$kind eq "line"} {
+            lappend out $item
+        } else {
+            lappend out [$writer [lrange $item 1 end] [dict get $groups $item]]
         }
-        set key [lindex $entry 1]
-        lassign $key drain gate source bulk model other
-        lassign [dict get $groups $key] name fingers sums
-        set line "$name $drain $gate $source $bulk $model"
-        foreach area {ad as pd ps} {
-            append line " $area=[format %.6g [expr {double([dict get $sums $area]) / $fingers}]]"
-        }
-        append line " [join $other { }]"
-        if {$fingers > 1} {
-            append line " m=$fingers mult=$fingers"
-        }
-        lappend out $line
     }
     return [join $out \n]
 }
 
+# a transistor's key (terminals, drain and source in order, model and other
+# parameters) and its name and junctions, or "" for a line kept as it is
+proc runs::finger_key {fields line} {
+    if {![regexp -nocase {^x} $line] || [llength $fields] < 6
+        || ![regexp {fet} [lindex $fields 5]]} {
+        return ""
+    }
+    if {[regexp {[{}']} $line]} {
+        # a schematic device sized by expressions: one device, no fingers
+        return ""
+    }
+    lassign $fields name drain gate source bulk model
+    set values [dict create]
+    set other {}
+    foreach field [lrange $fields 6 end] {
+        if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
+            error "unparsed transistor parameter '$field' in: $line"
+        }
+        if {$key in {ad as pd ps}} {
+            if {![string is double -strict $value]} {
+                error "transistor $key is not a number in: $line"
+            }
+            dict set values $key $value
+        } elseif {$key in {m mult}} {
+            error "transistor already multiplied in: $line"
+        } else {
+            lappend other $key=$value
+        }
+    }
+    if {[dict size $values] != 4} {
+        # a device whose junctions the kit's model sizes itself
+        return ""
+    }
+    if {[string compare $drain $source] > 0} {
+        lassign [list $source $drain] drain source
+        set values [dict create ad [dict get $values as] as [dict get $values ad] \
+                        pd [dict get $values ps] ps [dict get $values pd]]
+    }
+    return [list [list $drain $gate $source $bulk $model [lsort $other]] [list $name $values]]
+}
+
+proc runs::finger_line {key fingers} {
+    lassign $key drain gate source bulk model other
+    set name [lindex $fingers 0 0]
+    set line "$name $drain $gate $source $bulk $model"
+    foreach area {ad as pd ps} {
+        set sum 0
+        foreach finger $fingers {
+            set sum [expr {$sum + [dict get [lindex $finger 1] $area]}]
+        }
+        append line " $area=[format %.6g [expr {double($sum) / [llength $fingers]}]]"
+    }
+    append line " [join $other { }]"
+    if {[llength $fingers] > 1} {
+        append line " m=[llength $fingers] mult=[llength $fingers]"
+    }
+    return $line
+}
+
+proc runs::merge_fingers {text} {
+    return [regroup $text runs::finger_key runs::finger_line]
+}
+
+# Parallel MIM units merged into one instance each. The capacitor array is
+# extracted as 563 units of 2 x 2 um, 177 of them dummies, in 17 pairs of
+# terminals. Units with the same terminals, in the same order, and the same
+# size become one instance with m and the kit's mf set to their count: m
+# multiplies the capacitance and divides the plate and via resistances, so
+# the instance is the units in parallel exactly. The kit draws a unit's
+# mismatch in the instance, so this is done only where the corner draws no
+# mismatch (capacitors_mergeable); a mismatch sample keeps every unit and
+# its own draw.
+proc runs::capacitor_key {fields line} {
+    if {![regexp -nocase {^x} $line] || [lindex $fields 3] ne "sky130_fd_pr__cap_mim_m3_1"} {
+        return ""
+    }
+    lassign $fields name top bottom
+    set size [dict create]
+    foreach field [lrange $fields 4 end] {
+        if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
+            error "unparsed capacitor parameter '$field' in: $line"
+        }
+        if {$key ni {w l}} {
+            error "capacitor parameter $key is not merged, in: $line"
+        }
+        if {![string is double -strict $value]} {
+            error "capacitor $key is not a number in: $line"
+        }
+        dict set size $key $value
+    }
+    if {[dict size $size] != 2} {
+        error "capacitor without its width and length: $line"
+    }
+    return [list [list $top $bottom [dict get $size w] [dict get $size l]] $name]
+}
+
+proc runs::capacitor_line {key names} {
+    lassign $key top bottom w l
+    set line "[lindex $names 0] $top $bottom sky130_fd_pr__cap_mim_m3_1 l=$l w=$w"
+    if {[llength $names] > 1} {
+        append line " mf=[llength $names] m=[llength $names]"
+    }
+    return $line
+}
+
+proc runs::merge_capacitors {text} {
+    return [regroup $text runs::capacitor_key runs::capacitor_line]
+}
+
+# 1 if the corner's header switches mismatch off, 0 if on; a header that
+# says neither fails
+proc runs::capacitors_mergeable {header} {
+    set handle [open $header]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\.param\s+MC_MM_SWITCH\s*=\s*([01])\s*$} $text -> on]} {
+        error "no MC_MM_SWITCH of 0 or 1 in $header"
+    }
+    return [expr {!$on}]
+}
+
 # the netlist that signoff wrote, with its fingers merged unless the bench
-# keeps them, written once into the bench's own folder
+# keeps them, and its MIM units merged where the corner draws no mismatch,
+# written once into the bench's own folder
 proc runs::netlist {} {
     variable merge
     set netlist [require SIGNOFF_NETLIST]
@@ -155,10 +266,13 @@ proc runs::netlist {} {
     set merged [file join [require SIGNOFF_DIR] merged_netlist.spice]
     if {![file exists $merged]} {
         set handle [open $netlist]
-        set text [read $handle]
+        set text [merge_fingers [read $handle]]
         close $handle
+        if {[capacitors_mergeable [require SIGNOFF_HEADER]]} {
+            set text [merge_capacitors $text]
+        }
         set handle [open $merged w]
-        puts -nonewline $handle [merge_fingers $text]
+        puts -nonewline $handle $text
         close $handle
     }
     return $merged
@@ -209,9 +323,11 @@ proc runs::deck {root name settings {extra {}}} {
 # of the convert bench then took its 15 minutes. Every ngspice run therefore
 # holds one of as many slots as the machine has cores, a file in a folder
 # that every bench of the run shares. A bench that wants another slot
-# leaves a request with the time it started, and the oldest request is
-# served first: a bench that started earlier has less of its 15 minutes
-# left. Slots and requests of a process that has died are taken back.
+# leaves a request with the time it started and the runs it still has to
+# start, and the oldest request is served first, since a bench that started
+# earlier has less of its 15 minutes left; among benches that started in
+# the same 30 s, the one with the most runs to start (runs::precedes).
+# Slots and requests of a process that has died are taken back.
 
 proc runs::slot_folder {} {
     if {[info exists ::env(RUN_SLOTS)] && $::env(RUN_SLOTS) ne ""} {
@@ -259,8 +375,29 @@ proc runs::owner {path} {
     return $pid
 }
 
-# a slot's file, or "" if every slot is held or an older bench is waiting
-proc runs::take_slot {started} {
+# Order of service. Signoff starts the settle bench and the first offset
+# samples in the same second, and by the start time alone the samples,
+# one run each, took six of the eight slots and the settle bench's later
+# runs waited 7.5 minutes (CI run of 92b85b5, where its ss_cold corner
+# passed its 15 minutes). Benches are therefore ordered by the 30 s in which
+# they started, then by the runs they still have to start, the most first,
+# then by the start itself: a total order, so no two benches can each wait
+# for the other. 1 if a bench (started, pending) goes before another.
+proc runs::precedes {started pending other_started other_pending} {
+    set bucket [expr {$started / 30000}]
+    set other_bucket [expr {$other_started / 30000}]
+    if {$bucket != $other_bucket} {
+        return [expr {$bucket < $other_bucket}]
+    }
+    if {$pending != $other_pending} {
+        return [expr {$pending > $other_pending}]
+    }
+    return [expr {$started < $other_started}]
+}
+
+# a slot's file, or "" if every slot is held or a bench that goes first is
+# waiting
+proc runs::take_slot {started {pending 1}} {
     set folder [slot_folder]
     set me [pid]
     foreach path [glob -nocomplain -directory $folder want_*] {
@@ -271,9 +408,15 @@ proc runs::take_slot {started} {
         if {[catch {open $path r} handle]} {
             continue
         }
-        set other [lindex [string trim [read $handle]] 1]
+        lassign [string trim [read $handle]] - other other_pending
         close $handle
-        if {[string is wideinteger -strict $other] && $other < $started} {
+        if {![string is wideinteger -strict $other]} {
+            continue
+        }
+        if {![string is integer -strict $other_pending]} {
+            set other_pending 1
+        }
+        if {[precedes $other $other_pending $started $pending]} {
             return ""
         }
     }
@@ -289,12 +432,13 @@ proc runs::take_slot {started} {
     return ""
 }
 
-# the bench's request for a slot, with the time it started, or none
-proc runs::want {waiting started} {
+# the bench's request for a slot, with the time it started and the runs it
+# still has to start, or none
+proc runs::want {waiting started {pending 1}} {
     set path [file join [slot_folder] want_[pid]]
     if {$waiting} {
         set handle [open $path w]
-        puts $handle "[pid] $started"
+        puts $handle "[pid] $started $pending"
         close $handle
     } else {
         file delete $path
@@ -328,7 +472,7 @@ proc runs::run_all {decks {width 1}} {
     set started [clock milliseconds]
     while {[llength $pending] > 0 || [dict size $running] > 0} {
         while {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)} {
-            set slot [take_slot $started]
+            set slot [take_slot $started [expr {[llength $pending] / 2}]]
             if {$slot eq ""} {
                 break
             }
@@ -340,7 +484,8 @@ proc runs::run_all {decks {width 1}} {
             fcopy $pipe $log -command [list runs::ended $pipe $log]
             dict set running $pipe [list $name $slot]
         }
-        want [expr {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)}] $started
+        want [expr {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)}] $started \
+            [expr {[llength $pending] / 2}]
         set finished {}
         set poll [after 2000 {set runs::finished {}}]
         vwait runs::finished

@@ -152,7 +152,6 @@ proc convert_bench::main {} {
     variable inputs
     variable chunks
     set root [pwd]
-    set runs::merge 0
     set decks {}
     foreach {bits fast} {8 1 10 0} {
         foreach chunk $chunks {

@@ -64,23 +64,18 @@ proc model_bench::noise_netlist {} {
 }
 
 # The settle deck's 10-bit run on the model's own frames: inputs and forced
-# decisions of frames 0 to 4 from model_fit.tcl, in place of the deck's.
+# decisions of frames 0 to 4 from model_fit.tcl, in place of the deck's; a
+# frame's decisions d2, d3 and d0 are the deck's code 4*d2 + 2*d3 + d0.
 proc model_bench::settle_deck {root} {
     variable tcyc
     set settings [dict create run 2 tcyc $tcyc fastbit 0 trace 1 \
         nframes [llength $model_fit::inputs]]
-    foreach vin $model_fit::inputs k {0 1 2 3 4} {
-        dict set settings vin$k $vin
-    }
-    set text [runs::deck $root settle $settings]
-    foreach forced $model_fit::decisions k {0 1 2 3 4} {
+    foreach vin $model_fit::inputs forced $model_fit::decisions k {0 1 2 3 4} {
         lassign $forced d2 d3 d0
-        set pattern [format {(\nxfv%d\s+\S+\s+\S+\s+forced_frame k=%d\s+)d2=\d d3=\d d0=\d} $k $k]
-        if {![regsub $pattern $text "\\1d2=$d2 d3=$d3 d0=$d0" text]} {
-            error "the settle deck has no forced frame $k"
-        }
+        dict set settings vin$k $vin
+        dict set settings fd$k [expr {4*$d2 + 2*$d3 + $d0}]
     }
-    return $text
+    return [runs::deck $root settle $settings]
 }
 
 proc model_bench::decks {root} {

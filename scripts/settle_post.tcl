@@ -10,7 +10,8 @@ namespace eval settle {
 }
 
 # Reads settle_raw and swing_raw lines; any other line that starts with one
-# of those words but does not parse is an error.
+# of those words but does not parse, and a swing frame read twice (two runs
+# that claim one frame), is an error.
 proc settle::parse {text} {
     set raw   [dict create]
     set swing [dict create]
@@ -25,6 +26,9 @@ proc settle::parse {text} {
         } elseif {[string match "swing_raw*" $line]} {
             if {[scan $line "swing_raw frame %d end %g%s" frame end rest] != 2} {
                 error "unparsed line: $line"
+            }
+            if {[dict exists $swing $frame]} {
+                error "swing frame $frame read twice"
             }
             dict set swing $frame $end
         }
@@ -130,6 +134,12 @@ proc settle::report {text} {
     lappend lines [format "swing_fast_v = %.4f" [swing $swing]]
     lappend lines [format "history_mv = %.3f" [history_mv $swing]]
     return [join $lines \n]
+}
+
+# the 10-bit figure alone, from a log of runs 2 and 3
+proc settle::report_10b {text} {
+    lassign [parse $text] raw swing
+    return [format "err_10b_pct = %.5f" [error_pct $raw 2 3]]
 }
 
 if {[info script] eq $::argv0} {

@@ -51,24 +51,55 @@ proc tolerance::strobes {run} {
 
 # Largest difference that one cycle adds, and the count of differing
 # decisions. Strobe 0 reads the residue left from the last frame and is
-# skipped; strobe 1 reads the transfer of the input, which both runs share.
-proc tolerance::compare {nominal tight} {
+# skipped, its decision too; strobe 1 reads the transfer of the input, which
+# both runs share. A difference that one cycle leaves is carried on by the
+# gain of the set that amplifies next, about 1.866 at tt against the nominal
+# 1.869, so over 14 cycles a carried difference of 0.06 mV grows to 100 mV
+# and the nominal gain would leave 0.3 mV of it as added. Each set's gain is
+# therefore fitted, through zero, to the differences of its own cycles (2 on
+# for even strobes, 3 on for odd), where it has at least three of them and
+# they are not all zero; otherwise the nominal gain stands.
+proc tolerance::set_gains {differences} {
     variable gain
+    set gains {}
+    foreach parity {0 1} {
+        set sxy 0.0
+        set sxx 0.0
+        set count 0
+        for {set k 2} {$k < [llength $differences]} {incr k} {
+            if {$k % 2 != $parity} {
+                continue
+            }
+            set x [lindex $differences [expr {$k - 1}]]
+            set y [lindex $differences $k]
+            set sxy [expr {$sxy + $x * $y}]
+            set sxx [expr {$sxx + $x * $x}]
+            incr count
+        }
+        lappend gains [expr {$count >= 3 && $sxx > 1e-18 ? $sxy / $sxx : $gain}]
+    }
+    return $gains
+}
+
+proc tolerance::compare {nominal tight} {
+    if {[llength $nominal] != [llength $tight]} {
+        error "the runs have [llength $nominal] and [llength $tight] strobes"
+    }
+    set differences [lmap a $nominal b $tight {expr {[lindex $a 0] - [lindex $b 0]}}]
+    set gains [set_gains $differences]
     set largest 0.0
     set mismatches 0
-    set previous 0.0
-    set k 0
-    foreach a $nominal b $tight {
-        set difference [expr {[lindex $a 0] - [lindex $b 0]}]
-        if {$k >= 1} {
-            set added [expr {$k == 1 ? $difference : $difference - $gain * $previous}]
-            set largest [expr {max($largest, abs($added))}]
+    for {set k 1} {$k < [llength $differences]} {incr k} {
+        set difference [lindex $differences $k]
+        if {$k == 1} {
+            set added $difference
+        } else {
+            set added [expr {$difference - [lindex $gains [expr {$k % 2}]] * [lindex $differences [expr {$k - 1}]]}]
         }
-        if {[lindex $a 1] != [lindex $b 1]} {
+        set largest [expr {max($largest, abs($added))}]
+        if {[lindex $nominal $k 1] != [lindex $tight $k 1]} {
             incr mismatches
         }
-        set previous $difference
-        incr k
     }
     return [list $largest $mismatches]
 }

@@ -126,10 +126,11 @@ check_equal runs_dead_slot_taken_back {
     set ::env(RUN_SLOT_COUNT) 4
     runs_test::overlap
 } 1
-# a request of a live bench (pid 1) that started at the given time
-proc runs_test::request {started} {
+# a request of a live bench (pid 1) that started at the given time, with
+# the runs it still has to start if given
+proc runs_test::request {started {pending ""}} {
     set handle [open [file join $::env(RUN_SLOTS) want_1] w]
-    puts $handle "1 $started"
+    puts $handle [string trim "1 $started $pending"]
     close $handle
 }
 
@@ -145,6 +146,28 @@ check_equal runs_younger_bench_after {
     file delete [file join $::env(RUN_SLOTS) want_1]
     runs_test::overlap
 } 4
+# benches that started in the same 30 s: the one with more runs to start
+# first, in either order of their starts; an earlier 30 s still goes first
+check_equal runs_more_pending_first {runs::precedes 1005 5 1000 1} 1
+check_equal runs_fewer_pending_after {runs::precedes 1000 1 1005 5} 0
+check_equal runs_same_pending_older_first {runs::precedes 1000 3 1005 3} 1
+check_equal runs_same_pending_younger_after {runs::precedes 1005 3 1000 3} 0
+check_equal runs_earlier_bucket_first {runs::precedes 1000 1 31000 5} 1
+check_equal runs_later_bucket_after {runs::precedes 31000 5 1000 1} 0
+check_equal runs_itself_not_first {runs::precedes 1000 3 1000 3} 0
+check_equal runs_pending_request_first {
+    runs_test::request 2005 5
+    set slot [runs::take_slot 2000 1]
+    file delete [file join $::env(RUN_SLOTS) want_1]
+    set slot
+} {}
+check_equal runs_fewer_pending_request_after {
+    runs_test::request 1995 1
+    set slot [runs::take_slot 2000 5]
+    file delete [file join $::env(RUN_SLOTS) want_1]
+    if {$slot ne ""} { file delete $slot; set slot taken }
+    set slot
+} taken
 check_equal runs_dead_request_ignored {
     set handle [open [file join $::env(RUN_SLOTS) want_999999999] w]
     puts $handle "999999999 1000"
@@ -211,4 +234,87 @@ check_equal merge_capacitors_kept {
     llength [lsearch -all -inline [split [runs::merge_fingers $fingers] \n] {[XC][03] a b *}]
 } 2
 check_error merge_garbled {runs::merge_fingers "X0 a g b vssa sky130_fd_pr__nfet_01v8 w=1 l"}
+set sized "xn a on b vssa sky130_fd_pr__nfet_01v8_lvt w={2*w} l=0.15 ad={0.58*w} as={0.58*w}"
+check_equal merge_expressions_kept {runs::merge_fingers "$sized\n$sized"} "$sized\n$sized"
 check_error merge_already_multiplied {runs::merge_fingers "X0 a g b vssa sky130_fd_pr__nfet_01v8 w=1 m=2"}
+
+# ----------------------------------------------------------------------------
+# Merged MIM units
+# ----------------------------------------------------------------------------
+set units {* extracted
+.subckt stage a b c vssa
+X0 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X1 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X2 b a sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X3 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X4 a c sky130_fd_pr__cap_mim_m3_1 l=3 w=2
+X5 a b c vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X6 vssa vssa sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X7 vssa vssa sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+.ends stage}
+set merged_units [split [runs::merge_capacitors $units] \n]
+check_equal mim_three_units_one {lsearch -inline $merged_units X0*} \
+    {X0 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2 mf=3 m=3}
+check_equal mim_reversed_terminals_kept {lsearch -inline $merged_units X2*} \
+    {X2 b a sky130_fd_pr__cap_mim_m3_1 l=2 w=2}
+check_equal mim_other_size_kept {lsearch -inline $merged_units X4*} \
+    {X4 a c sky130_fd_pr__cap_mim_m3_1 l=3 w=2}
+check_equal mim_dummies_one {lsearch -inline $merged_units X6*} \
+    {X6 vssa vssa sky130_fd_pr__cap_mim_m3_1 l=2 w=2 mf=2 m=2}
+check_equal mim_transistor_kept {lsearch -inline $merged_units X5*} \
+    {X5 a b c vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15}
+check_equal mim_line_count {llength $merged_units} 8
+check_error mim_garbled {runs::merge_capacitors "X0 a b sky130_fd_pr__cap_mim_m3_1 l=2 w"}
+check_error mim_already_multiplied {runs::merge_capacitors "X0 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2 m=2"}
+check_error mim_no_width {runs::merge_capacitors "X0 a b sky130_fd_pr__cap_mim_m3_1 l=2"}
+
+# only a corner without mismatch merges them
+set header [file join $fixture_folder header.spice]
+foreach {name text expected} {
+    mim_corner_merges    "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0" 1
+    mim_sample_keeps     "* ss_cold sample 1\n.param MC_MM_SWITCH=1" 0
+} {
+    set handle [open $header w]
+    puts $handle $text
+    close $handle
+    check_equal $name {runs::capacitors_mergeable $header} $expected
+}
+set handle [open $header w]
+puts $handle "* nokit\n.param MC_PR_SWITCH=0"
+close $handle
+check_error mim_header_unread {runs::capacitors_mergeable $header}
+check_error mim_header_missing {runs::capacitors_mergeable [file join $fixture_folder none.spice]}
+
+# devices of two subcircuits with the same net names stay apart
+set scoped {.subckt one a b
+X0 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X1 a g b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends one
+.subckt two a b
+X0 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X1 a g b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends two}
+check_equal mim_scopes_apart {runs::merge_capacitors $scoped} $scoped
+check_equal merge_scopes_apart {
+    llength [lsearch -all -inline [split [runs::merge_fingers $scoped] \n] {X1 *}]
+} 2
+
+# one subcircuit defined twice: each definition keeps its devices
+set twice {.subckt cell a y vgnd vpwr
+X0 vgnd a y vgnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 vpwr a y vpwr sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+.subckt cell a y vgnd vpwr
+X0 vgnd a y vgnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 vpwr a y vpwr sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends}
+check_equal merge_definitions_apart {
+    llength [lsearch -all -inline [split [runs::merge_fingers $twice] \n] {* m=*}]
+} 0
+
+# a standard cell's parallel devices without junction sizes stay as they are
+set cell_fingers {.subckt inv2 a y vgnd vpwr
+X0 vgnd a y vgnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 y a vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends}
+check_equal merge_no_junctions_kept {runs::merge_fingers $cell_fingers} $cell_fingers

@@ -93,3 +93,69 @@ check_equal settle_garbled_reason {
     catch {exec tclsh [file join $::root scripts settle_post.tcl] $case_log} message
     regexp {unparsed line} $message
 } 1
+
+# two runs that both print one swing frame
+check_error settle_swing_frame_twice {settle::parse "swing_raw frame 10 end 0.61\nswing_raw frame 10 end 0.62"}
+
+# ----------------------------------------------------------------------------
+# The run that starts inside the list of frames
+# ----------------------------------------------------------------------------
+source [file join $::root scripts settle_bench.tcl]
+set template {.param vin0 = 0.59
+.param vin1 = -0.59
+.param vin2 = -0.654
+.param vin3 = 0.7
+.param fd0  = 7
+.param fd1  = 0
+.param fd2  = 0
+.param fd3  = 6}
+check_equal settle_shift_none {settle_bench::shifted $template 0 4} {}
+check_equal settle_shift_known {settle_bench::shifted $template 1 2} \
+    {vin0 -0.59 fd0 0 vin1 -0.654 fd1 0 pre_d 0}
+check_equal settle_shift_warmup_high {dict get [settle_bench::shifted $template 2 1] pre_d} 0
+check_error settle_shift_past_end {settle_bench::shifted $template 2 3}
+check_error settle_shift_mixed_first {settle_bench::shifted $template 3 1}
+check_equal settle_shift_first_high {dict get [settle_bench::shifted [string map {{fd1  = 0} {fd1  = 7}} $template] 1 1] pre_d} 1
+
+# the stage's configuration takes the two 10-bit runs only, the longer first
+check_equal settle_select_10b {lmap {run tcyc fast frames first} [settle_bench::selected 10b] {set run}} {3 2}
+check_equal settle_select_all {llength [settle_bench::selected all]} 25
+check_error settle_select_unknown {settle_bench::selected fast}
+
+# the 10-bit figure alone from runs 2 and 3; a log without them fails
+set log_10b [join [lsearch -all -inline -regexp [split $log \n] {run [23] }] \n]
+check_equal settle_report_10b_known {settle::report_10b $log_10b} "err_10b_pct = 0.05000"
+set log_fast [join [lsearch -all -inline -regexp [split $log \n] {run [01] }] \n]
+check_error settle_report_10b_missing {settle::report_10b $log_fast}
+
+# ----------------------------------------------------------------------------
+# The model bench's run of the settle deck
+# ----------------------------------------------------------------------------
+# Its frames' inputs and decisions replace the deck's parameters, each
+# frame's decisions as the code 4*d2 + 2*d3 + d0.
+source [file join $::root scripts model_bench.tcl]
+set model_work [file join $::root build tests model_settle]
+file delete -force $model_work
+file mkdir $model_work
+set handle [open [file join $model_work header.spice] w]
+puts $handle "* ss_cold sample 1\n.param MC_MM_SWITCH=1"
+close $handle
+set handle [open [file join $model_work netlist.spice] w]
+puts $handle ".subckt stage a b\n.ends\n.subckt bias a b\n.ends\n.subckt phases a b\n.ends"
+close $handle
+set saved_env {}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {[info exists ::env($name)]} { dict set saved_env $name $::env($name) }
+}
+set ::env(SIGNOFF_DIR) $model_work
+set ::env(SIGNOFF_HEADER) [file join $model_work header.spice]
+set ::env(SIGNOFF_NETLIST) [file join $model_work netlist.spice]
+set model_deck [split [model_bench::settle_deck $::root] \n]
+check_equal model_settle_decisions {lsearch -all -inline -regexp $model_deck {^\.param fd[0-4] =}} \
+    {{.param fd0 = 7} {.param fd1 = 3} {.param fd2 = 4} {.param fd3 = 5} {.param fd4 = 2}}
+check_equal model_settle_inputs {lsearch -all -inline -regexp $model_deck {^\.param vin[0-4] =}} \
+    {{.param vin0 = 0.59} {.param vin1 = 0.02} {.param vin2 = -0.02} {.param vin3 = 0.31} {.param vin4 = -0.31}}
+check_equal model_settle_later_frame_kept {lsearch -inline -regexp $model_deck {^\.param fd5 }} {.param fd5  = 6}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {[dict exists $saved_env $name]} { set ::env($name) [dict get $saved_env $name] } else { unset -nocomplain ::env($name) }
+}

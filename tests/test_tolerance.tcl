@@ -24,3 +24,36 @@ check_equal tolerance_one_decision {lindex [tolerance::compare $nominal {{0.100 
 set comb [tolerance::comb 250e-9 2]
 check_equal tolerance_comb_points {llength [regexp -all -inline {\de-0\d 0} $comb]} 42
 check_equal tolerance_comb_last   {lindex [regexp -inline {(\S+) 0\)} $comb] 1} 4.5400e-07
+
+# Fifteen strobes whose difference starts at 0.06 mV in the transfer and is
+# carried on by set gains of 1.862 (even strobes) and 1.866 (odd), as in a
+# frame; the nominal gain would call 0.3 mV of it added in the last cycles.
+proc tolerance_frame {{event_cycle 0} {event 0.0} {strobe0 0}} {
+    set nominal {}
+    set tight {}
+    set difference 0.0
+    for {set k 0} {$k < 15} {incr k} {
+        set residue [expr {0.3 * sin($k)}]
+        if {$k == 1} {
+            set difference 0.00006
+        } elseif {$k >= 2} {
+            set difference [expr {($k % 2 ? 1.866 : 1.862) * $difference}]
+        }
+        if {$k == $event_cycle} {
+            set difference [expr {$difference + $event}]
+        }
+        set decision [expr {$residue > 0}]
+        lappend nominal [list [expr {$residue + $difference}] [expr {$k == 0 ? $strobe0 : $decision}]]
+        lappend tight [list $residue $decision]
+    }
+    return [list $nominal $tight]
+}
+lassign [tolerance_frame] frame_nominal frame_tight
+check_near  tolerance_carried_fitted {lindex [tolerance::compare $frame_nominal $frame_tight] 0} 0.00006 1e-9
+check_near  tolerance_gains_fitted {lindex [tolerance::set_gains [lmap a $frame_nominal b $frame_tight {expr {[lindex $a 0] - [lindex $b 0]}}]] 1} 1.866 1e-9
+lassign [tolerance_frame 7 0.0003] event_nominal event_tight
+check_near  tolerance_event_found {lindex [tolerance::compare $event_nominal $event_tight] 0} 0.0003 2e-6
+check_near  tolerance_event_found_other_order {lindex [tolerance::compare $event_tight $event_nominal] 0} 0.0003 2e-6
+lassign [tolerance_frame 0 0.0 1] skip_nominal skip_tight
+check_equal tolerance_strobe0_decision_skipped {lindex [tolerance::compare $skip_nominal $skip_tight] 1} 0
+check_error tolerance_strobe_counts_differ {tolerance::compare $frame_nominal [lrange $frame_tight 0 13]}
