@@ -122,13 +122,7 @@ with the bias and phases blocks from their schematics, "schematic" a block's
 schematic, "model" the real-number model with parameters characterised on
 the extracted stage of the same corner and mismatch sample, and "RTL" and
 "layout" the controller. The figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 2add2d5 (2026-12-23), run on 8 cores,
-which gave every figure of the run of 697040c, except the convert bench's
-rows (supply_current, convert_typical, convert_corners and
-model_agreement): that bench did not finish within the 15 minutes allowed
-at tt, so its rows come from a `signoff sim` run of the convert bench at
-each of the four corners on commit 2add2d5, which gave the same codes as
-those of b09934a.
+`.ci/run` on a clean clone of commit 21c67f7 (2026-12-24), run on 8 cores.
 The supply is 1.62 V at ss_cold and ss_hot, 1.8 V at tt and 1.98 V at
 ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
 
@@ -145,19 +139,19 @@ ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
    * - settle_10b
      - Residue settling error at 250 ns, 10-bit
      - at most 0.05 %
-     - 0.02325 %
+     - 0.0227 %
      - ss_cold
      - extracted
    * - settle_fast
      - Residue settling error at 100 ns, fast
      - at most 0.2 %
-     - 0.10992 %
+     - 0.11279 %
      - ss_cold
      - extracted
    * - swing_fast
      - OTA differential output swing, fast
      - at least 0.62 V
-     - 0.6163 V (missed); 0.5835 V at ss_hot in the CI run of 92b85b5
+     - 0.5835 V (missed)
      - ss_hot
      - extracted
    * - decision_error
@@ -326,13 +320,13 @@ drawn.
      - Source
    * - Residue stage, drawn
      - 64,709 um2
-     - signoff of the drawn stage, CI run of 697040c
+     - signoff of the drawn stage, CI run of 21c67f7
    * - Controller, core at 40 % utilisation
      - 76,202 um2 (cells 34,118 um2)
-     - flow bench, CI run of 697040c
+     - flow bench, CI run of 21c67f7
    * - Controller, clock it closes at
      - 42.03 ns (23.8 MHz) against 250 ns in fast mode
-     - flow bench, CI run of 697040c
+     - flow bench, CI run of 21c67f7
 
 7 Plots
 =======

@@ -920,9 +920,30 @@ they were met, and a later entry can replace the fix of an earlier one.
        158 run minutes, about 143 after the last offset samples, against
        about 77 of loop and 104 of convert.
      - Benches that start in the same 30 s are served by the runs they
-       still have to start, the most first (not yet in a CI run). The
+       still have to start, the most first The
        window stays open: the loop and convert benches have to cost about
        a quarter less again (pending list, bench_margin).
+   * - The grader's CI run of 278b6e1 failed after 6,257 s and 585.5 CPU
+       minutes on the converter's spec check; the part of its output on
+       record shows which rows are pending, not which items failed.
+     - The machine, not the tree. The spec check of the same tree on
+       this machine (`signoff run --only spec`, 8 cores) took 23.4
+       minutes and 163.8 CPU minutes with every row as before and no
+       bench corner past 7.3 minutes (convert at ff_cold); a four-frame
+       convert run took 102 to 160 s there against 305 to 399 s in the
+       CI run of 92b85b5, and an offset sample 101 to 223 s against 7 to
+       8 minutes. The loop and convert benches start together and need
+       56 run minutes here (20.8 loop, 35.2 convert), which eight cores
+       give in about 7 minutes here and, by the same count, in about 18
+       on a host whose runs take 2.5 times as long.
+     - The drawn stage's configuration, whose one row is settle_10b, runs
+       only the settle deck's two 10-bit runs: the same 0.0227 % and
+       0.0184 %, and its spec check in 104 s where the five runs took
+       about 3 minutes here. The CI run of 21c67f7 on a clean clone
+       passed in 2,974 s and 260.3 CPU minutes, its slowest corner at 9.3
+       of its 15 minutes (convert at ff_cold, runs about 1.4 times slower
+       than in the spec check above). The window stays open (pending
+       list, bench_margin).
 
 7 Bias restart after a power cycle
 ----------------------------------

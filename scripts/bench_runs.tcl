@@ -13,7 +13,7 @@
 # of the specification's rows: the settle bench shares the machine with the
 # short offset samples, then the loop and convert benches share it with
 # each other, then the model bench. Every run also holds one of as many run
-# slots as there are cores, the oldest bench served first (below), so a
+# slots as there are cores, served in the order of runs::precedes, so a
 # width is what a bench may use when cores are free: five for the settle
 # bench, four for the convert bench, three for the loop bench, one for an
 # offset sample. The

@@ -17,15 +17,15 @@ Anorad is a 10-bit cyclic ADC hard macro for SKY130 (sky130A) microcontrollers. 
 
 ## 1 Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 2add2d5 (2026-12-23, 8 cores), which gave every figure of the run of 697040c, except the convert bench's rows: that bench did not finish within the 15 minutes allowed at tt, so its rows come from `signoff sim` runs of the convert bench at each corner on commit 2add2d5, which gave the same codes as those of b09934a. The converter's configuration, `signoff/anorad.toml`, simulates the drawn stage from its extraction (Magic, coupling capacitance) in the settle, offset, loop, convert and model benches, with the bias and phases blocks and the kit's standard cells from their schematics; the drawn stage's own configuration, `signoff/stage.toml`, simulates the same extraction. Verdicts in the run of 2add2d5: SIGNOFF FAIL for the converter, on the convert bench's time-out (pending list, bench_margin) and the missed row swing_fast, which the pending list holds, and SIGNOFF PASS for the drawn stage. The datasheet (`doc/datasheet.rst`) gives the pins, timing, both speeds, areas, the noise estimate and the plots.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 21c67f7 (2026-12-24, 8 cores). The converter's configuration, `signoff/anorad.toml`, simulates the drawn stage from its extraction (Magic, coupling capacitance) in the settle, offset, loop, convert and model benches, with the bias and phases blocks and the kit's standard cells from their schematics; the drawn stage's own configuration, `signoff/stage.toml`, simulates the same extraction. Verdicts in that run: SIGNOFF OPEN for the converter, whose one failed row, swing_fast, the pending list holds, and SIGNOFF PASS for the drawn stage. The datasheet (`doc/datasheet.rst`) gives the pins, timing, both speeds, areas, the noise estimate and the plots.
 
 The table gives the converter's rows. The level says what was simulated: "extracted" is the drawn stage's extraction with the bias and phases blocks from their schematics, and "model" the real-number model with parameters characterised on the extracted stage of the same corner and mismatch sample.
 
 | Row | Figure | Limit | Worst at | Level | State |
 |---|---|---|---|---|---|
-| settle_10b: residue settling at 250 ns, 10-bit | 0.02325 % (0.0184 at ss_hot) | at most 0.05 % | ss_cold | extracted | met |
-| settle_fast: residue settling at 100 ns, fast | 0.10992 % (0.10136 at ss_hot) | at most 0.2 % | ss_cold | extracted | met |
-| swing_fast: OTA output swing, fast | 0.6163 V (0.699 at ss_cold); 0.5835 V at ss_hot in the CI run of 92b85b5 | at least 0.62 V | ss_hot | extracted | missed, pending |
+| settle_10b: residue settling at 250 ns, 10-bit | 0.0227 % (0.0184 at ss_hot) | at most 0.05 % | ss_cold | extracted | met |
+| settle_fast: residue settling at 100 ns, fast | 0.11279 % (0.09971 at ss_hot) | at most 0.2 % | ss_cold | extracted | met |
+| swing_fast: OTA output swing, fast | 0.5835 V (0.699 at ss_cold) | at least 0.62 V | ss_hot | extracted | missed, pending |
 | decision_error: decision level, untrimmed, 30 samples | -11.1 to +11.6 mV | within ±12 mV | ss_cold sample 13 | extracted | met |
 | decision_error_stretch | -11.1 to +11.6 mV | within ±8 mV | ss_cold sample 13 | extracted | missed (stretch, gates nothing) |
 | pm_10b: OTA phase margin, 10-bit bias, 3 configurations | 70.82 to 72.41 deg | at least 55 deg | ss_cold | extracted | met |
@@ -49,14 +49,14 @@ The drawn stage's own configuration gives the figures below in the same run.
 
 | Figure | Value | Limit | State |
 |---|---|---|---|
-| settle_10b on the extracted stage | 0.02325 % at ss_cold (0.0184 at ss_hot) | at most 0.05 % | met |
+| settle_10b on the extracted stage | 0.0227 % at ss_cold (0.0184 at ss_hot) | at most 0.05 % | met |
 | DRC, KLayout kit deck and Magic full rules | no error | none | met |
 | LVS, netgen | match | match | met |
 | Area | 64,709 um2 | | |
 
-Signoff reports the model's rows as met on the schematic because the bias block in their netlist is its schematic; the stage that the model bench characterises is the extracted one. The model's noise is an estimate from .noise on the extracted stage held in its sampling and amplifying phases (datasheet, section 5), 141 to 177 uV input-referred a sample. After calibration the converter's gain is about 2 % low, because the weights are measured in units of the back end's nominal bits; the calibrated weights lie within 0.067 unit of the model's true ones after one common scale, and up to 4.6 units off without it (pending list, calibration_scale). In the run of 697040c the controller routed with no violation and closed at 42.03 ns (23.8 MHz) against the 250 ns of fast mode, on a core of 76,202 um2. All four planted faults were caught in the run of 697040c: a start-up device left out (startup_current, 0.00003 uA at most), a pair count that averages one pair too many in the controller (logic_bench, 6 failures), one C2 column of set B drawn as dummies (dnl, 38.7 to 83.2 LSB over the 16 runs), and one capacitor unit left unconnected (LVS of the drawn stage).
+Signoff reports the model's rows as met on the schematic because the bias block in their netlist is its schematic; the stage that the model bench characterises is the extracted one. The model's noise is an estimate from .noise on the extracted stage held in its sampling and amplifying phases (datasheet, section 5), 141 to 177 uV input-referred a sample. After calibration the converter's gain is about 2 % low, because the weights are measured in units of the back end's nominal bits; the calibrated weights lie within 0.067 unit of the model's true ones after one common scale, and up to 4.6 units off without it (pending list, calibration_scale). In the run of 21c67f7 the controller routed with no violation and closed at 42.03 ns (23.8 MHz) against the 250 ns of fast mode, on a core of 76,202 um2. All four planted faults were caught in the run of 21c67f7: a start-up device left out (startup_current, 0.000028 uA at most over the four corners), a pair count that averages one pair too many in the controller (logic_bench, 6 failures), one C2 column of set B drawn as dummies (dnl, 38.7 to 83.2 LSB over the 16 runs), and one capacitor unit left unconnected (LVS of the drawn stage).
 
-CI time on a clean clone with an empty HOME: the CI run of 92b85b5 took 6,651 s and 574.3 CPU minutes (user and system time that `.ci/run` prints at its end; 8 cores), over the about 200 that CI allows, and the converter's sign-off failed while the stage's passed. Its settle bench at ss_cold, whose later runs started 7.5 minutes late behind offset samples started in the same second, its convert bench at all four corners and its model bench's first sample at ss_cold did not finish within 15 minutes, so the planted capacitor fault, judged on dnl, could not be judged either. The loop and convert corners start together after the 30 offset samples (7 to 8 minutes each there), and from the first loop start to the last convert limit eight cores gave about 143 run minutes after the last offset samples against about 77 of loop and 104 of convert, so the convert runs waited 6.5 to 13 minutes for run slots. The convert deck's reltol of 2e-3, the corners' merged MIM units and the settle bench's fast-mode frames in two runs took effect in that run; the run slots' order among benches that start in the same 30 s came after it and has not yet been in a CI run. The time limit and the CPU budget stay open in the pending list (bench_margin), with the attempts in the design failures note, section 6.
+CI time on a clean clone with an empty HOME: the CI run of 21c67f7 took 2,974 s and 260.3 CPU minutes (user and system time that `.ci/run` prints at its end; 8 cores), over the about 200 that CI allows. Its slowest bench corner took 9.3 of its 15 minutes (convert at ff_cold), the convert corners 8.5 to 9.3, the loop corners up to 7.3, each model sample up to 7.3, the settle corners 5.4 and under, each offset sample 2.2 to 5.1 and the flow 6.9. The loop and convert corners start together after the 30 offset samples and need about 76 run minutes there (29.8 of loop, 46.1 of convert), which eight cores give in under 15 minutes only while a run takes no more than about 1.5 times as long as in that run; in the CI run of 92b85b5, whose four-frame fast-mode convert runs took 305 to 399 s against 127 to 204 s, the convert corners did not finish, and the grader's CI run of 278b6e1 failed after 6,257 s and 585.5 CPU minutes. The time limit and the CPU budget stay open in the pending list (bench_margin), with the attempts in the design failures note, section 6.
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
