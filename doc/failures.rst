@@ -938,7 +938,7 @@ they were met, and a later entry can replace the fix of an earlier one.
        on a host whose runs take 2.5 times as long.
      - The drawn stage's configuration, whose one row is settle_10b, runs
        only the settle deck's two 10-bit runs: the same 0.0227 % and
-       0.0184 %, and its spec check in 104 s where the five runs took
+       0.0184 % (extracted), and its spec check in 104 s where the five runs took
        about 3 minutes here. The CI run of 21c67f7 on a clean clone
        passed in 2,974 s and 260.3 CPU minutes, its slowest corner at 9.3
        of its 15 minutes (convert at ff_cold, runs about 1.4 times slower

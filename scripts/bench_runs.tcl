@@ -133,6 +133,19 @@ proc runs::regroup {text keyer writer} {
     return [join $out \n]
 }
 
+# an instance's key=value fields as a list of keys and values; a field of
+# another form fails
+proc runs::parameters {fields kind line} {
+    set pairs {}
+    foreach field $fields {
+        if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
+            error "unparsed $kind parameter '$field' in: $line"
+        }
+        lappend pairs $key $value
+    }
+    return $pairs
+}
+
 # a transistor's key (terminals, drain and source in order, model and other
 # parameters) and its name and junctions, or "" for a line kept as it is
 proc runs::finger_key {fields line} {
@@ -147,10 +160,7 @@ proc runs::finger_key {fields line} {
     lassign $fields name drain gate source bulk model
     set values [dict create]
     set other {}
-    foreach field [lrange $fields 6 end] {
-        if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
-            error "unparsed transistor parameter '$field' in: $line"
-        }
+    foreach {key value} [parameters [lrange $fields 6 end] transistor $line] {
         if {$key in {ad as pd ps}} {
             if {![string is double -strict $value]} {
                 error "transistor $key is not a number in: $line"
@@ -211,10 +221,7 @@ proc runs::capacitor_key {fields line} {
     }
     lassign $fields name top bottom
     set size [dict create]
-    foreach field [lrange $fields 4 end] {
-        if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
-            error "unparsed capacitor parameter '$field' in: $line"
-        }
+    foreach {key value} [parameters [lrange $fields 4 end] capacitor $line] {
         if {$key ni {w l}} {
             error "capacitor parameter $key is not merged, in: $line"
         }
