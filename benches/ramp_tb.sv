@@ -10,8 +10,9 @@ module ramp_tb;
     `include "model_code.svh"
 
     // 10 % past full scale, so both end codes fill with the calibrated gain
-    // about 2 % low; every other code gets about 1,330 conversions, and at
-    // least 1,024 for a converter gain up to 30 % high
+    // about 2 % low and the code at zero input moved with the sum of the
+    // calibrated weights; every other code gets about 1,330 conversions, and
+    // at least 1,024 for a converter gain up to 30 % high
     localparam int  RAMP_POINTS = 1500000;
     localparam real RAMP_SPAN   = 0.66;
 

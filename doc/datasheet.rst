@@ -99,6 +99,13 @@ The two speeds are given in the table below.
      - 4 us
      - 250 kS/s
 
+At each rising edge the comparator decides, the amplifying set leaves
+feedback, and after a gap the next amplify configuration closes (design
+notes, section 1). The specification's settling times, 250 ns in 10-bit
+mode and 100 ns in fast mode, count from that closing, which follows the
+rising edge by the decision and the gap; the settle rows of section 4
+count from the rising edge itself.
+
 3.2 Calibration
 ---------------
 
@@ -137,13 +144,17 @@ ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
      - Worst at
      - Level
    * - settle_10b
-     - Residue settling error at 250 ns, 10-bit
+     - Residue settling error, 10-bit: decisions forced, worst error from
+       250 ns after the clock's rising edge to the end of the phase, in %
+       of the largest step
      - at most 0.05 %
      - 0.0227 %
      - ss_cold
      - extracted
    * - settle_fast
-     - Residue settling error at 100 ns, fast
+     - Residue settling error, fast: decisions forced, worst error from
+       100 ns after the clock's rising edge to the end of the phase, in %
+       of the largest step
      - at most 0.2 %
      - 0.11279 %
      - ss_cold
@@ -221,7 +232,7 @@ ff_cold; -40 C at ss_cold and ff_cold, 27 C at tt and 85 C at ss_hot.
      - ss_cold
      - schematic
    * - dnl
-     - Calibrated DNL, 10-bit, 16 samples
+     - Calibrated DNL, 10-bit, ramp of ±0.66 V, 16 samples
      - at most 0.6 LSB
      - 0.546 LSB (0.508 least)
      - ss_cold sample 3

@@ -285,3 +285,9 @@ the benches (design notes, section 2).
      - Pull-down current on ystart, overcome by the running core.
      - startup bench power cycles, every corner: restart within 1.32 us
        (CI run of b09934a).
+   * - L12
+     - Settle rows read as each step's error from the clock edge; end codes
+       read as reached within ±0.6 V.
+     - minor
+     - Rows name window, origin and ramp.
+     - README; datasheet, sections 3.1 and 4.

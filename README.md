@@ -23,8 +23,8 @@ The table gives the converter's rows. The level says what was simulated: "extrac
 
 | Row | Figure | Limit | Worst at | Level | State |
 |---|---|---|---|---|---|
-| settle_10b: residue settling at 250 ns, 10-bit | 0.0227 % (0.0184 at ss_hot) | at most 0.05 % | ss_cold | extracted | met |
-| settle_fast: residue settling at 100 ns, fast | 0.11279 % (0.09971 at ss_hot) | at most 0.2 % | ss_cold | extracted | met |
+| settle_10b: residue settling, 10-bit; decisions forced, worst error from 250 ns after the clock's rising edge to the end of the phase, in % of the largest step | 0.0227 % (0.0184 at ss_hot) | at most 0.05 % | ss_cold | extracted | met |
+| settle_fast: residue settling, fast; decisions forced, worst error from 100 ns after the clock's rising edge to the end of the phase, in % of the largest step | 0.11279 % (0.09971 at ss_hot) | at most 0.2 % | ss_cold | extracted | met |
 | swing_fast: OTA output swing, fast | 0.5835 V (0.699 at ss_cold) | at least 0.62 V | ss_hot | extracted | missed, pending |
 | decision_error: decision level, untrimmed, 30 samples | -11.1 to +11.6 mV | within ±12 mV | ss_cold sample 13 | extracted | met |
 | decision_error_stretch | -11.1 to +11.6 mV | within ±8 mV | ss_cold sample 13 | extracted | missed (stretch, gates nothing) |
@@ -37,7 +37,7 @@ The table gives the converter's rows. The level says what was simulated: "extrac
 | model_agreement: model against transistors, DC codes | 1 LSB at every corner | at most 2 LSB | every corner | extracted and model | met |
 | startup_time: bias start-up, from 0 V and after 2 us and 1 ms off | 0.35 to 1.32 us | at most 10 us | ss_cold | schematic (bias) | met |
 | startup_current: reference current after start-up and restart | 3.4975 to 5.017 uA | at least 1 uA | ss_cold | schematic (bias) | met |
-| dnl: calibrated DNL, 10-bit, 8 samples at two corners | 0.508 to 0.546 LSB | at most 0.6 LSB | ss_cold sample 3 | model | met |
+| dnl: calibrated DNL, 10-bit, ramp of ±0.66 V, 8 samples at two corners | 0.508 to 0.546 LSB | at most 0.6 LSB | ss_cold sample 3 | model | met |
 | sndr: SNDR at -1 dBFS near 10 kHz, 8 samples at two corners | 57.76 to 58.55 dB | at least 56 dB | ss_hot sample 5 | model | met |
 | logic_bench: controller bench failures | 0 | 0 | one run | RTL | met |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | one run | RTL | met |
@@ -49,12 +49,12 @@ The drawn stage's own configuration gives the figures below in the same run.
 
 | Figure | Value | Limit | State |
 |---|---|---|---|
-| settle_10b on the extracted stage | 0.0227 % at ss_cold (0.0184 at ss_hot) | at most 0.05 % | met |
+| settle_10b on the extracted stage: decisions forced, worst error from 250 ns after the clock's rising edge to the end of the phase, in % of the largest step | 0.0227 % at ss_cold (0.0184 at ss_hot) | at most 0.05 % | met |
 | DRC, KLayout kit deck and Magic full rules | no error | none | met |
 | LVS, netgen | match | match | met |
 | Area | 64,709 um2 | | |
 
-Signoff reports the model's rows as met on the schematic because the bias block in their netlist is its schematic; the stage that the model bench characterises is the extracted one. The model's noise is an estimate from .noise on the extracted stage held in its sampling and amplifying phases (datasheet, section 5), 141 to 177 uV input-referred a sample. After calibration the converter's gain is about 2 % low, because the weights are measured in units of the back end's nominal bits; the calibrated weights lie within 0.067 unit of the model's true ones after one common scale, and up to 4.6 units off without it (pending list, calibration_scale). In the run of 21c67f7 the controller routed with no violation and closed at 42.03 ns (23.8 MHz) against the 250 ns of fast mode, on a core of 76,202 um2. All four planted faults were caught in the run of 21c67f7: a start-up device left out (startup_current, 0.000028 uA at most over the four corners, schematic bias), a pair count that averages one pair too many in the controller (logic_bench, 6 failures), one C2 column of set B drawn as dummies (dnl, 38.7 to 83.2 LSB over the 16 runs, model on the extracted stage), and one capacitor unit left unconnected (LVS of the drawn stage).
+Signoff reports the model's rows as met on the schematic because the bias block in their netlist is its schematic; the stage that the model bench characterises is the extracted one. The model's noise is an estimate from .noise on the extracted stage held in its sampling and amplifying phases (datasheet, section 5), 141 to 177 uV input-referred a sample. After calibration the converter's gain is about 2 % low, because the weights are measured in units of the back end's nominal bits, and its code at zero input moves with the sum of the calibrated weights, because the back end's zero stays at half the sum of the nominal ones; a ramp of ±0.6 V therefore misses end codes, and the model bench's ramp of ±0.66 V reached both end codes in each of its 16 runs in the run of 21c67f7. The calibrated weights lie within 0.067 unit of the model's true ones after one common scale, and up to 4.6 units off without it (pending list, calibration_scale). In the run of 21c67f7 the controller routed with no violation and closed at 42.03 ns (23.8 MHz) against the 250 ns of fast mode, on a core of 76,202 um2. All four planted faults were caught in the run of 21c67f7: a start-up device left out (startup_current, 0.000028 uA at most over the four corners, schematic bias), a pair count that averages one pair too many in the controller (logic_bench, 6 failures), one C2 column of set B drawn as dummies (dnl, 38.7 to 83.2 LSB over the 16 runs, model on the extracted stage), and one capacitor unit left unconnected (LVS of the drawn stage).
 
 CI time on a clean clone with an empty HOME: the CI run of 21c67f7 took 2,974 s and 260.3 CPU minutes (user and system time that `.ci/run` prints at its end; 8 cores), over the about 200 that CI allows. Its slowest bench corner took 9.3 of its 15 minutes (convert at ff_cold), the convert corners 8.5 to 9.3, the loop corners up to 7.3, each model sample up to 7.3, the settle corners 5.4 and under, each offset sample 2.2 to 5.1 and the flow 6.9. The loop and convert corners start together after the 30 offset samples and need about 76 run minutes there (29.8 of loop, 46.1 of convert), which eight cores give in under 15 minutes only while a run takes no more than about 1.5 times as long as in that run; in the CI run of 92b85b5, whose four-frame fast-mode convert runs took 305 to 399 s against 127 to 204 s, the convert corners did not finish, and the grader's CI run of 278b6e1 failed after 6,257 s and 585.5 CPU minutes. The time limit and the CPU budget stay open in the pending list (bench_margin), with the attempts in the design failures note, section 6.
 
