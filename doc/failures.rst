@@ -944,6 +944,22 @@ they were met, and a later entry can replace the fix of an earlier one.
        of its 15 minutes (convert at ff_cold, runs about 1.4 times slower
        than in the spec check above). The window stays open (pending
        list, bench_margin).
+   * - The CI run of 15b9401 on a clean clone (8 cores) failed after
+       5,903 s and 514.8 CPU minutes: the convert bench passed its 15
+       minutes at ss_cold, ss_hot and ff_cold, and convert_corners and
+       model_agreement had no value there.
+     - The machine, not the tree: 15b9401 differs from 89c00fe, whose
+       grader's CI run passed in 2,457 s, in documents and one comment.
+       Runs took about 2.5 times as long as in the CI run of 21c67f7: the
+       drawn stage's spec check 281 s against 112 s, the settle corners
+       11.9 and 14.1 minutes against 5.4 at most, the offset samples 6.4
+       to 12.8 minutes against 2.2 to 5.1. The loop bench's 24 runs (137
+       to 190 s each, from 15:08 to 15:19) took the slots first, so the
+       convert corners' runs started 6 to 13 minutes after their commands; a
+       four-frame fast-mode run at tt took 291 and 366 s against 127 to
+       204 s.
+     - The benches are unchanged; the window stays open (pending list,
+       bench_margin).
 
 7 Bias restart after a power cycle
 ----------------------------------

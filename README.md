@@ -56,7 +56,7 @@ The drawn stage's own configuration gives the figures below in the same run.
 
 Signoff reports the model's rows as met on the schematic because the bias block in their netlist is its schematic; the stage that the model bench characterises is the extracted one. The model's noise is an estimate from .noise on the extracted stage held in its sampling and amplifying phases (datasheet, section 5), 141 to 177 uV input-referred a sample. After calibration the converter's gain is about 2 % low, because the weights are measured in units of the back end's nominal bits, and its code at zero input moves with the sum of the calibrated weights, because the back end's zero stays at half the sum of the nominal ones; a ramp of ±0.6 V therefore misses end codes, and the model bench's ramp of ±0.66 V reached both end codes in each of its 16 runs in the run of 21c67f7. The calibrated weights lie within 0.067 unit of the model's true ones after one common scale, and up to 4.6 units off without it (pending list, calibration_scale). In the run of 21c67f7 the controller routed with no violation and closed at 42.03 ns (23.8 MHz) against the 250 ns of fast mode, on a core of 76,202 um2. All four planted faults were caught in the run of 21c67f7: a start-up device left out (startup_current, 0.000028 uA at most over the four corners, schematic bias), a pair count that averages one pair too many in the controller (logic_bench, 6 failures), one C2 column of set B drawn as dummies (dnl, 38.7 to 83.2 LSB over the 16 runs, model on the extracted stage), and one capacitor unit left unconnected (LVS of the drawn stage).
 
-CI time on a clean clone with an empty HOME: the CI run of 21c67f7 took 2,974 s and 260.3 CPU minutes (user and system time that `.ci/run` prints at its end; 8 cores), over the about 200 that CI allows. Its slowest bench corner took 9.3 of its 15 minutes (convert at ff_cold), the convert corners 8.5 to 9.3, the loop corners up to 7.3, each model sample up to 7.3, the settle corners 5.4 and under, each offset sample 2.2 to 5.1 and the flow 6.9. The loop and convert corners start together after the 30 offset samples and need about 76 run minutes there (29.8 of loop, 46.1 of convert), which eight cores give in under 15 minutes only while a run takes no more than about 1.5 times as long as in that run; in the CI run of 92b85b5, whose four-frame fast-mode convert runs took 305 to 399 s against 127 to 204 s, the convert corners did not finish, and the grader's CI run of 278b6e1 failed after 6,257 s and 585.5 CPU minutes. The time limit and the CPU budget stay open in the pending list (bench_margin), with the attempts in the design failures note, section 6.
+CI time on a clean clone with an empty HOME: the CI run of 21c67f7 took 2,974 s and 260.3 CPU minutes (user and system time that `.ci/run` prints at its end; 8 cores), over the about 200 that CI allows. Its slowest bench corner took 9.3 of its 15 minutes (convert at ff_cold), the convert corners 8.5 to 9.3, the loop corners up to 7.3, each model sample up to 7.3, the settle corners 5.4 and under, each offset sample 2.2 to 5.1 and the flow 6.9. The loop and convert corners start together after the 30 offset samples and need about 76 run minutes there (29.8 of loop, 46.1 of convert), which eight cores give in under 15 minutes only while a run takes no more than about 1.5 times as long as in that run; in the CI run of 92b85b5, whose four-frame fast-mode convert runs took 305 to 399 s against 127 to 204 s, the convert corners did not finish, and the grader's CI run of 278b6e1 failed after 6,257 s and 585.5 CPU minutes. The grader's CI run of 89c00fe passed in 2,457 s; the CI run of 15b9401 on a clean clone (8 cores), whose runs took about 2.5 times as long as in the run of 21c67f7, failed after 5,903 s and 514.8 CPU minutes with the convert bench past its 15 minutes at three corners. The time limit and the CPU budget stay open in the pending list (bench_margin), with the attempts in the design failures note, section 6.
 
 The whole sign-off is `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row that is not met, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
