@@ -951,7 +951,8 @@ they were met, and a later entry can replace the fix of an earlier one.
      - The machine, not the tree: 15b9401 differs from 89c00fe, whose
        grader's CI run passed in 2,457 s, in documents and one comment.
        Runs took about 2.5 times as long as in the CI run of 21c67f7: the
-       drawn stage's spec check 281 s against 112 s, the settle corners
+       drawn stage's spec check 281 s against 112 s (and 266 s alone
+       after the run, `signoff run --only spec`), the settle corners
        11.9 and 14.1 minutes against 5.4 at most, the offset samples 6.4
        to 12.8 minutes against 2.2 to 5.1. The loop bench's 24 runs (137
        to 190 s each, from 15:08 to 15:19) took the slots first, so the
