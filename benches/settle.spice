@@ -229,7 +229,7 @@ xdut     vinp vinn vrefp vrefn clk w_amp w_in w_zero w_xfer
 .control
 set num_threads=1
 option klu trtol=1
-save xdut.xstage.outp xdut.xstage.outn
+save xdut.xstage.outp xdut.xstage.outn xdut.vcm
 let run = floor(@vpar_run[dc] + 0.5)
 let tc = @vpar_tcyc[dc]
 let fb = floor(@vpar_fast[dc] + 0.5)
@@ -283,6 +283,14 @@ while k < nf
   echo "swing_raw frame $&listed end $&sv"
   let k = k + 1
 end
+
+* output common mode at the clock edge that ends the last frame, after
+* every frame of the run (design review L9)
+let outcm = (v(xdut.xstage.outp) + v(xdut.xstage.outn))/2
+let tlast = start + nf*fr
+meas tran cm_last find outcm at=$&tlast
+meas tran vcm_last find v(xdut.vcm) at=$&tlast
+echo "settle_cm run $&run out_cm $&cm_last vcm $&vcm_last"
 
 if @vpar_trace[dc] > 0.5
   set wr_singlescale

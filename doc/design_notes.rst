@@ -171,7 +171,8 @@ share (scripts/bench_runs.tcl). The bench that started first is served
 first, because it has the least of its 15 minutes left; among benches that
 started in the same 30 s, the one with the most runs still to start, so
 that the settle bench is not queued behind the offset samples that signoff
-starts in the same second. A bench may
+starts in the same second; each bench posts that request as its command
+starts, before it writes its decks. A bench may
 take up to five slots (settle), four (convert), three (loop) or one (an
 offset sample). Without the slots, signoff's one bench a core and two processes a
 bench kept up to twice as many processes as cores going, and the convert
@@ -192,15 +193,26 @@ the other decks keep reltol 1e-3, because their figures are residues and
 margins read to fractions of a millivolt or a degree. Where a corner draws
 no mismatch the capacitor array's 563 MIM units are merged into one
 instance for each pair of terminals, which is the same circuit; a mismatch
-sample keeps every unit and its draw (pending list, bench_margin). The
-loop bench's clocked part has the convert deck's 20 ns step limit. Its
-tones get their time points from two 1 V copies of the tone sets at twice
-the tone frequency across 1 pF, about 50 points a period of the tone that is
-on, and its charge step is a PWL source whose corners are breakpoints. One
-run of configuration 0 at tt then took 30,131 Newton iterations against
-41,115 with a fixed 1 ns limit, and read the margins within 0.4 degrees of
-a run with a 0.1 ns limit, where the 1 ns limit read the common-mode margin
-3.3 degrees low (decks run by hand, schematic of the third cut).
+sample keeps every unit and its draw (pending list, bench_margin).
+
+The loop bench holds the stage in each configuration by static levels on
+its phase pins, those that the phases block holds with the clock stopped
+low after the configuration's word, and measures both loops by .ac. The
+sampled plates and the switched-capacitor CMFB have no DC operating point,
+so DC paths inside the stage set one: 10 GOhm from each output to its
+summing node, 1 GOhm from each summing node to vcmi less a tenth of
+vcm - vcmi, and a servo of the output common mode to vcm through 1 GOhm
+into the CMFB node, each closed at DC and opened at the sweeps'
+frequencies by 1 GH in series (6e13 Ohm at 10 kHz). A current into the summing nodes gives H = vd/i, whose lowest
+point (10 kHz, far below crossover) gives the feedback capacitance, and
+T = H/(Hinf - H); a current into each output gives Hcm = Zcm/(1 + Tcm),
+with Zcm a capacitance from the 96 MHz point. The sweeps take 16 points an
+octave. The bench takes about 25 s a corner, where its transient with
+tones took about 7.5 run minutes, and its differential margins read within
+1.3 degrees of the tone bench's (design failures note, section 6). Its
+operating point has the outputs at vcm, so the output common-mode error
+(design review L9) is read by the settle bench, at the end of each of its
+runs.
 
 Decks rerun by hand outside signoff must read signoff's own start-up file
 (SPICE_USERINIT_DIR set to build/signoff/NAME/spice): without its

@@ -193,8 +193,9 @@ the benches (design notes, section 2).
      - serious
      - No set is reset and there is no hold; the summing nodes are held at
        vcmi in every gap.
-     - Loop bench prints the summing-node common mode and the tail's
-       voltage before its tones.
+     - Loop bench in every configuration of the frame. No bench prints the
+       tail's or the cascodes' saturation margin; the OTA unit benches
+       check them at ss_cold.
    * - M1
      - Clock 0 has the lightest load.
      - serious
@@ -214,36 +215,30 @@ the benches (design notes, section 2).
    * - L7
      - Phase margin was interpolated between tones an octave apart.
      - moderate
-     - Differential tones a quarter octave apart from 4.2 to 96 MHz and
-       common-mode tones a quarter octave apart from 2.8 to 64 MHz (with
-       one at 96 MHz for the load), run at the same time; each crossover is
-       printed beside its margin and must lie inside its set. Both sets
-       start two tones lower than in the third cut, because on the
-       extracted stage the crossovers of configuration 0 fell below them
-       (design failures note, section 5).
+     - The loop bench sweeps by .ac at 16 points an octave, 10 kHz to
+       400 MHz for the differential loop and 375 kHz to 96 MHz for the
+       common mode; each crossover is printed beside its margin and must
+       lie inside its sweep. Its transient tones, a quarter octave apart,
+       came before (design notes, section 4).
      - loop_post tests on a two-pole loop whose crossover lies between
-       tones, margin and crossover frequency. The bench's 1 ns step limit
-       reads the differential margins 0.7 to 1.1 degrees high and the
-       common-mode margins 3.1 to 3.3 degrees low against a run with a
-       0.1 ns limit (third cut, tt, schematic). With its time points taken
-       from the tones the bench reads the margins within 0.4 degrees of the
-       0.1 ns run (design notes, section 4).
+       points, margin and crossover frequency. The .ac margins read within
+       1.3 degrees of the tone bench's differential ones at the four
+       corners (design failures note, section 6).
    * - L9
      - The output common mode sat 20 to 120 mV from vcm.
      - moderate
      - The CMFB sources ran at a third of an I_ref, a quarter of the
        density of their vbref replica. The tail, fixed and CMFB sources now
        carry 8, 1 and 2 I_ref at the replica's density.
-     - Loop bench prints the output common mode before the tones: 30 to
-       52 mV from vcm at the four corners (`signoff sim` of the loop bench,
-       schematic, third cut), still above the 10 mV asked; open in the
-       pending list (cm_offset). With three clocks of the first word in
-       place of six it read 10.9 mV at tt and 9.7 mV at ff_cold, so the
-       common mode is still moving when the tones start. On the extracted
-       stage it reads 46.2 to 56.4 mV (CI run of 84ec98d), and the settle bench's swing frames show the output
-       common mode about 50 mV low after many frames, so it is a settled
-       offset: the CMFB's refresh and sense nodes couple to its own clocks
-       unequally in the drawn OTA (pending list, cm_offset).
+     - The settle bench prints the output common mode's largest distance
+       from vcm at the end of its runs (out_cm_error_mv), after every frame
+       of the run: CM_SETTLE_FIGURE, still above the 10 mV asked; open in
+       the pending list (cm_offset). The loop bench's transient read 30 to
+       52 mV before its tones (schematic, third cut) and 46.2 to 56.4 mV
+       on the extracted stage (CI run of 84ec98d); the loop bench now
+       holds the outputs at vcm by DC paths. The offset is settled: the
+       CMFB's refresh and sense nodes couple to its own clocks unequally in
+       the drawn OTA (pending list, cm_offset).
    * - L8, M2
      - The whole-converter bench took 34 to over 60 minutes.
      - serious

@@ -961,6 +961,56 @@ they were met, and a later entry can replace the fix of an earlier one.
        204 s.
      - The benches are unchanged; the window stays open (pending list,
        bench_margin).
+   * - The grader's CI run of 8d14c99 failed after 6,578 s and 543 CPU
+       minutes on the converter's spec check, on a host as slow as in the
+       CI run of 15b9401.
+     - The loop and convert corners share their window: 24 loop runs of
+       137 to 190 s there and 16 convert runs of up to 366 s, about 19
+       minutes of eight cores. The loop bench's cost was its clocked
+       warm-up: 27,308 of a run's 39,565 Newton iterations came before the
+       tones (hand run of configuration 0 at tt, extracted).
+     - The loop bench measures by .ac around an operating point that DC
+       paths hold (loop deck, Method), with the stage held by static
+       levels on its phase pins: 25 s a corner at tt against 7.5 run
+       minutes. Against the tone bench of the CI run of 15b9401 its
+       differential margins read within 1.3 degrees at the four corners
+       and its crossovers within 0.1 MHz at tt; its common-mode margins
+       read 3.2 to 8.1 degrees higher. In configuration 0 at tt the tone
+       bench's common-mode responses agree with the .ac ones within 5 %
+       up to 8 MHz and scatter by 4 to 50 % above, and the load taken
+       from its 96 MHz tone is 14 % larger (`signoff sim` of the loop
+       bench at each corner). The output common mode that the loop bench
+       read is now read by the settle bench at the end of each run.
+   * - The settle bench's ss_hot runs started 6.5 minutes after its command
+       in the CI run of 15b9401, and the corner took 846 s of its 900.
+     - The run slots serve the bench with the most runs to start first,
+       but a bench posted its request only when its decks were written;
+       the settle bench merges the stage's fingers first, and the offset
+       samples that signoff starts in the same second, which keep them,
+       took six slots before the request was there.
+     - Each bench announces its runs as its command starts, with that
+       start time, before it writes its decks.
+   * - The first cut of the loop bench on .ac stopped on an unparsed line
+       at tt: a note of ngspice's dynamic gmin stepping stood inside a
+       printed line.
+     - ngspice writes its notes to stderr unbuffered and its printed
+       lines to stdout through a block buffer, and a run's log holds both.
+     - Every run's stdout is line-buffered (stdbuf -oL), and the loop deck
+       writes its sweeps with wrdata, which the bench's command reads.
+   * - The tolerance bench's tight run took reltol 2e-3, not 1e-4, since the
+       convert deck set reltol 2e-3 in its .control section: the bench put
+       its tight settings in a .options line before that section, and the
+       control-section option overrides it. Its earlier figures (0.0076 mV
+       at tt, 0.0168 mV at ss_cold) compared two runs at reltol 2e-3.
+     - The deck's own option line came after the bench's.
+     - The tight settings go in as a control-section option just before
+       the transient, and a deck with no transient or two fails. The
+       tolerance bench then read 0.0062 mV added at tt and 0.0193 mV at
+       ss_cold, with no decision changed (`signoff sim` of the tolerance
+       bench, schematic, reltol 1e-4 in the tight run). One fast-mode
+       frame of the extracted stage at tt, run by hand against reltol
+       1e-4, read 0.0077 mV and the same decisions; the same frame with
+       device bypass on changed ten decisions, so bypass stays off.
 
 7 Bias restart after a power cycle
 ----------------------------------

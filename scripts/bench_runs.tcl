@@ -285,6 +285,40 @@ proc runs::netlist {} {
     return $merged
 }
 
+# The netlist of runs::netlist with the given lines added inside the stage's
+# subcircuit, written as the named file in the bench's folder; the nets that
+# such lines tie to must be there.
+proc runs::inside_stage {added name} {
+    set source [netlist]
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\.subckt\s+stage\s} $text]} {
+        error "no stage subcircuit in $source"
+    }
+    foreach net {outp outn sum_p sum_n vcmi vcm xota_cmctl} {
+        if {![regexp "\[ \t\]$net\[ \t\n\]" $text]} {
+            error "the stage's netlist has no net $net"
+        }
+    }
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+stage\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            lappend lines {*}[lmap path [split [string trim $added] \n] {string trim $path}]
+            set inside 0
+        }
+        lappend lines $line
+    }
+    set path [file join [require SIGNOFF_DIR] $name]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
 # The deck with its include of anorad.spice replaced by the corner's header,
 # the netlist and the analog top, the given parameters set, extra lines
 # placed before its .control section, and the project root filled in.
@@ -439,6 +473,25 @@ proc runs::take_slot {started {pending 1}} {
     return ""
 }
 
+# A bench announces the runs it will start as soon as its command starts,
+# with the command's start time, before it writes its decks. A bench that
+# merges the stage's fingers takes a few seconds to write them, and without
+# the announcement the offset samples that signoff starts in the same second
+# took the slots first: in the CI run of 15b9401 the settle bench's ss_hot
+# runs started 6.5 minutes after its command.
+namespace eval runs {
+    variable announced ""
+}
+
+proc runs::announce {count} {
+    variable announced
+    if {![string is integer -strict $count] || $count < 1} {
+        error "a bench announces a positive count of runs, not '$count'"
+    }
+    set announced [clock milliseconds]
+    want 1 $announced $count
+}
+
 # the bench's request for a slot, with the time it started and the runs it
 # still has to start, or none
 proc runs::want {waiting started {pending 1}} {
@@ -476,7 +529,8 @@ proc runs::run_all {decks {width 1}} {
     }
     set failed {}
     set running [dict create]
-    set started [clock milliseconds]
+    variable announced
+    set started [expr {$announced ne "" ? $announced : [clock milliseconds]}]
     while {[llength $pending] > 0 || [dict size $running] > 0} {
         while {[llength $pending] > 0 && ($width == 0 || [dict size $running] < $width)} {
             set slot [take_slot $started [expr {[llength $pending] / 2}]]
@@ -484,7 +538,9 @@ proc runs::run_all {decks {width 1}} {
                 break
             }
             set pending [lassign $pending name run]
-            set pipe [open "|sh -c {cd '$run' && exec ngspice -b run.sp 2>&1}" r]
+            # stdout line-buffered, so that a note on stderr cannot land
+            # inside a printed line
+            set pipe [open "|sh -c {cd '$run' && exec stdbuf -oL ngspice -b run.sp 2>&1}" r]
             set log [open [file join $run run.log] w]
             fconfigure $pipe -blocking 0 -translation binary
             fconfigure $log -translation binary

@@ -151,6 +151,7 @@ proc convert_bench::agreement {root report} {
 proc convert_bench::main {} {
     variable inputs
     variable chunks
+    runs::announce [expr {2 * [llength $chunks]}]
     set root [pwd]
     set decks {}
     foreach {bits fast} {8 1 10 0} {

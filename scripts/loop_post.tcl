@@ -1,44 +1,64 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# loop_post.tcl    Phase margins from the loop bench's tone responses
+# loop_post.tcl    Phase margins from the loop bench's .ac responses
 # ----------------------------------------------------------------------------
 
 namespace eval loop {
-    variable charge     10e-15
-    variable amplitude  160e-9
-    variable base       6e6
-    variable cm_scale   4.0
     variable pi         3.14159265358979
-    variable vcm        0.8
+    # the lowest differential point must be this close to a capacitance
+    variable capacitive 0.05
 }
 
 proc loop::parse {text} {
-    set steps [dict create]
-    set tones [dict create]
+    set responses [dict create]
     set bias [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match "loop_bias*" $line]} {
-            if {[scan $line "loop_bias run %d config %d fast %d out_cm %g out_diff %g sum_cm %g%s" \
-                     run config fast out_cm out_diff sum_cm rest] != 6} {
+            if {[scan $line "loop_bias run %d config %d fast %d out_cm %g out_diff %g sum_cm %g vcm %g vcmi %g%s" \
+                     run config fast out_cm out_diff sum_cm vcm vcmi rest] != 8} {
                 error "unparsed line: $line"
             }
-            dict set bias $run [list $out_cm $sum_cm]
-        } elseif {[string match "loop_step*" $line]} {
-            if {[scan $line "loop_step run %d config %d fast %d before %g after %g%s" \
-                     run config fast before after rest] != 5} {
+            dict set bias $run [list $config $fast $out_cm $out_diff $sum_cm $vcm $vcmi]
+        } elseif {[string match "loop_ac*" $line]} {
+            if {[scan $line "loop_ac run %d kind %s freq %g re %g im %g%s" \
+                     run kind freq re im rest] != 5} {
                 error "unparsed line: $line"
             }
-            dict set steps $run [list $config $fast $before $after]
-        } elseif {[string match "loop_tone*" $line]} {
-            if {[scan $line "loop_tone run %d kind %s freq %g sin %g cos %g%s" \
-                     run kind freq in_phase quadrature rest] != 5} {
-                error "unparsed line: $line"
+            if {$kind ni {diff cm}} {
+                error "unknown kind in line: $line"
             }
-            dict lappend tones $run,$kind [list $freq $in_phase $quadrature]
+            dict lappend responses $run,$kind [list $freq [list $re $im]]
         }
     }
-    return [list $steps $tones $bias]
+    return [list $responses $bias]
+}
+
+# A sweep that the loop deck wrote with wrdata (frequency, real and
+# imaginary part under a header) as the report's loop_ac lines.
+proc loop::sweep_lines {path run kind} {
+    if {![file exists $path]} {
+        error "no sweep file $path"
+    }
+    set handle [open $path]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength [lindex $rows 0]] != 3 || [lindex $rows 0 0] ne "frequency"} {
+        error "$path has no header of frequency and one complex vector"
+    }
+    set lines {}
+    foreach row [lrange $rows 1 end] {
+        if {[llength $row] != 3 || ![string is double -strict [lindex $row 0]] ||
+            ![string is double -strict [lindex $row 1]] || ![string is double -strict [lindex $row 2]]} {
+            error "unparsed row in $path: $row"
+        }
+        lassign $row freq re im
+        lappend lines "loop_ac run $run kind $kind freq $freq re $re im $im"
+    }
+    if {[llength $lines] < 2} {
+        error "$path holds fewer than two points"
+    }
+    return $lines
 }
 
 # complex numbers as {re im}
@@ -64,14 +84,6 @@ proc loop::cangle {a} {
     return [expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / $loop::pi}]
 }
 
-# response phasor per unit injected current
-proc loop::response {freq in_phase quadrature scale} {
-    variable amplitude
-    variable base
-    set current [expr {$scale * $amplitude * $freq / $base}]
-    return [list [expr {2.0*$in_phase/$current}] [expr {2.0*$quadrature/$current}]]
-}
-
 # crossover of |T| = 1, interpolated in log frequency; margin = 180 + arg T.
 # Returns the margin and the crossover frequency.
 proc loop::margin {points} {
@@ -93,81 +105,99 @@ proc loop::margin {points} {
         }
         set previous [list $freq $magnitude [cangle $gain]]
     }
-    error "no crossover between the tones"
+    error "no crossover between the points"
 }
 
-proc loop::differential {step tones} {
-    variable charge
+# points ascending in frequency
+proc loop::ascending {points} {
+    if {[llength $points] < 2} {
+        error "fewer than two points"
+    }
+    set previous 0.0
+    foreach point $points {
+        set freq [lindex $point 0]
+        if {$freq <= $previous} {
+            error "points not ascending in frequency at $freq Hz"
+        }
+        set previous $freq
+    }
+}
+
+# Differential loop from H = vd/i per unit current: the lowest point, far
+# below crossover, gives the ideal k/(j w); T = H/(Hinf - H).
+proc loop::differential {points} {
     variable pi
-    lassign $step config fast before after
-    set k [expr {($after - $before) / $charge}]
+    variable capacitive
+    ascending $points
+    lassign [lindex $points 0] freq low
+    lassign $low re im
+    set w [expr {2.0*$pi*$freq}]
+    set k [expr {-$w*$im}]
     if {$k >= 0.0} {
-        error "charge step of the wrong sign or missing"
+        error "low-frequency response of the wrong sign or missing"
     }
-    set points {}
-    foreach tone $tones {
-        lassign $tone freq in_phase quadrature
+    if {abs($re) > $capacitive*abs($im)} {
+        error "the lowest point, [format %g $freq] Hz, is not capacitive"
+    }
+    set loop_points {}
+    foreach point $points {
+        lassign $point freq measured
         set w [expr {2.0*$pi*$freq}]
-        set measured [response $freq $in_phase $quadrature 1.0]
         set ideal [list 0.0 [expr {-$k/$w}]]
-        lappend points [list $freq [cdiv $measured [csub $ideal $measured]]]
+        lappend loop_points [list $freq [cdiv $measured [csub $ideal $measured]]]
     }
-    return [margin $points]
+    return [margin $loop_points]
 }
 
-proc loop::common {tones} {
-    variable cm_scale
+# Common-mode loop from Hcm = Zcm/(1 + Tcm) per unit current into each
+# output, with Zcm a capacitance from the highest point.
+proc loop::common {points} {
     variable pi
-    set last [lindex $tones end]
-    lassign $last freq in_phase quadrature
-    set top [response $freq $in_phase $quadrature $cm_scale]
+    ascending $points
+    lassign [lindex $points end] freq top
     if {[lindex $top 1] >= 0.0} {
-        error "highest common-mode tone is not capacitive"
+        error "highest common-mode point is not capacitive"
     }
     set capacitance [expr {-1.0 / (2.0*$pi*$freq*[lindex $top 1])}]
-    set points {}
-    foreach tone $tones {
-        lassign $tone freq in_phase quadrature
-        set measured [response $freq $in_phase $quadrature $cm_scale]
+    set loop_points {}
+    foreach point $points {
+        lassign $point freq measured
         set load [list 0.0 [expr {-1.0/(2.0*$pi*$freq*$capacitance)}]]
         set ratio [cdiv $load $measured]
-        lappend points [list $freq [list [expr {[lindex $ratio 0] - 1.0}] [lindex $ratio 1]]]
+        lappend loop_points [list $freq [list [expr {[lindex $ratio 0] - 1.0}] [lindex $ratio 1]]]
     }
-    return [margin $points]
+    return [margin $loop_points]
 }
 
 proc loop::report {text} {
-    variable vcm
-    lassign [parse $text] steps tones bias
+    lassign [parse $text] responses bias
     set lines {}
     set worst [dict create 0 {} 1 {}]
     set common {}
     for {set run 0} {$run < 6} {incr run} {
-        foreach key [list $run $run,diff $run,cm $run] source {steps tones tones bias} {
+        foreach key [list $run $run,diff $run,cm] source {bias responses responses} {
             if {![dict exists [set $source] $key]} {
                 error "missing results of run $run"
             }
         }
-        set step [dict get $steps $run]
-        lassign $step config fast
-        lassign [differential $step [dict get $tones $run,diff]] pm pm_freq
-        lassign [common [dict get $tones $run,cm]] cm cm_freq
+        lassign [dict get $bias $run] config fast out_cm out_diff sum_cm vcm vcmi
+        if {$config != $run % 3 || $fast != $run / 3} {
+            error "run $run measured configuration $config at fast $fast"
+        }
+        lassign [differential [dict get $responses $run,diff]] pm pm_freq
+        lassign [common [dict get $responses $run,cm]] cm cm_freq
         lappend lines [format "pm_config%d_fast%d_deg = %.2f" $config $fast $pm]
         lappend lines [format "loop crossover config %d fast %d differential %.1f MHz" \
                            $config $fast [expr {$pm_freq / 1e6}]]
         lappend lines [format "cm_config%d_fast%d_deg = %.2f" $config $fast $cm]
         lappend lines [format "loop crossover config %d fast %d common mode %.1f MHz" \
                            $config $fast [expr {$cm_freq / 1e6}]]
+        lappend lines [format "loop operating point config %d fast %d: outputs %+.1f mV from vcm, %+.1f mV apart, summing nodes %+.1f mV from vcmi" \
+                           $config $fast [expr {1e3*($out_cm - $vcm)}] [expr {1e3*$out_diff}] \
+                           [expr {1e3*($sum_cm - $vcmi)}]]
         dict lappend worst $fast $pm
         lappend common $cm
     }
-    # common-mode error of the output before the tones
-    set cm_error 0.0
-    dict for {run values} $bias {
-        lassign $values out_cm sum_cm
-        set cm_error [expr {max($cm_error, abs($out_cm - $vcm))}]
-    }
-    lappend lines [format "out_cm_error_mv = %.1f" [expr {1000.0*$cm_error}]]
     lappend lines [format "pm_10b_deg = %.2f" [tcl::mathfunc::min {*}[dict get $worst 0]]]
     lappend lines [format "pm_fast_deg = %.2f" [tcl::mathfunc::min {*}[dict get $worst 1]]]
     lappend lines [format "cm_pm_deg = %.2f" [tcl::mathfunc::min {*}$common]]

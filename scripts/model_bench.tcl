@@ -33,34 +33,7 @@ namespace eval model_bench {
 # the netlist with the noise deck's DC paths inside the stage
 proc model_bench::noise_netlist {} {
     variable dc_paths
-    set source [runs::netlist]
-    set handle [open $source]
-    set text [read $handle]
-    close $handle
-    if {![regexp -nocase -line {^\.subckt\s+stage\s} $text]} {
-        error "no stage subcircuit in $source"
-    }
-    foreach net {outp outn sum_p sum_n vcmi vcm xota_cmctl} {
-        if {![regexp "\[ \t\]$net\[ \t\n\]" $text]} {
-            error "the stage's netlist has no net $net"
-        }
-    }
-    set lines {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+stage\s} $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            lappend lines {*}[lmap path [split [string trim $dc_paths] \n] {string trim $path}]
-            set inside 0
-        }
-        lappend lines $line
-    }
-    set path [file join [runs::require SIGNOFF_DIR] noise_netlist.spice]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [runs::inside_stage $dc_paths noise_netlist.spice]
 }
 
 # The settle deck's 10-bit run on the model's own frames: inputs and forced
@@ -144,6 +117,7 @@ proc model_bench::converter {root parameters} {
 }
 
 proc model_bench::main {} {
+    runs::announce 3
     set root [pwd]
     set folder [runs::require SIGNOFF_DIR]
     set parameters [characterise $root]

@@ -14,6 +14,7 @@ source [file join [file dirname [info script]] offset_post.tcl]
 namespace eval offset_bench {}
 
 proc offset_bench::main {} {
+    runs::announce 1
     set root [pwd]
     set runs::merge 0
     set decks [list offset [runs::deck $root offset [dict create]]]

@@ -81,6 +81,7 @@ proc settle_bench::selected {selection} {
 }
 
 proc settle_bench::main {{selection all}} {
+    runs::announce [expr {[llength [selected $selection]] / 5}]
     set root [pwd]
     set handle [open [file join $root benches settle.spice]]
     set template [read $handle]

@@ -15,9 +15,15 @@ namespace eval settle {
 proc settle::parse {text} {
     set raw   [dict create]
     set swing [dict create]
+    set common [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[string match "settle_raw*" $line]} {
+        if {[string match "settle_cm*" $line]} {
+            if {[scan $line "settle_cm run %d out_cm %g vcm %g%s" run out_cm vcm rest] != 3} {
+                error "unparsed line: $line"
+            }
+            dict set common $run [expr {$out_cm - $vcm}]
+        } elseif {[string match "settle_raw*" $line]} {
             if {[scan $line "settle_raw run %d frame %d cycle %d end %g high %g low %g%s" \
                      run frame cycle end high low rest] != 6} {
                 error "unparsed line: $line"
@@ -33,7 +39,7 @@ proc settle::parse {text} {
             dict set swing $frame $end
         }
     }
-    return [list $raw $swing]
+    return [list $raw $swing $common]
 }
 
 proc settle::fetch {raw key} {
@@ -126,13 +132,27 @@ proc settle::history_mv {swing} {
     return [expr {1000.0 * $worst}]
 }
 
+# Largest distance of the output common mode from vcm at the end of a run,
+# in mV, over the runs given; a run without its reading is an error.
+proc settle::cm_error_mv {common runs} {
+    set worst 0.0
+    foreach run $runs {
+        if {![dict exists $common $run]} {
+            error "no output common mode of run $run"
+        }
+        set worst [expr {max($worst, abs([dict get $common $run]))}]
+    }
+    return [expr {1000.0 * $worst}]
+}
+
 proc settle::report {text} {
-    lassign [parse $text] raw swing
+    lassign [parse $text] raw swing common
     set lines {}
     lappend lines [format "err_fast_pct = %.5f" [error_pct $raw 0 1]]
     lappend lines [format "err_10b_pct = %.5f" [error_pct $raw 2 3]]
     lappend lines [format "swing_fast_v = %.4f" [swing $swing]]
     lappend lines [format "history_mv = %.3f" [history_mv $swing]]
+    lappend lines [format "out_cm_error_mv = %.1f" [cm_error_mv $common {0 1 2 3 4}]]
     return [join $lines \n]
 }
 

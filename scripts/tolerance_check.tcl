@@ -15,7 +15,19 @@ source [file join [file dirname [info script]] convert_bench.tcl]
 namespace eval tolerance {
     variable residue_limit 0.2e-3
     variable gain 1.869
-    variable tight ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-15"
+    variable tight "option reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-15"
+}
+
+# The deck with the tight settings as a control-section option just before
+# its transient. The convert deck sets its own reltol with option in its
+# .control section, which overrides a .options line placed before it.
+proc tolerance::tightened {deck} {
+    variable tight
+    set count [regsub -all -line {^tran } $deck "$tight\ntran " result]
+    if {$count != 1} {
+        error "the deck has $count transient lines, not one"
+    }
+    return $result
 }
 
 # a source whose corners are breakpoints near every rising clock edge
@@ -105,7 +117,6 @@ proc tolerance::compare {nominal tight} {
 }
 
 proc tolerance::main {} {
-    variable tight
     variable residue_limit
     set root [pwd]
     set settings [dict create nframes 1 vin0 0.0004]
@@ -113,7 +124,7 @@ proc tolerance::main {} {
     foreach {bits fast tcyc} {8 1 250e-9 10 0 625e-9} {
         dict set settings fastmode $fast
         lappend decks nominal_$bits [runs::deck $root convert $settings]
-        lappend decks tight_$bits [runs::deck $root convert $settings [list $tight [comb $tcyc 30]]]
+        lappend decks tight_$bits [tightened [runs::deck $root convert $settings [list [comb $tcyc 30]]]]
     }
     set folders [runs::run_all $decks 0]
     set worst 0.0

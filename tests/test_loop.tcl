@@ -26,25 +26,22 @@ proc cmul {a b} {
 # one run's lines: differential loop with C = 0.42 pF, common-mode load 1 pF
 proc loop_lines {run config fast fc fp cm_fc cm_fp {out_cm 0.805}} {
     set capacitance 0.42e-12
-    set k [expr {-2.0/$capacitance}]
-    set lines [list "loop_bias run $run config $config fast $fast out_cm $out_cm out_diff 0.01 sum_cm 0.40"]
-    lappend lines "loop_step run $run config $config fast $fast before 0.02 after [expr {0.02 + $k*10e-15}]"
-    foreach freq {6e6 12e6 24e6 48e6 96e6 400e6} {
+    set k [expr {-1.0/$capacitance}]
+    set lines [list "loop_bias run $run config $config fast $fast out_cm $out_cm out_diff 0.01 sum_cm 0.40 vcm 0.80 vcmi 0.40"]
+    foreach freq {1e4 1e5 1e6 3e6 6e6 8e6 10e6 12e6 16e6 24e6 48e6 96e6 400e6} {
         set w [expr {2*3.14159265358979*$freq}]
         set t [two_pole $freq $fc $fp]
         set ideal [list 0.0 [expr {-$k/$w}]]
         # H = Hinf T/(1 + T)
         set h [loop::cdiv [cmul $ideal $t] [list [expr {1.0 + [lindex $t 0]}] [lindex $t 1]]]
-        set current [expr {160e-9*$freq/6e6}]
-        lappend lines "loop_tone run $run kind diff freq $freq sin [expr {[lindex $h 0]*$current/2}] cos [expr {[lindex $h 1]*$current/2}]"
+        lappend lines "loop_ac run $run kind diff freq $freq re [lindex $h 0] im [lindex $h 1]"
     }
-    foreach freq {1.5e6 3e6 6e6 12e6 24e6 96e6} {
+    foreach freq {1.5e6 2e6 3e6 4e6 5e6 6e6 12e6 24e6 96e6} {
         set w [expr {2*3.14159265358979*$freq}]
         set t [two_pole $freq $cm_fc $cm_fp]
         set load [list 0.0 [expr {-1.0/($w*1e-12)}]]
         set h [loop::cdiv $load [list [expr {1.0 + [lindex $t 0]}] [lindex $t 1]]]
-        set current [expr {4*160e-9*$freq/6e6}]
-        lappend lines "loop_tone run $run kind cm freq $freq sin [expr {[lindex $h 0]*$current/2}] cos [expr {[lindex $h 1]*$current/2}]"
+        lappend lines "loop_ac run $run kind cm freq $freq re [lindex $h 0] im [lindex $h 1]"
     }
     return $lines
 }
@@ -83,26 +80,43 @@ for {set run 0} {$run < 6} {incr run} {
 regexp {pm_fast_deg = ([-0-9.]+)} [loop::report [join $lines \n]] -> pmfast2
 check_near loop_pm_worst_other_order {set pmfast2} $pm_b 1.5
 
-# common-mode error: the worst of unequal runs, either
-# side of vcm and in both orders
-set biased {}
-foreach {run out_cm} {0 0.812 1 0.797 2 0.790 3 0.803 4 0.800 5 0.801} {
-    lappend biased {*}[loop_lines $run [expr {$run % 3}] [expr {$run / 3}] 10e6 20e6 4e6 8e6 $out_cm]
-}
-set report_biased [loop::report [join $biased \n]]
-check_equal loop_cm_error_low  {regexp -inline {out_cm_error_mv = \S+} $report_biased} {{out_cm_error_mv = 12.0}}
-set reversed {}
-foreach {run out_cm} {0 0.790 1 0.797 2 0.812 3 0.803 4 0.800 5 0.801} {
-    lappend reversed {*}[loop_lines $run [expr {$run % 3}] [expr {$run / 3}] 10e6 20e6 4e6 8e6 $out_cm]
-}
-check_equal loop_cm_error_reversed {regexp -inline {out_cm_error_mv = \S+} [loop::report [join $reversed \n]]} {{out_cm_error_mv = 12.0}}
-check_error loop_bias_garbled {loop::parse "loop_bias run 0 config 0 fast 0 out_cm x out_diff 0 sum_cm x"}
+# the operating point is printed against vcm and vcmi, not judged
+check_equal loop_op_printed {regexp -inline {loop operating point config 0 fast 0: outputs \S+ mV} $report} \
+    {{loop operating point config 0 fast 0: outputs +5.0 mV}}
+check_error loop_bias_garbled {loop::parse "loop_bias run 0 config 0 fast 0 out_cm x out_diff 0 sum_cm x vcm 0.8 vcmi 0.4"}
 
-# a charge step of the wrong sign, a missing run and a garbled tone fail
-set bad [lreplace $lines 1 1 "loop_step run 0 config 0 fast 0 before 0.02 after 0.05"]
-check_error loop_step_sign {loop::report [join $bad \n]}
-check_error loop_missing_run {loop::report [join [lrange $lines 0 30] \n]}
-check_error loop_garbled {loop::parse "loop_tone run 0 kind diff freq 6e6 sin abc cos 1"}
+# a low-frequency response of the wrong sign or not capacitive, a missing
+# run, a run of another configuration and a garbled point fail
+set flipped [lmap line $lines {
+    if {[regexp {^loop_ac run 0 kind diff freq 10000.0? } $line] || [string match "loop_ac run 0 kind diff freq 1e4 *" $line]} {
+        regsub {im (\S+)$} $line {im -\1} line
+    }
+    set line
+}]
+check_error loop_low_sign {loop::report [join $flipped \n]}
+set resistive [lmap line $lines {
+    if {[string match "loop_ac run 0 kind diff freq 1e4 *" $line]} {
+        regsub {re \S+} $line {re 1e9} line
+    }
+    set line
+}]
+check_error loop_low_not_capacitive {loop::report [join $resistive \n]}
+check_error loop_missing_run {loop::report [join [lrange $lines 0 100] \n]}
+set swapped [lmap line $lines {string map {"loop_bias run 1 config 1" "loop_bias run 1 config 2"} $line}]
+check_error loop_wrong_configuration {loop::report [join $swapped \n]}
+check_error loop_garbled {loop::parse "loop_ac run 0 kind diff freq 6e6 re abc im 1"}
+check_error loop_unknown_kind {loop::parse "loop_ac run 0 kind tone freq 6e6 re 1 im 1"}
+check_error loop_descending {loop::differential {{2e6 {0 1}} {1e6 {0 2}}}}
+
+# sweeps as the deck writes them: header, then frequency, real, imaginary
+set case [file join $::root tests cases loop]
+check_equal loop_sweep_lines {lindex [loop::sweep_lines [file join $case sweep.dat] 3 cm] 1} \
+    "loop_ac run 3 kind cm freq 2.0000000e+06 re 1.5000000e+02 im -9.0000000e+03"
+check_equal loop_sweep_count {llength [loop::sweep_lines [file join $case sweep.dat] 3 cm]} 3
+check_error loop_sweep_missing {loop::sweep_lines [file join $case none.dat] 0 diff}
+check_error loop_sweep_garbled {loop::sweep_lines [file join $case sweep_garbled.dat] 0 diff}
+check_error loop_sweep_header {loop::sweep_lines [file join $case sweep_no_header.dat] 0 diff}
+
 # no crossover between the tones
 set flat {}
 for {set run 0} {$run < 6} {incr run} {

@@ -176,6 +176,20 @@ check_equal runs_dead_request_ignored {
     file delete $slot
     file exists [file join $::env(RUN_SLOTS) want_999999999]
 } 0
+# an announcement posts the bench's request before its decks are written,
+# with its start and count; a count that is not positive fails
+check_equal runs_announced_request {
+    runs::announce 5
+    set handle [open [file join $::env(RUN_SLOTS) want_[pid]]]
+    set text [string trim [read $handle]]
+    close $handle
+    runs::want 0 0
+    set runs::announced ""
+    list [lindex $text 0] [string is wideinteger -strict [lindex $text 1]] [lindex $text 2]
+} [list [pid] 1 5]
+check_error runs_announce_none {runs::announce 0}
+check_error runs_announce_garbled {runs::announce five}
+set runs::announced ""
 check_equal runs_slots_released {
     llength [glob -nocomplain -directory $::env(RUN_SLOTS) slot_*]
 } 0

@@ -94,6 +94,25 @@ check_equal settle_garbled_reason {
     regexp {unparsed line} $message
 } 1
 
+# output common mode at the end of each run: the worst distance from vcm,
+# above or below, in either order of the runs; a run without it fails
+set cm_lines {}
+foreach {run out_cm} {0 0.7920 1 0.8051 2 0.7885 3 0.8030 4 0.7990} {
+    lappend cm_lines "settle_cm run $run out_cm $out_cm vcm 0.8000"
+}
+lassign [settle::parse [join $cm_lines \n]] - - common
+check_near settle_cm_known {settle::cm_error_mv $common {0 1 2 3 4}} 11.5 1e-6
+lassign [settle::parse [join [lreverse $cm_lines] \n]] - - common_reversed
+check_near settle_cm_reversed {settle::cm_error_mv $common_reversed {0 1 2 3 4}} 11.5 1e-6
+lassign [settle::parse "settle_cm run 0 out_cm 0.8123 vcm 0.8\nsettle_cm run 1 out_cm 0.7950 vcm 0.8"] - - common_high
+check_near settle_cm_above {settle::cm_error_mv $common_high {0 1}} 12.3 1e-6
+check_error settle_cm_missing_run {settle::cm_error_mv $common {0 1 2 3 4 5}}
+check_error settle_cm_garbled {settle::parse "settle_cm run 0 out_cm 0.79 vcm"}
+check_equal settle_report_cm {
+    regexp -inline {out_cm_error_mv = \S+} [settle::report "$log\n[join $cm_lines \n]"]
+} {{out_cm_error_mv = 11.5}}
+check_error settle_report_no_cm {settle::report $log}
+
 # two runs that both print one swing frame
 check_error settle_swing_frame_twice {settle::parse "swing_raw frame 10 end 0.61\nswing_raw frame 10 end 0.62"}
 

@@ -57,3 +57,12 @@ check_near  tolerance_event_found_other_order {lindex [tolerance::compare $event
 lassign [tolerance_frame 0 0.0 1] skip_nominal skip_tight
 check_equal tolerance_strobe0_decision_skipped {lindex [tolerance::compare $skip_nominal $skip_tight] 1} 0
 check_error tolerance_strobe_counts_differ {tolerance::compare $frame_nominal [lrange $frame_tight 0 13]}
+
+# the tight settings follow the deck's own option line, just before the
+# transient, and a deck with no transient or two of them fails
+set deck "option klu trtol=1 reltol=2e-3\nsave v(a)\ntran 1n 10u 0 20n\nwrdata x v(a)"
+set tightened [tolerance::tightened $deck]
+check_equal tolerance_tight_after_own {expr {[string first "reltol=1e-4" $tightened] > [string first "reltol=2e-3" $tightened]}} 1
+check_equal tolerance_tight_before_tran {expr {[string first "reltol=1e-4" $tightened] < [string first "tran 1n" $tightened]}} 1
+check_error tolerance_no_tran {tolerance::tightened "option klu\nsave v(a)"}
+check_error tolerance_two_trans {tolerance::tightened "$deck\ntran 1n 1u"}
