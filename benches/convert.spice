@@ -10,7 +10,8 @@ Anorad convert bench: whole converter with the controller in d_cosim
 * ----------------------------------------------------------------------------
 * One run converts in one mode: fast = 1 for 8-bit frames at 4 MHz, 0 for
 * 10-bit frames at 1.6 MHz. Frame k converts vin k, for nframes frames. The
-* convert bench's command runs the seven inputs of each mode in one run.
+* convert bench's command sets each run's inputs and frame count
+* (scripts/convert_bench.tcl); the deck alone converts the seven below.
 .param fastmode = 0
 .param tcyc   = {fastmode ? 250n : 625n}
 .param tframe = {16*tcyc}
@@ -21,7 +22,7 @@ Anorad convert bench: whole converter with the controller in d_cosim
 .param nframes = 7
 .param tstop  = {tframe0 + (nframes - 1)*tframe + 16.5*tcyc + 100n}
 
-* DC inputs, the same seven in both modes
+* DC inputs, the same in both modes
 .param vin0 = -0.59
 .param vin1 = -0.35
 .param vin2 = -0.12

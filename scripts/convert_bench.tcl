@@ -14,11 +14,16 @@ proc convert_bench::results {run} {
     return [list [runs::log $run] [convert::read_table [file join $run convert.dat]]]
 }
 
-# the seven inputs of each mode, in two runs of four and three frames, up
-# to four runs at a time (bench_runs.tcl)
+# The five inputs of each mode, in two runs of three and two frames, up to
+# four runs at a time (bench_runs.tcl): both ends of the range, zero, whose
+# residues lie near the comparator in most cycles, and 0.12 V either side
+# of it; the largest code errors were at zero and +0.12 V. With seven
+# inputs, -0.35 and +0.35 V among them, the convert bench at ff_cold took
+# 13.2 of its 15 minutes on a slow host (CI run of bc83dfd), and neither of
+# those two gave the worst error at any corner in that run.
 namespace eval convert_bench {
-    variable inputs {-0.59 -0.35 -0.12 0.0004 0.12 0.35 0.59}
-    variable chunks {{0 1 2 3} {4 5 6}}
+    variable inputs {-0.59 -0.12 0.0004 0.12 0.59}
+    variable chunks {{0 1 2} {3 4}}
 }
 
 # ----------------------------------------------------------------------------
