@@ -177,8 +177,9 @@ take up to five slots (settle), four (convert), three (loop) or one (an
 offset sample). Without the slots, signoff's one bench a core and two processes a
 bench kept up to twice as many processes as cores going, and the convert
 bench at tt passed its 15 minutes in the CI run of bae9ba7 (design failures
-note, section 6). The convert bench runs each mode's seven inputs in two
-processes of four and three frames. Its cost is device evaluation: in one 10-bit clock at tt
+note, section 6). The convert bench runs five inputs in each mode (both
+ends, zero and 0.12 V either side) in two processes of three and two
+frames. Its cost is device evaluation: in one 10-bit clock at tt
 the solver takes 1,924 Newton iterations, 730 of them in the 3.5 ns after
 the rising edge (strobe, decision, release), 538 from 10 to 22 ns (the end
 of the gap) and 367 in the 4 ns after the falling edge (runs of the convert
@@ -207,7 +208,7 @@ frequencies by 1 GH in series (6e13 Ohm at 10 kHz). A current into the summing n
 point (10 kHz, far below crossover) gives the feedback capacitance, and
 T = H/(Hinf - H); a current into each output gives Hcm = Zcm/(1 + Tcm),
 with Zcm a capacitance from the 96 MHz point. The sweeps take 16 points an
-octave. The bench takes about 25 s a corner, where its transient with
+octave. The bench took 25 s at tt run alone, where its transient with
 tones took about 7.5 run minutes, and its differential margins read within
 1.3 degrees of the tone bench's (design failures note, section 6). Its
 operating point has the outputs at vcm, so the output common-mode error

@@ -232,7 +232,8 @@ the benches (design notes, section 2).
        carry 8, 1 and 2 I_ref at the replica's density.
      - The settle bench prints the output common mode's largest distance
        from vcm at the end of its runs (out_cm_error_mv), after every frame
-       of the run: CM_SETTLE_FIGURE, still above the 10 mV asked; open in
+       of the run: 45.9 mV at ss_cold and 52.3 mV at ss_hot (CI run of
+       d37d718, extracted), still above the 10 mV asked; open in
        the pending list (cm_offset). The loop bench's transient read 30 to
        52 mV before its tones (schematic, third cut) and 46.2 to 56.4 mV
        on the extracted stage (CI run of 84ec98d); the loop bench now

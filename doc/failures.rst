@@ -981,6 +981,29 @@ they were met, and a later entry can replace the fix of an earlier one.
        from its 96 MHz tone is 14 % larger (`signoff sim` of the loop
        bench at each corner). The output common mode that the loop bench
        read is now read by the settle bench at the end of each run.
+   * - In the CI run of bc83dfd on a clean clone (8 cores, on a host as
+       slow as in the CI run of 15b9401), stopped after its convert
+       corners, the convert bench at ff_cold took 13.2 of its 15 minutes
+       (tt 7.2, ss_cold 9.4, ss_hot 11.9), its first run starting 4.3
+       minutes after its command; the loop corners took 18 to 136 s, the
+       settle corners 541 and 544 s and the offset samples up to 733 s.
+     - The four convert corners start within two minutes of each other
+       and their 16 runs, 3.8 to 6.5 minutes each there, need 84
+       minutes of the eight cores, so the last corner's runs wait for the
+       others'.
+     - Five inputs a mode in runs of three and two frames: both ends,
+       zero and 0.12 V either side, 188 clocks a corner against 252.
+       -0.35 and +0.35 V, which go, gave the worst code error at no
+       corner in that run.
+   * - The CI run of d37d718 on a clean clone (8 cores), with the loop
+       bench on .ac and five convert inputs a mode, passed in 5,337 s and
+       469.1 CPU minutes, but the convert bench at ff_cold took 13.3 of its
+       15 minutes and the first model samples up to 12.2.
+     - The host was slow (offset samples 267 to 627 s), the convert
+       corners' 16 runs took 3.4 to 6.4 minutes each, and the last corner's
+       first run started 5.8 minutes after its command; the model samples
+       that start behind them wait for the same slots.
+     - Not mended; the window stays open (pending list, bench_margin).
    * - The settle bench's ss_hot runs started 6.5 minutes after its command
        in the CI run of 15b9401, and the corner took 846 s of its 900.
      - The run slots serve the bench with the most runs to start first,
