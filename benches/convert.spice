@@ -144,8 +144,9 @@ set num_threads=1
 * clock edges and landed single latches in their other state. reltol 2e-3
 * takes about a fifth of the Newton iterations off a clock; the tolerance
 * bench (`make tolerance`, schematic, reltol 1e-4 and a 0.2 ns breakpoint
-* comb) gives the same decisions at tt and ss_cold, with at most 0.0076 and
-* 0.0168 mV added a cycle (`signoff sim` runs of commit 5b31f55).
+* comb) gives the same decisions at tt and ss_cold, with at most 0.0062 and
+* 0.0193 mV added a cycle (`signoff sim` runs of the tolerance bench as
+* mended in commit bc83dfd).
 option klu trtol=1 reltol=2e-3
 save vsupply#branch vdda clk xdut.xstage.outp xdut.xstage.outn xdut.strobe d eoc
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

@@ -889,9 +889,11 @@ they were met, and a later entry can replace the fix of an earlier one.
        1e-3, 40,988 at 2e-3 and 36,242 at 3e-3 (hand runs, extracted).
        The capacitor array is 563 MIM units, each the kit's capacitor with
        its plate and via resistances.
-     - The convert deck runs at reltol 2e-3: the tolerance bench's run at
-       reltol 1e-4 gives the same decisions at tt (0.0076 mV added) and
-       ss_cold (0.0168 mV), on the mended merge. reltol 3e-3 changed two
+     - The convert deck runs at reltol 2e-3: the tolerance bench's run
+       gave the same decisions at tt (0.0076 mV added) and ss_cold
+       (0.0168 mV), on the mended merge, though its tight run took reltol
+       2e-3 as well (a later row of this section; with reltol 1e-4 in
+       force it reads 0.0062 and 0.0193 mV). reltol 3e-3 changed two
        decisions at ss_cold, in a tolerance run with the doubled standard
        cells, and read the loop bench's margins up to 0.7 degree higher at
        tt, so it is not taken, nor any change for the loop bench. Where a corner draws no mismatch the array's

@@ -319,6 +319,16 @@ proc runs::inside_stage {added name} {
     return $path
 }
 
+# A deck of runs::deck on the given netlist in place of runs::netlist's,
+# such as one of runs::inside_stage.
+proc runs::on_netlist {text path} {
+    set include ".include [netlist]\n"
+    if {[string first $include $text] < 0} {
+        error "the deck does not include [netlist]"
+    }
+    return [string map [list $include ".include $path\n"] $text]
+}
+
 # The deck with its include of anorad.spice replaced by the corner's header,
 # the netlist and the analog top, the given parameters set, extra lines
 # placed before its .control section, and the project root filled in.

@@ -29,17 +29,11 @@ proc loop_bench::main {} {
     variable dc_paths
     runs::announce 6
     set root [pwd]
-    set netlist [runs::netlist]
     set patched [runs::inside_stage $dc_paths loop_netlist.spice]
     set decks {}
     for {set run 0} {$run < 6} {incr run} {
-        set text [runs::deck $root loop \
-            [dict create run $run config [expr {$run % 3}] fastbit [expr {$run / 3}]]]
-        set patched_text [string map [list ".include $netlist\n" ".include $patched\n"] $text]
-        if {$patched_text eq $text} {
-            error "the loop deck does not include $netlist"
-        }
-        lappend decks loop_$run $patched_text
+        lappend decks loop_$run [runs::on_netlist [runs::deck $root loop \
+            [dict create run $run config [expr {$run % 3}] fastbit [expr {$run / 3}]]] $patched]
     }
     set lines {}
     set run 0

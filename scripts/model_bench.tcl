@@ -53,12 +53,10 @@ proc model_bench::settle_deck {root} {
 
 proc model_bench::decks {root} {
     set decks [list settle [settle_deck $root]]
-    set netlist [runs::netlist]
     set patched [noise_netlist]
     foreach phase {0 1} {
-        set text [runs::deck $root noise [dict create in_phase $phase]]
-        set text [string map [list ".include $netlist\n" ".include $patched\n"] $text]
-        lappend decks noise_$phase $text
+        lappend decks noise_$phase [runs::on_netlist \
+            [runs::deck $root noise [dict create in_phase $phase]] $patched]
     }
     return $decks
 }

@@ -190,6 +190,35 @@ check_equal runs_announced_request {
 check_error runs_announce_none {runs::announce 0}
 check_error runs_announce_garbled {runs::announce five}
 set runs::announced ""
+# a deck moved onto a netlist with lines inside the stage: the lines go in
+# before the stage's .ends only, and a deck without the netlist fails
+set saved_merge $runs::merge
+set runs::merge 0
+set ::env(SIGNOFF_NETLIST) [file join $runs_test::work stage_netlist.spice]
+file mkdir $::env(SIGNOFF_DIR)
+set handle [open $::env(SIGNOFF_NETLIST) w]
+puts $handle ".subckt other a b\nr1 a b 1k\n.ends\n.subckt stage outp outn sum_p sum_n vcmi vcm xota_cmctl\nr2 outp outn 1k\n.ends"
+close $handle
+set inside [runs::inside_stage "rx outp sum_p 10g" inside.spice]
+check_equal runs_inside_stage_lines {
+    set handle [open $inside]
+    set text [read $handle]
+    close $handle
+    list [regexp {r1 a b 1k\n\.ends} $text] [regexp {r2 outp outn 1k\nrx outp sum_p 10g\n\.ends} $text]
+} {1 1}
+check_error runs_inside_stage_missing_net {
+    set handle [open $::env(SIGNOFF_NETLIST) w]
+    puts $handle ".subckt stage outp outn\n.ends"
+    close $handle
+    runs::inside_stage "rx outp sum_p 10g" bad.spice
+}
+check_equal runs_on_netlist {
+    runs::on_netlist "title\n.include $::env(SIGNOFF_NETLIST)\nx1 a b stage" $inside
+} "title\n.include $inside\nx1 a b stage"
+check_error runs_on_netlist_missing {runs::on_netlist "title\n.include other.spice\n" $inside}
+set runs::merge $saved_merge
+unset ::env(SIGNOFF_NETLIST)
+
 check_equal runs_slots_released {
     llength [glob -nocomplain -directory $::env(RUN_SLOTS) slot_*]
 } 0
