@@ -208,9 +208,11 @@ frequencies by 1 GH in series (6e13 Ohm at 10 kHz). A current into the summing n
 point (10 kHz, far below crossover) gives the feedback capacitance, and
 T = H/(Hinf - H); a current into each output gives Hcm = Zcm/(1 + Tcm),
 with Zcm a capacitance from the 96 MHz point. The sweeps take 16 points an
-octave. The bench took 25 s at tt run alone, where its transient with
-tones took about 7.5 run minutes, and its differential margins read within
-1.3 degrees of the tone bench's (design failures note, section 6). Its
+octave. The bench took 25 s at tt run alone (`signoff sim`, extracted,
+tree of commit bc83dfd), where its transient with tones took about 7.5 run
+minutes a corner in the CI run of 21c67f7, and its differential margins
+read within 1.3 degrees of the tone bench's (design failures note,
+section 6). Its
 operating point has the outputs at vcm, so the output common-mode error
 (design review L9) is read by the settle bench, at the end of each of its
 runs.

@@ -981,7 +981,7 @@ they were met, and a later entry can replace the fix of an earlier one.
        bench's common-mode responses agree with the .ac ones within 5 %
        up to 8 MHz and scatter by 4 to 50 % above, and the load taken
        from its 96 MHz tone is 14 % larger (`signoff sim` of the loop
-       bench at each corner). The output common mode that the loop bench
+       bench at each corner, extracted, against the CI run of 15b9401). The output common mode that the loop bench
        read is now read by the settle bench at the end of each run.
    * - In the CI run of bc83dfd on a clean clone (8 cores, on a host as
        slow as in the CI run of 15b9401), stopped after its convert
